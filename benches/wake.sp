@@ -1,0 +1,20 @@
+saver_biquad wake: power-down release to the output within 1% of settled, 2 uA DC input
+
+.include fixture.spice
+.param vdd=1.8
+.param tpd=1u tpdlen=5u
+isig 0 src dc 2u
+
+.control
+tran 5n 18u
+.include readycheck.inc
+let voffset = v(iin) - v(blk)
+meas tran voffset_at find voffset at=17.9u
+let vf_offset_uv = 1e6*abs(voffset_at)
+print vf_offset_uv
+let ilp = i(vslp)
+set wr_singlescale
+set wr_vecnames
+wrdata wake.txt ilp v(ready)
+.endc
+.end

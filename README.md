@@ -32,13 +32,13 @@ Schematic simulations at tt (1.8 V, 27 C) with nominal tuning currents of 10 uA,
 | Q | 0.64 to 0.78 | 0.768 | ac |
 | Q, f0 tuned to 1 MHz | 0.64 to 0.78 | 0.781 (missed) | tune |
 | Q, f0 tuned to 4 MHz | 0.64 to 0.78 | 0.652, with -5.9 dB gain (out of headroom) | tune |
-| THD, 5 uA peak at 200 kHz | at most -40 dB | -42.4 dB | thd |
+| THD, 5 uA peak at 200 kHz | at most -40 dB | -42.0 dB | thd |
 | dynamic range, 10 kHz to 2 MHz | at least 48 dB | 38.8 dB (missed) | noise |
 | input impedance, 10 kHz to 4 MHz | at most 50 Ohm | 48 Ohm | zin |
 | follower loop phase margin | at least 45 deg | 55 deg | stab |
 | wake, 2 uA DC input | at most 5 us | 4.5 us | wake |
 | power-down supply current | at most 1 uA | 0.002 uA | pd |
-| active power, tuning currents included | at most 0.8 mW | 0.72 mW | power |
+| active power, tuning currents included | at most 0.8 mW | 0.74 mW | power |
 | sequencer benches (Icarus) | 0 failures | 0 | seq |
 
 The model, the OpenROAD flow of the sequencer and the layout of the core are not built yet.

@@ -3,7 +3,7 @@ saver-biquad design review
 
 The plan was reviewed before design work by working concrete cases through it. Each finding
 below has its failing case in short, its severity, the fix, the run that covers it and its
-status in the first cut. A second review of the plan added C1 and C2. Figures come from
+status in the first cut. A second review of the plan added S1 and S2. Figures come from
 ``signoff sim`` on the schematic at tt unless stated; corner runs are those of
 ``signoff run`` in CI.
 
@@ -101,13 +101,13 @@ status in the first cut. A second review of the plan added C1 and C2. Figures co
      - budget about 75 CPU-minutes
      - CI run time
      - recorded per run
-   * - C1
+   * - S1
      - with f0 tuned to 1 MHz, ready rises 3 us before the output settles
      - serious
      - N_SETTLE from the slowest allowed case (1 MHz at tt): 112 clocks
      - wake_1mhz, row ready_after_settle_1mhz
      - fixed
-   * - C2
+   * - S2
      - with pd low while vdd rises, the registers start anywhere
      - serious
      - pd must be high while vdd rises (README, Pins); a sequencer test starts from unknown registers under pd

@@ -448,23 +448,25 @@ def list_contributors(found, top):
 def _parser():
     p = argparse.ArgumentParser(
         description="Figures of merit from saver-biquad wrdata files.")
+    common = argparse.ArgumentParser(add_help=False)
+    common.add_argument("--suffix", default="", help="appended to every figure name")
     sub = p.add_subparsers(dest="kind", required=True)
 
-    k = sub.add_parser("contributors", help="list the largest noise sources")
+    k = sub.add_parser("contributors", parents=[common], help="list the largest noise sources")
     k.add_argument("file")
     k.add_argument("--top", type=int, required=True)
 
-    k = sub.add_parser("ac", help="f0, Q and gain of H(f)")
+    k = sub.add_parser("ac", parents=[common], help="f0, Q and gain of H(f)")
     k.add_argument("file")
     k.add_argument("--vector", required=True)
 
-    k = sub.add_parser("thd", help="THD of a linearized transient")
+    k = sub.add_parser("thd", parents=[common], help="THD of a linearized transient")
     k.add_argument("file")
     k.add_argument("--vector", required=True)
     k.add_argument("--freq", type=float, required=True)
     k.add_argument("--cycles", type=int, required=True)
 
-    k = sub.add_parser("noise", help="integrated noise and dynamic range")
+    k = sub.add_parser("noise", parents=[common], help="integrated noise and dynamic range")
     k.add_argument("file")
     k.add_argument("ac_file")
     k.add_argument("--vector", required=True)
@@ -473,7 +475,7 @@ def _parser():
     k.add_argument("--fmin", type=float, required=True)
     k.add_argument("--fmax", type=float, required=True)
 
-    k = sub.add_parser("settle", help="wake-up time after release")
+    k = sub.add_parser("settle", parents=[common], help="wake-up time after release")
     k.add_argument("file")
     k.add_argument("--vector", required=True)
     k.add_argument("--release", type=float, required=True)
@@ -481,13 +483,13 @@ def _parser():
     k.add_argument("--ready")
     k.add_argument("--threshold", type=float)
 
-    k = sub.add_parser("zin", help="peak input impedance")
+    k = sub.add_parser("zin", parents=[common], help="peak input impedance")
     k.add_argument("file")
     k.add_argument("--vector", required=True)
     k.add_argument("--fmin", type=float, required=True)
     k.add_argument("--fmax", type=float, required=True)
 
-    k = sub.add_parser("loop", help="phase margin of a loop gain")
+    k = sub.add_parser("loop", parents=[common], help="phase margin of a loop gain")
     k.add_argument("file")
     k.add_argument("--vector", required=True)
     return p
@@ -524,15 +526,6 @@ def run(args):
 
 def main(argv=None):
     parser = _parser()
-    argv = sys.argv[1:] if argv is None else list(argv)
-    # --suffix may stand after the kind's own arguments
-    suffix = ""
-    if "--suffix" in argv:
-        at = argv.index("--suffix")
-        if at + 1 >= len(argv):
-            parser.error("--suffix takes a value")
-        suffix = argv[at + 1]
-        del argv[at:at + 2]
     args = parser.parse_args(argv)
     if args.kind == "contributors":
         try:
@@ -553,7 +546,7 @@ def main(argv=None):
         print(f"measure: {args.kind}: {err}", file=sys.stderr)
         return 1
     for name, value in figures.items():
-        print(f"{name}{suffix} = {value:.8g}")
+        print(f"{name}{args.suffix} = {value:.8g}")
     return 0
 
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Write the the .control lines that give the smallest vds - vdsat in the core."""
+"""Write the .control lines that give the smallest vds - vdsat in the core."""
 
 import re
 import sys
@@ -7,21 +7,26 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 
-# cfta instances and the cell behind each
-INSTANCES = {"xbias": "cfta_bias", "xfol": "cfta_follower", "xgm1": "cfta_gm", "xgm2": "cfta_gm"}
-
 # Switches and the vref replica's triode device work out of saturation by design.
 NOT_SATURATED = {"bias_en", "bias_en_b", "clamp", "vdd"}
 TRIODE = {("cfta_bias", "xmnt")}
 
 
-def devices(cell):
+def body(cell):
     text = (ROOT / "spice" / f"{cell}.spice").read_text()
-    body = re.search(rf"(?ms)^\.subckt {cell}\b.*?^\.ends", text)
-    if not body:
+    found = re.search(rf"(?ms)^\.subckt {cell}\b.*?^\.ends", text)
+    if not found:
         sys.exit(f"saturation_list: no subcircuit {cell}")
-    for line in body[0].split("\n"):
-        words = line.split()
+    return [line.split() for line in found[0].split("\n")]
+
+
+def instances():
+    """The blocks of the cfta core, as (instance, cell)."""
+    return [(words[0], words[-1]) for words in body("cfta") if words and words[0].lower().startswith("x")]
+
+
+def devices(cell):
+    for words in body(cell):
         if len(words) > 5 and re.fullmatch(r"sky130_fd_pr__[np]fet_01v8", words[5]):
             name, gate = words[0], words[2]
             if gate not in NOT_SATURATED and (cell, name) not in TRIODE:
@@ -35,7 +40,7 @@ def main():
              "* Leaves satmin, the smallest vds - vdsat in V, and names its device.",
              "let satmin = 10"]
     count = 0
-    for instance, cell in INSTANCES.items():
+    for instance, cell in instances():
         for name, model in devices(cell):
             probe = f"@m.xdut.xcore.{instance}.{name}.m{model}"
             lines.append(f"let sat{count} = abs({probe}[vds]) - abs({probe}[vdsat])")

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Write the .ic lines that start the transistor-level sequencer in its ready state."""
 
-import re
 import sys
 from pathlib import Path
 

@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 
 # Switches and the vref replica's triode device work out of saturation by design.
 NOT_SATURATED = {"bias_en", "bias_en_b", "clamp", "vdd"}
-TRIODE = {("cfta_bias", "xmnt")}
+TRIODE = {("cfta_vref", "xmnt")}
 
 
 def body(cell):

@@ -2,7 +2,7 @@
 
 * ibias1 sets gm1; ibias2 sets gm2, the follower, the cascode gates and vref.
 * Units: NMOS finger w=7 l=4 and PMOS finger w=7.5 l=2, each 5 uA.
-.subckt cfta_bias vdd vss ibias1 ibias2 bias_en bias_en_b vbp1 vbn1 vbp2 vbn2 vbpc vbnc vref
+.subckt cfta_bias vdd vss ibias1 ibias2 bias_en bias_en_b vbp1 vbn1 vbp2 vbn2 vbpc vbnc
 
 * tuning current inputs, never cut
 xmi1 ibias1 ibias1 si1 vss sky130_fd_pr__nfet_01v8 w=14 l=4 nf=2 ad=4.06 as=4.06 pd=29.2 ps=29.2
@@ -53,16 +53,7 @@ xmpnc vbnc vbp2 vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=2 ad=2.18 as=2.18 pd=15.
 xmncd vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmncu vbnc bias_en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* vref: pair replica at the pair's density over a triode device that stands in for the tail, 10 uA
-xmpr vref vbp2 vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=2 nf=2 ad=4.35 as=4.35 pd=31.2 ps=31.2
-xmnr vref vref tr vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=2 ad=2.9 as=2.9 pd=20.6 ps=20.6
-xmnt tr vref vss vss sky130_fd_pr__nfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* decoupling, keeps the pair tails from dragging vref: 2.4 deg of phase at 2 MHz without it
-xcref vref vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40
-xmnru vref bias_en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-
 * wire loads
 cw1 vbp1 vss 20f
 cw2 vbp2 vss 40f
-cw3 vref vss 30f
 .ends cfta_bias

@@ -52,3 +52,70 @@ The largest contributors at 1 MHz are now the f sink's own diode and copy (13.5 
 **Wake 5.3 us after the sources grew.** vbp2 carries the follower's wide sources and slewed for 2.5 us from its 5 uA diode. Fix: the vbp2 diode runs at 20 uA and vbp1 at 10 uA. Wake 4.5 us.
 
 **READY before the output settled at 1 MHz tuning.** With the tuning currents at 0.372 of nominal the output settles about 8 us after release, while ready rose 4.9 us after release. Fix: N_SETTLE = 112 (from 44), taken from the wake_1mhz bench; the row ready_after_settle_1mhz now guards it.
+
+## Plan after the first cut
+
+This section is the plan for the second cut. It changes the follower, the gm cells, the bias structure and the clamp scheme, so it was written before any of those blocks changed.
+
+### Noise budget of the first cut
+
+From the noise bench's deck at tt (schematic), with `noise v(hout) isig dec 20 10k 2meg 1` and `print all` for the integrated figures and one-point runs at 10 kHz, 100 kHz and 1 MHz for the densities. Each block's share is the root sum of squares of its devices. The 2 kOhm source gives 3.9 nA of the total.
+
+| block | 10 kHz (pA/rtHz) | 100 kHz | 1 MHz | 10 kHz to 2 MHz (nA rms) |
+|---|---|---|---|---|
+| cfta_follower | 63.1 | 29.2 | 20.1 | 29.6 |
+| cfta_bias | 35.4 | 17.8 | 12.9 | 18.6 |
+| cfta_gm, gm1 | 46.2 | 18.1 | 8.3 | 14.9 |
+| cfta_gm, gm2 | 46.2 | 18.1 | 8.6 | 14.9 |
+| total with the source | 97.5 | 42.9 | 26.8 | 41.0 |
+
+The kit's nfet_01v8 gives about 23 pA/rtHz of flicker current at 10 kHz for 10 uA at l = 1, and this scales as sqrt(I)/L at any width and overdrive (xmdf at 10 uA and l=1 gives 23, xmfd at 40 uA and l=4 gives 12 before its 1:3 copy). pfet_01v8 gives about 4.4 times less at the same current and length. A flicker density X at 10 kHz, flat to the output, integrates to about 230 X over 10 kHz to 2 MHz.
+
+### Budget of the second cut
+
+The row needs at most 14 nA rms (5 uA peak against 48 dB). The source takes 3.9 nA, so the circuit may take 13.4 nA. We plan 8.5 nA at tt, which leaves about 2 dB for the corners:
+
+| source | plan (nA rms, 10 kHz to 2 MHz) |
+|---|---|
+| regulation amplifier, through the source's 0.5 mS | 4 |
+| follower standing current (f sink, its reference, d source) | 4 |
+| follower fold diode and the zc2 copy | 3 |
+| gm1 (ilp and f outputs, tail, fold sources) | 4 |
+| gm2 (f and z1 outputs, tail, fold sources) | 3 |
+| bias diodes (copied up into the sources) | 2 |
+| total, circuit only | 8.4 |
+| with the source | 9.3 (DR 51.6 dB) |
+
+### Follower
+
+The standing current at f falls from 120 uA to about 50 uA, and Zin comes from the regulation loop. |Zin| under 50 Ohm at 4 MHz needs gm_cg |A(4 MHz)| of at least 20 mS, and the crossover must stay below the f-node pole near (gm_cg + 0.5 mS) / (2 pi C_f). With C_f near 2.8 pF this needs gm_cg of at least 1.1 mS, which the common-gate device gives at 45 to 50 uA in weak inversion. Its width falls with the current, which cuts the regulation node's capacitance and lets the amplifier's unity-gain frequency rise at the same current.
+
+- The f sink has no cascode, since f sits at tens of ohms. It runs at l = 8 with about 0.3 V of overdrive from a 1:1 reference diode of the same size (no ratio copies into f).
+- The d source is PMOS at l = 4, 60 uA (the sink plus 10 uA of fold current), from a 1:1 reference as well.
+- The regulation amplifier's input is an NMOS gate of at least 100 um^2 (about 35 nV/rtHz at 10 kHz, 4 nA through the source), run at 20 uA in weak inversion; its PMOS load is long so that its noise, referred to the input, stays below the input device's.
+- The fold diode and its three copies run at l = 2.5 with about 0.4 V of overdrive. That keeps the mirror pole above 100 MHz (under 1.2 degrees at 2 MHz) with 9 pA/rtHz of flicker per device at 10 uA.
+
+### gm cells
+
+Each output is taken straight from its side of the folded pair through the fold cascode, in place of an NMOS diode and copy. Each output then carries one PMOS fold source and one cascoded NMOS sink at l = 4 (sinking the fold current less half the tail), which halves the devices in the signal path and removes the mirror poles that added about 1 degree each at 2 MHz. The pairs stay in moderate inversion, and their width is chosen so that the pair and vref keep the outputs in saturation at 3.9 times the nominal currents (4 MHz tuning). vref keeps its replica, sized so that it rises less than the z-node ceiling as the currents scale. The tails take their gates through a long triode device into a MIM capacitor, because a tail is a low-gm source.
+
+### Bias
+
+Every bias diode runs at l = 4 or more, at the current of the source it feeds where that source is on a signal node (1:1), and at most 1:4 elsewhere. The cascode gates vbpc and vbnc are unchanged in level.
+
+### Q
+
+With the mirror poles gone from the gm cells and the follower's d node lighter, the excess phase at f0 should fall below 2 degrees. A phase budget by block at 1, 2 and 4 MHz (follower current gain, each gm's transconductance and vref) is run before any correction. C1 stays two units of C2 unless that budget shows a correction that holds over the corners and the tuning range.
+
+### Wake
+
+The clamps hold z1 and z2 near their operating point, not at vss. Each clamp is an NMOS from vdd with its gate on clamp, so it pulls its z node up to vdd less a threshold with body effect (about 0.76 V at ss_cold, 1.1 V at tt, 1.3 V at ff_hot) and draws no supply current once the node has charged. This works against a rail, so it still turns on at ss_cold (R3). After release the loop slews z1 and z2 by 0.3 V or less instead of 1 V. N_BIAS and N_SETTLE are then set so that ready rises within 5 us of pd falling at nominal tuning at every corner, and after the output is within 1% at 1 MHz tuning at tt.
+
+### Current
+
+| block | current |
+|---|---|
+| bias and vref | 30 uA |
+| follower: f path 50 uA, fold 10 uA, amplifier 20 uA, copies 3 x 10 uA | 110 uA |
+| gm1 and gm2: fold sources 2 x 20 uA and tail 20 uA each | 2 x 40 uA |
+| total with the 20 uA of tuning currents | about 240 uA, 0.43 mW |

@@ -402,8 +402,12 @@ def measure_loop(f, gain):
 
 # ---------------------------------------------------------------- command line
 
-def read_contributors(path):
-    """{device: noise density} from the per-device vectors of a one-point .noise run."""
+def read_contributors(path, prefix="onoise"):
+    """{device: noise} from the per-device vectors of a .noise run.
+
+    With prefix onoise, the densities of a one-point run; with onoise_total,
+    the integrated figures of a swept run.
+    """
     try:
         text = open(path).read()
     except OSError as err:
@@ -416,12 +420,14 @@ def read_contributors(path):
         name = name.strip()
         if not sep:
             raise MeasureError(f"{path}: unparsed line '{line.strip()[:60]}'")
-        if name.startswith("onoise_"):
-            # a resistor: onoise_NAME, with _thermal and _1overf parts
-            device = name[len("onoise_"):]
+        if prefix == "onoise" and name.startswith("onoise_total"):
+            continue
+        if name.startswith(prefix + "_"):
+            # a resistor: PREFIX_NAME, with _thermal and _1overf parts
+            device = name[len(prefix) + 1:]
             if device in ("spectrum", "total") or device.endswith(("_thermal", "_1overf")):
                 continue
-        elif name.startswith("onoise."):
+        elif name.startswith(prefix + "."):
             parts = name.split(".")[1:]
             # a part after the model instance names one noise source of that device
             if len(parts) >= 2 and parts[-2].startswith("msky130"):
@@ -437,6 +443,52 @@ def read_contributors(path):
     if not found:
         raise MeasureError(f"{path}: no device noise found")
     return found
+
+
+def block_of(device):
+    """The block a noise source belongs to: a core block, a filter part or a bench part."""
+    parts = device.split(".")
+    if parts[0] == "r" and len(parts) > 1:
+        # ngspice names a resistor inside a subcircuit r.PATH
+        parts = parts[1:]
+    if parts[:2] == ["xdut", "xcore"] and len(parts) > 3:
+        return parts[2]
+    if parts[0] == "xdut":
+        return "filter"
+    return "bench"
+
+
+def noise_budget(densities, total):
+    """Each block's share: root sum of squares at each density point and integrated.
+
+    densities is a list of (label, {device: density}); total is {device: rms}.
+    Returns {block: [share at each point..., integrated share]}.
+    """
+    columns = [found for _, found in densities] + [total]
+    names = set(total)
+    for found in columns[:-1]:
+        if set(found) != names:
+            raise MeasureError("the noise runs list different devices")
+    budget = {}
+    for device in names:
+        block = block_of(device)
+        row = budget.setdefault(block, [0.0] * len(columns))
+        for i, found in enumerate(columns):
+            row[i] += found[device] ** 2
+    return {block: [math.sqrt(x) for x in row] for block, row in budget.items()}
+
+
+def budget_lines(densities, budget):
+    """Text lines of the budget, largest integrated share first, and a figure for each block."""
+    head = "noise budget " + "".join(f"{label:>10s}" for label, _ in densities) + "  10k-2M nA  block"
+    lines = [head]
+    figures = {}
+    for block, row in sorted(budget.items(), key=lambda item: -item[1][-1]):
+        cells = "".join(f"{value * 1e12:10.2f}" for value in row[:-1])
+        lines.append(f"noise budget {cells}{row[-1] * 1e9:11.2f}  {block}")
+        if block not in ("bench", "filter"):
+            figures[f"noise_{block}_na"] = row[-1] * 1e9
+    return lines, figures
 
 
 def list_contributors(found, top):
@@ -455,6 +507,12 @@ def _parser():
     k = sub.add_parser("contributors", parents=[common], help="list the largest noise sources")
     k.add_argument("file")
     k.add_argument("--top", type=int, required=True)
+
+    k = sub.add_parser("budget", parents=[common], help="noise shares of each block")
+    k.add_argument("--density", action="append", required=True, metavar="LABEL=FILE",
+                   help="one-point .noise listing (print all), pA/rtHz per device")
+    k.add_argument("--total", required=True, metavar="FILE",
+                   help="integrated .noise listing (print all), rms per device")
 
     k = sub.add_parser("ac", parents=[common], help="f0, Q and gain of H(f)")
     k.add_argument("file")
@@ -534,6 +592,23 @@ def main(argv=None):
             print(f"measure: {args.kind}: {err}", file=sys.stderr)
             return 1
         print("\n".join(lines))
+        return 0
+    if args.kind == "budget":
+        try:
+            densities = []
+            for item in args.density:
+                label, sep, path = item.partition("=")
+                if not sep or not label or not path:
+                    raise MeasureError(f"--density '{item}' is not LABEL=FILE")
+                densities.append((label, read_contributors(path)))
+            budget = noise_budget(densities, read_contributors(args.total, "onoise_total"))
+            lines, figures = budget_lines(densities, budget)
+        except MeasureError as err:
+            print(f"measure: {args.kind}: {err}", file=sys.stderr)
+            return 1
+        print("\n".join(lines))
+        for name, value in figures.items():
+            print(f"{name}{args.suffix} = {value:.8g}")
         return 0
     if args.kind == "settle" and (args.ready is None) != (args.threshold is None):
         parser.error("settle: --ready and --threshold go together")

@@ -792,3 +792,95 @@ def test_suffix_names_every_figure():
     assert code == 0
     names = [line.split(" = ")[0] for line in out.strip().split("\n")]
     assert names == ["f0_mhz_1mhz", "q_1mhz", "gain_db_1mhz"]
+
+
+# ---------------------------------------------------------------- noise budget
+
+BUDGET_POINT = """\
+frequency = 1.0000000000e+04
+onoise.m.xdut.xcore.xfol.xmb.msky130_fd_pr__nfet_01v8 = 3.0e-12
+onoise.m.xdut.xcore.xfol.xmb.msky130_fd_pr__nfet_01v8.1overf = 2.0e-12
+onoise.m.xdut.xcore.xfol.xma.msky130_fd_pr__nfet_01v8 = 4.0e-12
+onoise.m.xdut.xcore.xgm1.xmd1.msky130_fd_pr__nfet_01v8 = 12.0e-12
+onoise_rs = 1.0e-12
+onoise_rs_thermal = 1.0e-12
+onoise_r.xllp.rb = 0.0
+onoise_spectrum = 13.0e-12
+"""
+
+BUDGET_TOTAL = """\
+inoise_total = 1.0e-06
+onoise_total = 9.0e-9
+onoise_total.m.xdut.xcore.xfol.xmb.msky130_fd_pr__nfet_01v8 = 6.0e-9
+onoise_total.m.xdut.xcore.xfol.xmb.msky130_fd_pr__nfet_01v8.1overf = 5.0e-9
+onoise_total.m.xdut.xcore.xfol.xma.msky130_fd_pr__nfet_01v8 = 8.0e-9
+onoise_total.m.xdut.xcore.xgm1.xmd1.msky130_fd_pr__nfet_01v8 = 1.0e-9
+onoise_total_rs = 2.0e-9
+onoise_total_rs_thermal = 2.0e-9
+onoise_total_r.xllp.rb = 0.0
+"""
+
+
+def budget_files(tmp_path, point=BUDGET_POINT, total=BUDGET_TOTAL):
+    (tmp_path / "p.txt").write_text(point)
+    (tmp_path / "t.txt").write_text(total)
+    return ["--density", f"10k={tmp_path / 'p.txt'}", "--total", str(tmp_path / "t.txt")]
+
+
+def figures_of(out):
+    return {name: float(value) for name, _, value in
+            (line.partition(" = ") for line in out.strip().split("\n")) if _}
+
+
+def test_budget_adds_squares_by_block(tmp_path):
+    code, out, _ = cli("budget", *budget_files(tmp_path))
+    assert code == 0
+    figures = figures_of(out)
+    # xfol: sqrt(6^2 + 8^2) = 10 nA; gm1 1 nA; the source and load are bench parts
+    assert figures == pytest.approx({"noise_xfol_na": 10.0, "noise_xgm1_na": 1.0})
+    rows = [line for line in out.split("\n") if line.startswith("noise budget ") and "block" not in line]
+    assert rows[0].split()[-1] == "xfol" and rows[0].split()[2] == "5.00"
+    assert rows[1].split()[-1] == "bench" and rows[1].split()[-1 - 1] == "2.00"
+    assert rows[2].split()[-1] == "xgm1" and rows[2].split()[2] == "12.00"
+
+
+def test_budget_total_ranks_blocks_not_the_point(tmp_path):
+    # gm1 is the largest at 10 kHz but the smallest integrated: the order follows the integral
+    _, out, _ = cli("budget", *budget_files(tmp_path))
+    blocks = [line.split()[-1] for line in out.split("\n") if line.startswith("noise budget ")][1:]
+    assert blocks == ["xfol", "bench", "xgm1"]
+
+
+def test_block_of_names():
+    assert measure.block_of("xdut.xcore.xgm2.xmt") == "xgm2"
+    assert measure.block_of("r.xdut.xcore.xbias.rx") == "xbias"
+    assert measure.block_of("xdut.cw1") == "filter"
+    assert measure.block_of("rs") == "bench"
+    assert measure.block_of("r.xllp.rb") == "bench"
+
+
+def test_budget_device_lists_must_agree(tmp_path):
+    point = BUDGET_POINT.replace("xgm1.xmd1", "xgm1.xmd9")
+    code, out, err = cli("budget", *budget_files(tmp_path, point=point))
+    assert code != 0 and out == "" and "different devices" in err
+
+
+@pytest.mark.parametrize("total", ["", "onoise_total = 9e-9\n", "onoise_total_rs 2e-9\n",
+                                   BUDGET_TOTAL.replace("8.0e-9", "eight")])
+def test_budget_garbled_total_fails(tmp_path, total):
+    code, out, err = cli("budget", *budget_files(tmp_path, total=total))
+    assert code != 0 and out == "" and err
+
+
+def test_budget_missing_file_fails(tmp_path):
+    args = budget_files(tmp_path)
+    (tmp_path / "p.txt").unlink()
+    code, out, err = cli("budget", *args)
+    assert code != 0 and out == ""
+
+
+def test_budget_density_needs_a_label(tmp_path):
+    args = budget_files(tmp_path)
+    args[1] = str(tmp_path / "p.txt")
+    code, out, err = cli("budget", *args)
+    assert code != 0 and out == "" and "LABEL=FILE" in err

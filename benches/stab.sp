@@ -1,4 +1,4 @@
-saver_biquad stab: loop gain of the follower regulation, broken at the cfta ports
+saver_biquad stab: loop gain of the follower regulation, broken at the cfta ports, at nominal tuning and both tuning ends
 
 .include ../spice/saver_filter.spice
 .include source.spice
@@ -17,10 +17,22 @@ cinject regi inject 1
 vinject inject 0 dc 0 ac 1
 
 .control
-ac dec 40 10k 1g
-let t = -v(rego)/v(regi)
 set wr_singlescale
 set wr_vecnames
+ac dec 40 10k 1g
+let t = -v(rego)/v(regi)
 wrdata loop.txt t
+
+* tuning ends: the scales that put f0 at 1 MHz and 4 MHz at tt, from the tune bench
+alterparam scale = 0.372
+reset
+ac dec 40 10k 1g
+let t = -v(rego)/v(regi)
+wrdata loop_1mhz.txt t
+alterparam scale = 3.87
+reset
+ac dec 40 10k 1g
+let t = -v(rego)/v(regi)
+wrdata loop_4mhz.txt t
 .endc
 .end

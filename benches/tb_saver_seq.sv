@@ -5,8 +5,8 @@
 module tb_saver_seq;
 
   // Default parameters of saver_seq
-  localparam int N_BIAS   = 32;
-  localparam int N_SETTLE = 112;
+  localparam int N_BIAS   = 16;
+  localparam int N_SETTLE = 42;
 
   // Rising clk edges after pd falls
   localparam int E_BIAS  = 3;

@@ -13,5 +13,5 @@ xvref vdd vss vbp2 vref bias_en_b cfta_vref
 xfol vdd vss f zc1 zc2 zc3 rego regi vbp2 vbpc vbnc bias_en_b cfta_follower
 xgm1 vdd vss z1 x1p x1n vref vbp1 vbn1 vbpc vbnc cfta_gm
 xgm2 vdd vss z2 x2p x2n vref vbp2 vbn2 vbpc vbnc cfta_gm
-xclamp vss z1 z2 clamp cfta_clamp
+xclamp vdd vss z1 z2 clamp cfta_clamp
 .ends cfta

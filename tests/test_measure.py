@@ -490,6 +490,33 @@ def test_settle_ready_first_rise_after_release():
     assert fig["t_ready_us"] == pytest.approx(4.05, rel=1e-4)
 
 
+def test_settle_ready_time_known_answer():
+    t = record()
+    y = 1e-6 * wake(t, lambda x: 1 - np.exp(-x / 1e-6))
+    # High until 0.5 us after release, low, then a 100 ns rise at 5 us
+    ready = np.where(t < RELEASE + 0.5e-6, 1.8, 0.0)
+    ready = ready + np.clip((t - 5e-6) / 100e-9, 0, 1) * 1.8
+    fig = measure.measure_settle(t, y, RELEASE, 0.01, ready, 0.45)
+    # The rising edge, a quarter of the way up; the falling one would give 0.5 us
+    assert fig["t_ready_us"] == pytest.approx(3.025, rel=1e-4)
+
+
+def test_settle_ready_always_high_fails():
+    t = record()
+    y = 1e-6 * wake(t, lambda x: 1 - np.exp(-x / 1e-6))
+    with pytest.raises(measure.MeasureError, match="ready never rises"):
+        measure.measure_settle(t, y, RELEASE, 0.01, np.full(len(t), 1.8), 0.9)
+
+
+def test_settle_ready_column_missing(tmp_path):
+    t = record()
+    y = 1e-6 * wake(t, lambda x: 1 - np.exp(-x / 1e-6))
+    path = write_wrdata(tmp_path / "settle.txt", "time", t, **{"i(vout)": y})
+    err = cli_fails("settle", path, "--vector", "i(vout)", "--release", RELEASE,
+                    "--tolerance", 0.01, "--ready", "v(ready)", "--threshold", 0.9)
+    assert "no column 'v(ready)'" in err
+
+
 def test_settle_ngspice_rc():
     fig = cli_ok("settle", CASES / "ngspice_settle.txt", "--vector", "v(out)",
                  "--release", 1e-6, "--tolerance", 0.01, "--ready", "v(rdy)",

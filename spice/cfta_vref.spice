@@ -1,11 +1,23 @@
 * cfta_vref: common-mode reference of the gm pairs
 
-* Pair replica at the pair's density over a triode device that stands in for the tail, 10 uA.
+* vref is a pair device's gate over a stand-in for the tail. The stand-in is 4 NMOS units held
+* in triode by 3 units of current, so its drop follows the tail's vdsat as the tuning currents
+* scale, where the first cut's vref-gated stand-in grew with the current itself.
 .subckt cfta_vref vdd vss vbp vref bias_en_b
-xmpr vref vbp vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=2 nf=2 ad=4.35 as=4.35 pd=31.2 ps=31.2
-xmnr vref vref tr vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=2 ad=2.9 as=2.9 pd=20.6 ps=20.6
-xmnt tr vref vss vss sky130_fd_pr__nfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* decoupling, keeps the pair tails from dragging vref: 2.4 deg of phase at 2 MHz without it
+
+* local vbn, 1 unit
+xmpn vbnr vbp vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=2 ad=2.18 as=2.18 pd=15.58 ps=15.58
+xmnd vbnr vbnr vss vss sky130_fd_pr__nfet_01v8 w=7 l=4 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xmndu vbnr bias_en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* replica, 3 PMOS units, 15 uA
+xmpr vref vbp vdd vdd sky130_fd_pr__pfet_01v8 w=22.5 l=2 nf=3 ad=6.53 as=6.53 pd=45.58 ps=45.58
+* pair device at 5 times the pair's density, for 0.22 V on the tail at nominal tuning
+xmnr vref vref tr vss sky130_fd_pr__nfet_01v8 w=5 l=3.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* tail stand-in, 4 units on local vbn, triode
+xmnt tr vbnr vss vss sky130_fd_pr__nfet_01v8 w=28 l=4 nf=4 ad=8.12 as=8.12 pd=56.58 ps=56.58
+
+* decoupling, keeps the pair tails from dragging vref
 xcref vref vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 xmnru vref bias_en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 

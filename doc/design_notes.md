@@ -1,6 +1,6 @@
 # saver-biquad design notes
 
-Each entry is a failure met while bringing up the first cut at typical, with its cause and fix.
+Each entry is a failure met while bringing up the filter, with its cause and fix. The first sections cover the first cut at typical, then comes the plan for the second cut and what the second cut met.
 Figures are from `signoff sim` runs of the schematic at tt unless stated.
 
 ## Bias and mirrors
@@ -119,3 +119,40 @@ The clamps hold z1 and z2 near their operating point, not at vss. Each clamp is 
 | follower: f path 50 uA, fold 10 uA, amplifier 20 uA, copies 3 x 10 uA | 110 uA |
 | gm1 and gm2: fold sources 2 x 20 uA and tail 20 uA each | 2 x 40 uA |
 | total with the 20 uA of tuning currents | about 240 uA, 0.43 mW |
+
+## Second cut: failures met
+
+### Follower
+
+**Phase margin 20.6 degrees with the large amplifier gate.** The 200 um^2 input gate pulled the f-node pole below the 90 MHz crossover. Fix: the amplifier input at w=120 l=1, and a zero in series with the compensation capacitor.
+
+**Zin 78 Ohm and a loop gain of 13 at ss_cold.** The regulation node sat at f plus the common-gate Vgs with body effect, 1.45 V, which left the amplifier's PMOS load 0.16 V. Fix: the common-gate device at l=0.15 (50 mV less Vgs) and the amplifier at 40 uA on eight load units. The node now sits at 1.40 V and Zin is 35.5 Ohm there.
+
+**Common-gate device at l=1: Zin 79 to 156 Ohm.** Its gate capacitance on the regulation node cut the loop gain at 4 MHz. Fix: l=0.15.
+
+**Compensation resistor as a PMOS in triode: phase margin 29 degrees at ff_hot, 67 at ss_cold.** Its resistance followed the regulation node and the threshold. Fix: an NMOS in triode on bias_en at the capacitor's ground side (54 to 60 degrees), then the zero made from a 10 uA diode's 1/gm, so that it tracks the tuning currents: 53.6 degrees at 3.9 times nominal, 77.6 at 0.37.
+
+**Fold mirror at l=2.5: q_1mhz 0.790.** The mirror pole fell to about 55 MHz, not above 100 MHz as planned, because of four gates and about 40 fF of wiring on nd. Fix: w=1 l=1.25, -1.68 degrees at 2 MHz and q_1mhz 0.770.
+
+**vbpc's sink 27 mV out of saturation at ss_cold (first cut too).** vbpc falls to 0.097 V there, while a sink at unit density needs 0.124 V. Fix: the sink takes its gate from its own weak-inversion diode (vdsat 56 mV).
+
+**4 MHz tuning collapsed (f0 peaked at 3.79 MHz, -15.8 dB).** The d source went into triode above 3.9 times the nominal currents and the fold stopped carrying signal. Fix: the d source, its feed and reference twice as wide.
+
+### gm cells and vref
+
+**Tail in triode with the first replica.** A replica at the pair's density over a 2/3 triode stand-in left the tail 0.14 V against a vdsat of 0.143 V. Fix: the replica device at five times the pair's density and a 3/4 current ratio.
+
+**3.2 uA output offset at ilp.** The tail and sinks sat barely in saturation, 3.7% below their diode. Fix: a local PMOS cascode gate (vbpl) puts the fold sources into a matching soft saturation, and the sink cascodes are wider. The offset is 0.34, 0.10 and 0.61 uA at tt, ss_cold and ff_hot.
+
+**Sink cascodes in triode at 4 MHz tuning.** vbnc rises from 1.10 to 1.59 V with the currents. Fix: the sink cascodes take vref as their gate.
+
+**Output ceiling of 1.155 V at 4 MHz tuning.** The PMOS output cascodes on vbpc cap the output at vbpc plus a threshold. Fix: the local vbpl gate lifts it to about 1.30 V.
+
+**Tail filtered through a triode device: gm share up from 7 to 19.6 nA.** The 320 kOhm device's own thermal noise (about 73 nV/rtHz) is larger than the diode noise it filters, and the wake leaves room for no more than about 0.3 us of time constant. Not used.
+
+### Wake
+
+**Output settled exactly when the clamps opened.** With N_BIAS = 32, the wake was 2.14 us at tt, set by the clamp release, because a clamp's subthreshold current into z2 shows at the output one to one while it is on. Fix: N_BIAS = 16, so the clamps open while the loop is still settling from bias-up.
+
+**Clamp level after a long power-down.** Each z node creeps up until the clamp's subthreshold current meets the node's leakage: 1.26 V at ss_cold to 1.41 V at ff_hot with w=0.42 l=4, at most 0.28 V above the operating point. Without a clamp the nodes drift to 0.06 V at ff_hot. A scratch run starting from these levels woke at 1 MHz tuning in 3.25 us, and N_SETTLE = 42 keeps ready 0.5 us after that. No row covers this long power-down case yet.
+

@@ -34,9 +34,9 @@ those of ``signoff run`` in CI.
    * - R3
      - no switch passes mid-rail at ss_cold, so a clamp to vref leaks
      - serious
-     - every power-down switch against a rail; clamps hold z1 and z2 at vss
+     - every power-down switch against a rail; the clamps are NMOS followers from vdd (second cut, V4)
      - wake and pd_current at ss_cold
-     - built; wake 4.5 us, 2.4 nA in power-down at tt
+     - built; wake 1.33 us and 6 nA in power-down at ss_cold
    * - R4
      - f at 0.8 V needs a common-gate gate of 1.59 V at ss_cold
      - serious
@@ -88,9 +88,9 @@ those of ``signoff run`` in CI.
    * - R12
      - a 15 uA vref branch slews 10 pF for over 1 us
      - minor
-     - clamps to vss; counts from the wake benches
+     - clamps near the operating point; counts from the wake benches
      - wake, wake_1mhz
-     - built
+     - built; the clamps open 1 us after bias_en rises
    * - R13
      - f0 at the crossings reaches 1.5 and 2.65 MHz
      - minor

@@ -5,8 +5,8 @@ saver_biquad follower_phase: current gain and phase of the follower, f to zc2
 .include load.spice
 .param vdd=1.8
 
-xbias vdd 0 ibias1 ibias2 bias_en bias_en_b vbp1 vbn1 vbp2 vbn2 vbpc vbnc vbpf cfta_bias
-xfol vdd 0 f zc1 zc2 zc3 reg reg vbp2 vbpf vbpc vbnc bias_en bias_en_b cfta_follower
+xbias vdd 0 ibias1 ibias2 bias_en bias_en_b vbp1 vbn1 vbp2 vbn2 vbpc vbnc vbpf vbncf cfta_bias
+xfol vdd 0 f zc1 zc2 zc3 reg reg vbp2 vbpf vbpc vbncf bias_en bias_en_b cfta_follower
 vdd vdd 0 {vdd}
 vbias_en bias_en 0 {vdd}
 vbias_en_b bias_en_b 0 0

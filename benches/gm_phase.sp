@@ -4,7 +4,7 @@ saver_biquad gm_phase: transconductance and phase of one gm cell, z driven about
 .param vdd=1.8
 
 * one gm cell on the gm2 lines, with its own bias and vref
-xbias vdd 0 ibias1 ibias2 bias_en bias_en_b vbp1 vbn1 vbp2 vbn2 vbpc vbnc vbpf cfta_bias
+xbias vdd 0 ibias1 ibias2 bias_en bias_en_b vbp1 vbn1 vbp2 vbn2 vbpc vbnc vbpf vbncf cfta_bias
 xvref vdd 0 vbp2 vref bias_en_b cfta_vref
 xgm vdd 0 z xp xn vref vbp2 vbn2 vbpc vbnc cfta_gm
 vdd vdd 0 {vdd}

@@ -1,8 +1,8 @@
 * bench_load: the next stage's follower input, on its own supply and bias current
 
 .subckt bench_load in vddl
-xbias vddl 0 ibias ibias bon boff vbp1 vbn1 vbp2 vbn2 vbpc vbnc vbpf cfta_bias
-xfol vddl 0 in zc1 zc2 zc3 reg reg vbp2 vbpf vbpc vbnc bon boff cfta_follower
+xbias vddl 0 ibias ibias bon boff vbp1 vbn1 vbp2 vbn2 vbpc vbnc vbpf vbncf cfta_bias
+xfol vddl 0 in zc1 zc2 zc3 reg reg vbp2 vbpf vbpc vbncf bon boff cfta_follower
 ib vddl ibias 10u
 rb vddl ibias 10meg
 von bon 0 {vdd}

@@ -6,7 +6,7 @@ module tb_saver_seq;
 
   // Default parameters of saver_seq
   localparam int N_BIAS   = 16;
-  localparam int N_SETTLE = 42;
+  localparam int N_SETTLE = 50;
 
   // Rising clk edges after pd falls
   localparam int E_BIAS  = 3;

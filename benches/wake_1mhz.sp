@@ -4,7 +4,7 @@ saver_biquad wake_1mhz: the wake with f0 tuned to 1 MHz, where the bias and the 
 .param vdd=1.8
 .param tpd=1u tpdlen=5u
 * tuning scale that puts f0 at 1 MHz at tt, from the tune bench
-.param scale=0.372
+.param scale=0.387
 isig 0 src dc 2u
 
 .control

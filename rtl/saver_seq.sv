@@ -4,11 +4,10 @@
 // edge 3, clamp falls on edge 3 + N_BIAS and ready rises on edge 3 + N_BIAS + N_SETTLE.
 // pd resets every register asynchronously and holds the clock off at the pin.
 // Counts from the wake benches: the clamps open once the bias is up at nominal tuning, and
-// ready rises 3.8 us after pd falls: 0.5 us after the output settles at 1 MHz tuning when
-// z1 and z2 start from their long power-down level, 1 us after it in the wake_1mhz bench.
+// ready rises 4.3 us after pd falls, 0.4 us after the output settles at 1 MHz tuning.
 module saver_seq #(
   parameter int N_BIAS   = 16,
-  parameter int N_SETTLE = 42
+  parameter int N_SETTLE = 50
 ) (
   input  logic clk,
   input  logic pd,

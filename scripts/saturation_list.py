@@ -7,9 +7,11 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 
-# Switches and the vref replica's triode device work out of saturation by design.
+# Switches, the vref replica's triode device, the triode halves of the self-cascode
+# cascode-gate diodes and the follower's wake timer work out of saturation by design.
 NOT_SATURATED = {"bias_en", "bias_en_b", "clamp", "vdd"}
-TRIODE = {("cfta_vref", "xmnt")}
+TRIODE = {("cfta_vref", "xmnt"), ("cfta_bias", "xmpct"), ("cfta_bias", "xmnct"), ("cfta_bias", "xmnft"),
+          ("cfta_follower", "xmas"), ("cfta_follower", "xmbd")}
 
 
 def body(cell):

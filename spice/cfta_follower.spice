@@ -1,6 +1,6 @@
 * cfta_follower: regulated common-gate current follower with three cascoded copies
 
-* Each copy sources -If, where If is the current into f.
+* Each copy sources -If, where If is the current into f. vbnc is cfta_bias's vbncf.
 * The d source and the f sink both follow vbpf, the d source directly and the f sink through
 * a 1:1 PMOS feed and NMOS reference, so the noise of vbpf and of everything ahead of it
 * reaches the fold twice with opposite signs and cancels. What is left of the 50 uA path is
@@ -13,39 +13,67 @@
 xmcg d regi f vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=8 ad=14.5 as=14.5 pd=102.9 ps=102.9
 
 * f sink, 50 uA, long for flicker; no cascode, f sits at tens of ohms
-xmb f vbnf vss vss sky130_fd_pr__nfet_01v8 w=20 l=8 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
+* w=40 for 4x tuning: at w=20 the sink and, through vbnf, the feed cascode left saturation.
+xmb f vbnf vss vss sky130_fd_pr__nfet_01v8 w=40 l=8 nf=4 ad=11.6 as=11.6 pd=81.16 ps=81.16
 * its 1:1 reference
-xmbr vbnf vbnf vss vss sky130_fd_pr__nfet_01v8 w=20 l=8 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
+xmbr vbnf vbnf vss vss sky130_fd_pr__nfet_01v8 w=40 l=8 nf=4 ad=11.6 as=11.6 pd=81.16 ps=81.16
 * reference feed, 1:1 of the d source
-xmpn pn vbpf vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=4 nf=20 ad=19.14 as=19.14 pd=138.38 ps=138.38
+xmpn pn vbpf vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=2 nf=10 ad=9.57 as=9.57 pd=69.19 ps=69.19
 * feed cascode: five fold cascodes at five times the current, so pn sits at d
 xmpnc vbnf vbpc pn vdd sky130_fd_pr__pfet_01v8 w=75 l=0.5 nf=5 ad=13.05 as=13.05 pd=90.87 ps=90.87
 xmbu vbnf bias_en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * vbpf diode, 10 uA from cfta_bias; cascoded like the d source
 * The 1:5 ratio costs no noise: the diode's noise cancels in the fold like the line's.
-xmpr pr vbpf vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=4 nf=4 ad=5.22 as=5.22 pd=37.74 ps=37.74
+xmpr pr vbpf vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=2 nf=2 ad=2.61 as=2.61 pd=18.87 ps=18.87
 xmprc vbpf vbpc pr vdd sky130_fd_pr__pfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
 
-* d source, 50 uA, l=4; wide, so that it stays saturated at 3.9 times the tuning currents
-xmpf d vbpf vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=4 nf=20 ad=19.14 as=19.14 pd=138.38 ps=138.38
+* d source, 50 uA, l=2: half the drain area on d of l=4, 0.6 degrees less at 4 MHz
+xmpf d vbpf vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=2 nf=10 ad=9.57 as=9.57 pd=69.19 ps=69.19
 * fold current, 10 uA
 * Same device and line as the copy sources, so the noise of vbp cancels at each zc.
 xmpq d vbp vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=2 nf=2 ad=4.35 as=4.35 pd=31.16 ps=31.16
 
-* fold cascode
+* fold cascode, narrow for the least capacitance on d
 xmpc nd vbpc d vdd sky130_fd_pr__pfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
 * fold diode, cascoded like its copies
 * l=1.25 keeps the follower's phase at 2 MHz at the first cut's 1.6 degrees; at l=2.5 the
-* four gates put the mirror pole near 55 MHz and the phase at 2.9 degrees.
-xmdf sdf nd vss vss sky130_fd_pr__nfet_01v8 w=1 l=1.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmdfc nd vbnc sdf vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* four gates put the mirror pole near 55 MHz and the phase at 2.9 degrees. w=2.5 for 4x tuning:
+* at w=1 nd rose to 1.26 V and left the fold cascode in triode.
+xmdf sdf nd vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=1.25 ad=0.725 as=0.725 pd=5.58 ps=5.58
+* cascode, wide for a low vdsat at 4x tuning
+xmdfc nd vbnc sdf vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
 
 * regulation amplifier, 120 um^2 input in weak inversion at 40 uA
 * Its thermal noise reaches the output through the source's 0.5 mS: 7.9 nA at 20 uA, 6 nA at 40 uA.
 xma rego f vss vss sky130_fd_pr__nfet_01v8 w=120 l=1 nf=12 ad=20.3 as=20.3 pd=144.06 ps=144.06
-* plain load, 8 units
-xmap rego vbp vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=2 nf=8 ad=10.875 as=10.875 pd=77.9 ps=77.9
+* load, 8 units, on vbpa: vbp filtered
+* Any ibias2-derived line carries the 10 uA diode's relative noise, and a load noise current
+* moves f by In/gm(xma) into the source's 0.5 mS; the filter keeps that out of the band.
+xmap rego vbpa vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=2 nf=8 ad=10.875 as=10.875 pd=77.9 ps=77.9
+* vbpa filter: four NMOS in triode, 1.4 MOhm in all, into 5 pF to vdd; corner near 23 kHz
+* Keep w=0.5: at w=0.42 l=20 the kit's ss model bin has a negative pclm and ngspice stops.
+* The resistors' own noise falls as the capacitor grows, 2.9 nA at 10 pF and 1.6 nA at 20 pF,
+* but vbp must charge it on wake: with vbp2 at 20 uA the output settled 4.6 us after pd fell at
+* 1 MHz tuning with 10 pF, and 3.9 us with 5 pF.
+* NMOS with the gate on bias_en: a PMOS there sits below threshold at vbp's level and
+* leaves vbpa on junction leakage. The MIM goes to vdd so the load's vgs holds on supply steps.
+xmra vbp bias_en vra vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmrb vra bias_en vrb vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmrc vrb bias_en vrc vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmrd vrc bias_en vbpa vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xca vbpa vdd sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+* Bypass the filter for about 2 us after bias_en rises, so that vbpa settles with vbp.
+* A held error in vbpa moves f, and the DC block returns that step through the source's
+* 2 kOhm for milliseconds: with the bypass on clamp (1 us) vbp could not charge the 20 pF in
+* time and the output settled 7.8 uA off. The timer is byp, precharged in power-down and
+* pulled down by a 0.5 uA copy of the f sink, so it stretches with the tuning currents.
+xmas vbp byp vbpa vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmbp byp bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmbd byp vbnf vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xcb byp vss sky130_fd_pr__cap_mim_m3_1 w=24 l=24
+* pd pull-up, long for low off current
+xmapu vbpa bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * compensation: 0.39 pF in series with a 10 uA diode
 * The diode's 1/gm puts a zero near the f-node pole; it tracks the tuning currents, so the
 * loop holds its phase margin from 0.37 to 3.9 times the nominal currents.
@@ -55,20 +83,21 @@ xmzp cz vbp vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=2 nf=2 ad=4.35 as=4.35 pd=31.
 xmau rego bias_en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * copy 1
-xm1n s1 nd vss vss sky130_fd_pr__nfet_01v8 w=1 l=1.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm1c zc1 vbnc s1 vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm1n s1 nd vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=1.25 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm1c zc1 vbnc s1 vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
 xm1p p1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=2 nf=2 ad=4.35 as=4.35 pd=31.16 ps=31.16
 xm1q zc1 vbpc p1 vdd sky130_fd_pr__pfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
 
 * copy 2
-xm2n s2 nd vss vss sky130_fd_pr__nfet_01v8 w=1 l=1.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm2c zc2 vbnc s2 vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm2n s2 nd vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=1.25 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm2c zc2 vbnc s2 vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
 xm2p p2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=2 nf=2 ad=4.35 as=4.35 pd=31.16 ps=31.16
-xm2q zc2 vbpc p2 vdd sky130_fd_pr__pfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
+* wide: zc2 sits at z2, near vref, 1.3 V at 4x tuning
+xm2q zc2 vbpc p2 vdd sky130_fd_pr__pfet_01v8 w=30 l=0.5 ad=8.7 as=8.7 pd=61.16 ps=61.16
 
 * copy 3
-xm3n s3 nd vss vss sky130_fd_pr__nfet_01v8 w=1 l=1.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm3c zc3 vbnc s3 vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm3n s3 nd vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=1.25 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm3c zc3 vbnc s3 vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
 xm3p p3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=2 nf=2 ad=4.35 as=4.35 pd=31.16 ps=31.16
 xm3q zc3 vbpc p3 vdd sky130_fd_pr__pfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
 

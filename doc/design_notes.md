@@ -156,3 +156,30 @@ The clamps hold z1 and z2 near their operating point, not at vss. Each clamp is 
 
 **Clamp level after a long power-down.** Each z node creeps up until the clamp's subthreshold current meets the node's leakage: 1.26 V at ss_cold to 1.41 V at ff_hot with w=0.42 l=4, at most 0.28 V above the operating point. Without a clamp the nodes drift to 0.06 V at ff_hot. A scratch run starting from these levels woke at 1 MHz tuning in 3.25 us, and N_SETTLE = 42 keeps ready 0.5 us after that. No row covers this long power-down case yet.
 
+### gm cells, second round
+
+**Fault on the tail mirror unbalanced gm2 instead of moving Q.** With the fold sources on vbp and the tail and sinks on vbn, a vbn2 diode drawn at twice its width halved the tail and sinks but not the fold sources, each gm2 output carried +10 uA and the filter stopped filtering. Cause: the cell's currents came from two lines. Fix: every standing current of a gm cell copies its own vbn line; the fold sources copy a local PMOS diode fed by four vbn units. The same fault now puts Q at 0.92, and the vbn line's noise cancels at the outputs (cfta_bias's share fell from 27 to under 3 nA).
+
+**Local fold line at one unit was as noisy as the old vbn line.** Its noise is common to both outputs of a cell and reaches ilp twice. Fix: the line runs 1:1 with each fold source, 20 uA.
+
+**THD of -37.5 dB with the local fold line.** The feed's drain sat 0.35 V above the tail's, so the feed and the tail copied vbn differently, the outputs carried 0.4 uA of offset and gm1's pair split 11/8.5 uA. Fix: xmfm, gated by vref, holds the feed's drain near the tail's; at w=208, THD is -41.8 dB at tt.
+
+**xmfm left saturation at 4 MHz tuning.** Its margin is about vbpf - vref + Vth at any width. Fix: the fold sources and the local diode twice as wide, which raises vbpf.
+
+**Q rose from 0.76 to 0.86 as vref came down.** The tail's output resistance raises xn's transconductance above xp's. Fix: a 0.9 pF MIM on each tail node gives xn a phase lead that holds over the tuning range, and a wider pair restores f0.
+
+**Sinks at 2.5 uA gave THD of +4 dB.** An output must sink the 5 uA signal peak. Fix: the sinks stay at 10 uA.
+
+**vbn diode cascodes on vbnc in triode at 4 MHz tuning (-70 mV).** Fix: plain vbn diodes, two fingers w=7 l=4 for 5 uA (lower overdrive, more tail headroom).
+
+### Follower, second round
+
+**A PMOS filter resistor on the amplifier's load line did nothing.** With its gate at 0 and its well at vdd it sat below threshold at vbp's level (0.585 V), vbpa was left on junction leakage 0.19 V off, and Zin rose to 608 Ohm. Fix: NMOS devices in triode with their gates on bias_en.
+
+**A filter bypass timed by clamp (1 us) broke the wake.** vbp could not charge 20 pF in that time, vbpa stayed 110 mV high, f moved 42 mV and the output settled at 9.7 uA for a 2 uA input. The wake row still read 1.48 us, because it measures against the final value. Fix: a self-timed bypass of about 2 us after bias_en rises, 10 pF, and the vbp2 diode at 40 uA; wake_start is now 1 to 8 uV.
+
+**ss_cold operating point failed on every bench.** The kit's ss bin for an nfet of w=0.42 l=20 has a negative pclm and ngspice stops. Fix: w=0.5.
+
+**Lowering vbnc for the follower left the vbn diode cascodes 36 mV from triode.** Fix: the follower has its own cascode gate line, vbncf.
+
+**Wider fold mirror moved the follower's phase at 4 MHz to -4.1 degrees.** Fix: the d source, its feed and the vbpf diode at l=2 (half the drain area on d), -3.4 degrees.

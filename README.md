@@ -20,28 +20,34 @@ saver-biquad is a hard macro for the baseband of a low-power receiver on SKY130.
    feedback into f:  -gm1 (z1), +gm2 (z2)   +--> ilp
 ```
 
-The follower holds f near 0.65 V and copies the current into f to its three cascoded outputs. gm1 and gm2 are the same folded NMOS-pair cell at equal tuning currents, and C1 is two instances of the C2 unit, so Q = sqrt(gm1 C2 / (gm2 C1)) = 0.707 rests on a unit count and two matched transconductors, and f0 = gm / (2 pi sqrt(2) C2) tunes with the two currents scaled together.
+The follower holds f near 0.55 V and copies the current into f to its three cascoded outputs; its standing current at f is 50 uA, and its low input impedance comes from the regulation loop. gm1 and gm2 are the same folded NMOS-pair cell at equal tuning currents, and C1 is two instances of the C2 unit, so Q = sqrt(gm1 C2 / (gm2 C1)) = 0.707 rests on a unit count and two matched transconductors, and f0 = gm / (2 pi sqrt(2) C2) tunes with the two currents scaled together.
 
 ## Results
 
-Schematic simulations at tt (1.8 V, 27 C) with nominal tuning currents of 10 uA, from `signoff sim signoff/saver_biquad.toml BENCH --corner tt` on this tree. Every figure is from the schematic (no layout exists yet). The other corners and mismatch are run by `signoff run` in CI, and every row not met stands in signoff/pending with its figure.
+Schematic simulations with nominal tuning currents of 10 uA, from `signoff sim signoff/saver_biquad.toml BENCH --corner tt,ss_cold,ff_hot` of every bench on the second cut. Every figure is from the schematic (no layout exists yet). The power, dr and wake_1mhz figures at tt come from the final tree; the rest come from the run just before its last change (the vbp2 diode from 40 to 20 uA and the amplifier load's filter from 10 to 5 pF), which moved dr by 0.1 dB at tt. `signoff run` in CI repeats every row, and every row not met stands in signoff/pending with its figure.
 
-| row | limit | tt | bench |
-|---|---|---|---|
-| LP cut-off f0 | 1.90 to 2.10 MHz | 1.98 MHz | ac |
-| Q | 0.64 to 0.78 | 0.768 | ac |
-| Q, f0 tuned to 1 MHz | 0.64 to 0.78 | 0.781 (missed) | tune |
-| Q, f0 tuned to 4 MHz | 0.64 to 0.78 | 0.652, with -5.9 dB gain (out of headroom) | tune |
-| THD, 5 uA peak at 200 kHz | at most -40 dB | -42.0 dB | thd |
-| dynamic range, 10 kHz to 2 MHz | at least 48 dB | 38.8 dB (missed) | noise |
-| input impedance, 10 kHz to 4 MHz | at most 50 Ohm | 48 Ohm | zin |
-| follower loop phase margin | at least 45 deg | 55 deg | stab |
-| wake, 2 uA DC input | at most 5 us | 4.5 us | wake |
-| power-down supply current | at most 1 uA | 0.002 uA | pd |
-| active power, tuning currents included | at most 0.8 mW | 0.74 mW | power |
-| sequencer benches (Icarus) | 0 failures | 0 | seq |
+| row | limit | tt | ss_cold | ff_hot | bench |
+|---|---|---|---|---|---|
+| LP cut-off f0 | 1.90 to 2.10 MHz (tt), 1.6 to 2.4 | 2.055 MHz | 1.990 | 2.098 | ac |
+| Q | 0.64 to 0.78 | 0.731 | 0.738 | 0.731 | ac |
+| Q over 20 mismatch samples | 0.64 to 0.78 | in range | | | ac |
+| Q, f0 tuned to 1 MHz | 0.64 to 0.78 | 0.745 | | | tune |
+| Q, f0 tuned to 4 MHz | 0.64 to 0.78 | 0.726, gain -0.25 dB | | | tune |
+| THD, 5 uA peak at 200 kHz | at most -40 dB | -41.6 dB | -40.4 | -42.1 | thd |
+| dynamic range, 10 kHz to 2 MHz | at least 48 dB | 43.3 dB (missed) | 43.7 (missed) | 43.1 (missed) | noise |
+| input impedance, 10 kHz to 4 MHz | at most 50 Ohm | 29 Ohm | 35 | 32 | zin |
+| follower loop phase margin | at least 45 deg | 61 deg | 63 | 61 | stab |
+| same, f0 tuned to 1 and 4 MHz | at least 45 deg | 75, 55 deg | | | stab |
+| wake, 2 uA DC input | at most 5 us | 1.74 us | 1.72 | 1.82 | wake |
+| pd falling to ready | at most 5 us | 4.27 us | 4.27 | 4.27 | wake |
+| power-down supply current | at most 1 uA | 0.12 uA | 0.05 | 0.15 | pd |
+| active power, tuning currents included | at most 0.8 mW | 0.789 mW | | | power |
+| smallest saturation margin in the core | at least 0 | 49 mV | 63 | 27 | ac |
+| same, f0 tuned to 1 and 4 MHz | at least 0 | 44, 11 mV | | | tune |
+| output offset on ilp, no input | no limit | -0.27 uA | -0.55 | 0.03 | ac |
+| sequencer benches (Icarus) | 0 failures | 0 | | | seq |
 
-The model, the OpenROAD flow of the sequencer and the layout of the core are not built yet.
+The model, the OpenROAD flow of the sequencer and the layout of the core are not built yet. doc/design_notes.md keeps the noise and phase budgets by block.
 
 ## Build, sign-off and tests
 
@@ -75,17 +81,18 @@ make sim BENCH=ac CORNER=tt
 | pd | in | 1 = power-down, asynchronous |
 | ready | out | 1 once the filter has settled after a wake |
 
-pd must be high while vdd rises and until vdd is in range, because pd is the sequencer's only reset. After pd falls, bias_en rises on the third clock edge, the clamps open 32 clocks later and ready rises 112 clocks after that (N_BIAS and N_SETTLE in rtl/saver_seq.sv), which covers the slowest wake met so far, f0 tuned to 1 MHz.
+pd must be high while vdd rises and until vdd is in range, because pd is the sequencer's only reset. In power-down the clamps hold z1 and z2 near their operating point (each an NMOS follower from vdd). After pd falls, bias_en rises on the third clock edge, the clamps open 16 clocks later and ready rises 50 clocks after that (N_BIAS and N_SETTLE in rtl/saver_seq.sv), 4.3 us after pd falls, which covers the slowest wake met so far, f0 tuned to 1 MHz.
 
 ## Files
 
 | path | contents |
 |---|---|
-| spice/ | cfta_bias, cfta_follower, cfta_gm, cfta_clamp, cfta (the core), saver_filter (core and capacitors), saver_biquad (top) |
+| spice/ | cfta_bias, cfta_follower, cfta_gm, cfta_vref, cfta_clamp, cfta (the core), saver_filter (core and capacitors), saver_biquad (top) |
 | rtl/saver_seq.sv | wake-up sequencer |
 | scripts/ | sequencer synthesis and its SPICE writer, bench include writers, the bench measurements |
-| benches/ | ngspice decks, their fixtures and the sequencer's Icarus bench |
+| benches/ | ngspice decks (filter benches, block benches follower_phase, gm_phase and znode for the phase budget), their fixtures and the sequencer's Icarus bench |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
+| records/ | configurations for `make mismatch` (200 samples of ac and noise at tt) and `make crossings` (the short benches at the crossings of the specified ranges), run outside CI; not run yet on the second cut |
 | tests/ | measurement tests, their cases and the planted faults |
 | doc/ | design notes and the design review table |
 

@@ -27,13 +27,15 @@ Figures are from `signoff sim` runs of the schematic at tt unless stated.
 
 ## Noise (open)
 
-DR is 38.8 dB against the 48 dB row, with 41 nA rms of output noise. The spectrum is flicker-dominated up to 1 MHz (160 pA/rtHz at 10 kHz, 33 pA/rtHz at 1 MHz before the last attempt). Three attempts are recorded:
+In the first cut DR was 38.8 dB against the 48 dB row, with 41 nA rms of output noise. The spectrum is flicker-dominated up to 1 MHz (160 pA/rtHz at 10 kHz, 33 pA/rtHz at 1 MHz before the last attempt). Three attempts are recorded:
 
 | attempt | change | noise | DR |
 |---|---|---|---|
 | 1 | first cut, all sources from half-unit bias diodes | 76 nA | 33.4 dB |
 | 2 | the f sink takes its gate from its own 40 uA diode, so the bias chain reaches f at 3x rather than 24x | 55 nA | 36.2 dB |
 | 3 | NMOS sources and bias diodes at l=4, signal mirrors at w=1 l=1 | 41 nA | 38.8 dB |
+| 4 | second cut: 50 uA at f with Zin from loop gain, gm outputs straight from the fold | 32.0 nA | 40.6 dB |
+| 5 | every gm current from its own vbn line, filtered amplifier load, follower lines that cancel in the fold | 23.2 nA | 43.4 dB |
 
 The largest contributors at 1 MHz are now the f sink's own diode and copy (13.5 and 7.2 pA/rtHz), the f sink (7.8), the regulation amplifier (7.2) and the ibias2 and vbn diodes (6 to 6.5). The 120 uA that zin needs at f flows through two current sources whose noise reaches the output one to one, so the row needs a quieter way to carry that current, not only larger devices.
 
@@ -183,3 +185,32 @@ The clamps hold z1 and z2 near their operating point, not at vss. Each clamp is 
 **Lowering vbnc for the follower left the vbn diode cascodes 36 mV from triode.** Fix: the follower has its own cascode gate line, vbncf.
 
 **Wider fold mirror moved the follower's phase at 4 MHz to -4.1 degrees.** Fix: the d source, its feed and the vbpf diode at l=2 (half the drain area on d), -3.4 degrees.
+
+## Second cut: where the noise goes
+
+From the noise bench's budget lines (`signoff sim signoff/saver_biquad.toml noise --corner tt,ss_cold,ff_hot`, schematic), integrated over 10 kHz to 2 MHz. The bench source gives 3.7 nA of each total.
+
+| block | tt (nA) | ss_cold | ff_hot |
+|---|---|---|---|
+| cfta_follower | 13.3 | 13.0 | 13.6 |
+| cfta_gm, gm1 | 12.6 | 12.0 | 13.2 |
+| cfta_gm, gm2 | 12.7 | 12.0 | 13.1 |
+| cfta_vref | 3.8 | 4.1 | 3.8 |
+| cfta_bias | 3.1 | 2.7 | 3.1 |
+| total | 23.2 | 22.2 | 23.9 |
+
+Line noise now cancels almost everywhere (cfta_bias fell from 18.5 to 3 nA), and what is left is each device's own noise. In each gm cell the local fold line (its feed about 8.8 nA, its diode 4.7) reaches both outputs alike and so reaches ilp twice. In the follower the regulation amplifier gives 5.7 nA, the fold diode and zc2 copy 5.2 nA each (flicker), the f sink and its reference 4.9 nA each. The row needs 14 nA, so every one of these has to fall by about 40% at once, within the power row (0.789 mW at tt against 0.8) and the headroom of 4 MHz tuning.
+
+## Second cut: phase budget
+
+From the block benches follower_phase, gm_phase and znode at tt (schematic), nominal currents. An ideal cell reads 0 degrees.
+
+| part | 1 MHz | 2 MHz | 4 MHz |
+|---|---|---|---|
+| follower, zc2 over iin | -0.82 | -1.66 | -3.40 |
+| gm, xp | -1.77 | -3.30 | -6.59 |
+| gm, xn (sign removed) | +0.38 | +1.23 | +3.03 |
+| z1 loss against C1 | | -0.05 | |
+| z2 loss against C2 | | +0.05 | |
+
+xp's lag moves only f0. Q follows the loop through xn and the follower, where the tail capacitor's lead on xn takes back most of the follower's lag, so Q sits at 0.72 to 0.74 over the corners and the tuning range with C1 at two units of C2.

@@ -34,7 +34,7 @@ Schematic simulations with nominal tuning currents of 10 uA, from `signoff sim s
 | Q, f0 tuned to 1 MHz | 0.64 to 0.78 | 0.745 | | | tune |
 | Q, f0 tuned to 4 MHz | 0.64 to 0.78 | 0.726, gain -0.25 dB | | | tune |
 | THD, 5 uA peak at 200 kHz | at most -40 dB | -41.6 dB | -40.4 | -42.1 | thd |
-| dynamic range, 10 kHz to 2 MHz | at least 48 dB | 43.3 dB (missed) | 43.7 (missed) | 43.1 (missed) | noise |
+| dynamic range, 10 kHz to 2 MHz | at least 48 dB | 43.3 dB (missed) | 43.6 (missed) | 42.9 (missed) | noise |
 | input impedance, 10 kHz to 4 MHz | at most 50 Ohm | 29 Ohm | 35 | 32 | zin |
 | follower loop phase margin | at least 45 deg | 61 deg | 63 | 61 | stab |
 | same, f0 tuned to 1 and 4 MHz | at least 45 deg | 75, 55 deg | | | stab |

@@ -79,8 +79,4 @@ xmnfu vbncf bias_en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0
 xmnfc vbpf ibias2 sf vss sky130_fd_pr__nfet_01v8 w=14 l=4 nf=2 ad=4.06 as=4.06 pd=29.2 ps=29.2
 xmnfx sf bias_en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmpfu vbpf bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-
-* wire loads
-cw1 vbp1 vss 20f
-cw2 vbp2 vss 40f
 .ends cfta_bias

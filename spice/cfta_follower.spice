@@ -100,9 +100,4 @@ xm3n s3 nd vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=1.25 ad=0.725 as=0.725 pd=5.5
 xm3c zc3 vbnc s3 vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
 xm3p p3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=2 nf=2 ad=4.35 as=4.35 pd=31.16 ps=31.16
 xm3q zc3 vbpc p3 vdd sky130_fd_pr__pfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
-
-* wire loads
-cw1 f vss 100f
-cw2 d vss 20f
-cw3 nd vss 10f
 .ends cfta_follower

@@ -49,9 +49,4 @@ xmbn vbpl vbn vss vss sky130_fd_pr__nfet_01v8 w=14 l=4 nf=2 ad=4.06 as=4.06 pd=2
 * Keep them at 10 uA: each output must sink the 5 uA signal peak, and at 2.5 uA THD was +4 dB.
 xmn1 xn vbn vss vss sky130_fd_pr__nfet_01v8 w=28 l=4 nf=4 ad=8.12 as=8.12 pd=56.58 ps=56.58
 xmn2 xp vbn vss vss sky130_fd_pr__nfet_01v8 w=28 l=4 nf=4 ad=8.12 as=8.12 pd=56.58 ps=56.58
-
-* wire loads
-cw1 d1 vss 5f
-cw2 d2 vss 5f
-cw3 t vss 5f
 .ends cfta_gm

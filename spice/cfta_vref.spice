@@ -23,7 +23,4 @@ xmnt tr vbnr vss vss sky130_fd_pr__nfet_01v8 w=49 l=4 nf=7 ad=14.21 as=14.21 pd=
 * decoupling, keeps the pair tails from dragging vref
 xcref vref vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 xmnru vref bias_en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-
-* wire loads
-cw1 vref vss 30f
 .ends cfta_vref

@@ -5,9 +5,9 @@ include Makefile.seq
 SIGNOFF := signoff/saver_biquad.toml
 CELLS   := $(wildcard spice/*.spice)
 
-.PHONY: all signoff test sim mismatch crossings clean
+.PHONY: all signoff test sim mismatch crossings layout layout-png clean
 
-all: $(SEQ_SPICE) build/seq_ready.spice build/saturation.inc
+all: $(SEQ_SPICE) build/seq_ready.spice build/saturation.inc build/layout/cfta.gds
 
 build/seq_ready.spice: $(SEQ_SPICE) scripts/seq_ready.py
 	python3 scripts/seq_ready.py $(SEQ_SPICE) $@ xdut.xseq
@@ -15,6 +15,22 @@ build/seq_ready.spice: $(SEQ_SPICE) scripts/seq_ready.py
 build/saturation.inc: $(CELLS) scripts/saturation_list.py
 	mkdir -p build
 	python3 scripts/saturation_list.py $@
+
+# cfta core layout, drawn by Magic's device generators
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/cfta.gds
+
+build/layout/cfta.gds: layout/cfta.tcl
+	mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/cfta.tcl < /dev/null > build/layout/magic.log 2>&1
+	@grep '^cfta:' build/layout/magic.log
+	@test -s $@ || { echo "layout: $@ not written, see build/layout/magic.log" >&2; exit 1; }
+
+# Picture for the documents; needs klayout in $(PYTHON_EXE)
+layout-png: build/layout/cfta.gds scripts/layout_png.py
+	$(or $(PYTHON_EXE),python3) scripts/layout_png.py build/layout/cfta.gds doc/cfta_layout.png
 
 signoff: all
 	signoff run $(SIGNOFF)

@@ -1,0 +1,392 @@
+# cfta: layout of the CFTA core, drawn from the kit's device generators.
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/cfta.tcl
+# Writes build/layout/cfta.gds (run from the project root).
+#
+# Floorplan, left to right: metal4 trunks of the shared nets, then the device rows.
+# Each row is one strip of NMOS (p-tap below) or PMOS (n-well, n-tap below) units, with a
+# channel of horizontal metal3 tracks above it, one per net of the row. Every source, drain
+# and gate goes up on its own metal2 stub (via1, via2) to its net's track; tracks of shared
+# nets run left to their trunk (via3). The MIM capacitors sit in a band on top, their plates
+# dropped on metal4 to a channel of their own.
+# Unit devices of one size are one cell each; units in parallel are merged by LVS.
+
+snap internal
+set um 200.0                ;# internal units per um
+
+proc u {v} { expr {int(round($v * $::um))} }
+proc R {layer x1 y1 x2 y2} {
+    box values [u $x1] [u $y1] [u $x2] [u $y2]
+    paint $layer
+}
+proc via1 {x y} {
+    # m1 and m2 long in y: stripes of l=0.15 sit 0.44 apart
+    R m1 [expr {$x-0.13}] [expr {$y-0.18}] [expr {$x+0.13}] [expr {$y+0.18}]
+    R m2 [expr {$x-0.13}] [expr {$y-0.18}] [expr {$x+0.13}] [expr {$y+0.18}]
+    R via1 [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]
+}
+proc via2 {x y} {
+    box values [u [expr {$x-0.14}]] [u [expr {$y-0.14}]] [u [expr {$x+0.14}]] [u [expr {$y+0.14}]]
+    sky130::via2_draw
+}
+proc via3 {x y} {
+    box values [u [expr {$x-0.16}]] [u [expr {$y-0.16}]] [u [expr {$x+0.16}]] [u [expr {$y+0.16}]]
+    sky130::via3_draw
+}
+
+# pitches
+set TP 0.8                  ;# track and trunk pitch
+set TW 0.4                  ;# track and trunk width
+
+# ---------------------------------------------------------------- netlist
+# A unit: {w l nf d g s}, w per finger. Even stripes are drains, odd ones sources.
+set rows {}
+set caps {}
+proc row {kind label units} { lappend ::rows [list $kind $label $units] }
+proc cap {w l top bot} { lappend ::caps [list $w $l $top $bot] }
+# n copies of one unit
+proc rep {n unit} { set r {}; for {set i 0} {$i < $n} {incr i} { lappend r $unit }; return $r }
+# units in the order of a pattern, one letter a unit
+proc pat {pattern map} {
+    set r {}
+    foreach c [split $pattern {}] { lappend r [dict get $map $c] }
+    return $r
+}
+
+# gm cell: folded NMOS pair, K = 1 or 2
+proc gm {K z xp xn vbn} {
+    set p g$K/
+    # vbn sources, nf=2 units of 5 uA: tail T, fold feed F, sinks P N, cascode bias B
+    set map [dict create \
+        D [list 7 4 2 vss vss vss] \
+        T [list 7 4 2 ${p}t $vbn vss] \
+        F [list 7 4 2 ${p}tf $vbn vss] \
+        P [list 7 4 2 $xn $vbn vss] \
+        N [list 7 4 2 $xp $vbn vss] \
+        B [list 7 4 2 ${p}vbpl $vbn vss]]
+    row n "gm$K vbn sources" [pat DTFPTFNBNFTPFTD $map]
+    # pair ABBA, fold feed cascode
+    set map [dict create \
+        D [list 6.5 2 1 vss vss vss] \
+        A [list 6.5 2 1 ${p}d1 $z ${p}t] \
+        B [list 6.5 2 1 ${p}d2 vref ${p}t]]
+    row n "gm$K pair" [concat [pat DABBAD $map] \
+        [rep 4 [list 6.5 2 8 ${p}vbpf vref ${p}tf]]]
+    # PMOS sources on the local fold line: diode F, fold sources 1 2
+    set map [dict create \
+        D [list 5 2 2 vdd vdd vdd] \
+        F [list 5 2 2 ${p}pf ${p}vbpf vdd] \
+        1 [list 5 2 2 ${p}d1 ${p}vbpf vdd] \
+        2 [list 5 2 2 ${p}d2 ${p}vbpf vdd]]
+    row p "gm$K fold sources" [concat [pat D1F22F11F22F11F22F11F22F1D $map] \
+        [list [list 7.5 0.5 8 ${p}vbpf ${p}vbpl ${p}pf] \
+              [list 7.5 0.5 4 $xn ${p}vbpl ${p}d1] \
+              [list 7.5 0.5 4 $xp ${p}vbpl ${p}d2] \
+              [list 4 2 1 ${p}vbpl ${p}vbpl vdd]]]
+    cap 21 21 ${p}t vss
+}
+
+gm 1 z1 x1p x1n vbn1
+gm 2 z2 x2p x2n vbn2
+
+# follower; its vbp is vbp2 and its vbnc is vbncf
+set map [dict create \
+    D [list 1.25 1.25 1 vss vss vss] \
+    F [list 1.25 1.25 1 f/sdf f/nd vss] \
+    1 [list 1.25 1.25 1 f/s1 f/nd vss] \
+    2 [list 1.25 1.25 1 f/s2 f/nd vss] \
+    3 [list 1.25 1.25 1 f/s3 f/nd vss]]
+row n "follower input, mirrors" [concat \
+    [rep 8 {10 0.15 1 f/d regi f}] \
+    [pat D123FF321D $map] \
+    [list {10 0.5 2 f/nd vbncf f/sdf} \
+          {10 0.5 2 zc1 vbncf f/s1} \
+          {10 0.5 2 zc2 vbncf f/s2} \
+          {10 0.5 2 zc3 vbncf f/s3} \
+          {10 1 12 rego f vss} \
+          {10 8 4 f f/vbnf vss} \
+          {10 8 4 f/vbnf f/vbnf vss}]]
+row n "follower filter, timer" [list \
+    {0.5 20 1 vbp2 bias_en f/vra} \
+    {0.5 20 1 f/vra bias_en f/vrb} \
+    {0.5 20 1 f/vrb bias_en f/vrc} \
+    {0.5 20 1 f/vrc bias_en f/vbpa} \
+    {2 0.15 1 vbp2 f/byp f/vbpa} \
+    {0.42 8 1 f/byp f/vbnf vss} \
+    {4 0.5 1 f/cz f/cz vss} \
+    {0.42 0.15 1 f/vbnf bias_en_b vss} \
+    {0.42 0.15 1 rego bias_en_b vss}]
+row p "follower sources" [list \
+    {6 2 10 f/d vbpf vdd} \
+    {7.5 2 2 f/d vbp2 vdd} \
+    {7.5 0.5 2 f/nd vbpc f/d} \
+    {6 2 10 f/pn vbpf vdd} \
+    {7.5 0.5 10 f/vbnf vbpc f/pn} \
+    {6 2 2 f/pr vbpf vdd} \
+    {7.5 0.5 2 vbpf vbpc f/pr} \
+    {7.5 2 2 f/p1 vbp2 vdd} \
+    {7.5 0.5 2 zc1 vbpc f/p1} \
+    {7.5 2 2 f/p2 vbp2 vdd} \
+    {7.5 0.5 4 zc2 vbpc f/p2} \
+    {7.5 2 2 f/p3 vbp2 vdd} \
+    {7.5 0.5 2 zc3 vbpc f/p3} \
+    {7.5 2 8 rego f/vbpa vdd} \
+    {7.5 2 2 f/cz vbp2 vdd} \
+    {0.42 0.5 1 f/byp bias_en vdd} \
+    {0.42 4 1 f/vbpa bias_en vdd}]
+cap 50 50 f/vbpa vdd
+cap 24 24 f/byp vss
+cap 14 14 rego f/cz
+
+# bias
+row n "bias mirrors, switches" [list \
+    {7 4 2 ibias1 ibias1 b/si1} \
+    {4 0.15 1 b/si1 vdd vss} \
+    {7 4 2 vbp1 ibias1 b/sc1} \
+    {4 0.15 1 b/sc1 bias_en vss} \
+    {7 4 2 vbn1 vbn1 vss} \
+    {0.42 0.15 1 vbn1 bias_en_b vss} \
+    {7 4 2 ibias2 ibias2 b/si2} \
+    {4 0.15 1 b/si2 vdd vss} \
+    {7 4 2 vbp2 ibias2 b/sc2} \
+    {7 4 2 vbp2 ibias2 b/sc2} \
+    {8 0.15 1 b/sc2 bias_en vss} \
+    {7 4 2 vbn2 vbn2 vss} \
+    {0.42 0.15 1 vbn2 bias_en_b vss} \
+    {7 4 2 vbpf ibias2 b/sf} \
+    {4 0.15 1 b/sf bias_en vss}]
+row n "bias cascode lines, vref, clamp" [list \
+    {7 2 8 vbpc b/vbnw b/scc} \
+    {7 2 8 vbpc b/vbnw b/scc} \
+    {8 0.15 1 b/scc bias_en vss} \
+    {8 0.15 1 b/scc bias_en vss} \
+    {7 2 8 b/vbnw b/vbnw b/snw} \
+    {7 2 8 b/vbnw b/vbnw b/snw} \
+    {8 0.15 1 b/snw vdd vss} \
+    {8 0.15 1 b/snw vdd vss} \
+    {0.42 0.15 1 b/vbnw bias_en_b vss} \
+    {0.42 1.5 1 b/nca vbnc vss} \
+    {7 0.5 2 vbnc vbnc b/nca} \
+    {0.42 0.15 1 vbnc bias_en_b vss} \
+    {0.42 0.8 1 b/ncf vbncf vss} \
+    {6 0.5 4 vbncf vbncf b/ncf} \
+    {0.42 0.15 1 vbncf bias_en_b vss} \
+    {7 4 4 v/vbnr v/vbnr vss} \
+    {0.42 0.15 1 v/vbnr bias_en_b vss} \
+    {7 4 7 v/tr v/vbnr vss} \
+    {5 2 1 vref vref v/tr} \
+    {0.42 0.15 1 vref bias_en_b vss} \
+    {0.42 4 1 vdd clamp z1} \
+    {0.42 4 1 vdd clamp z2}]
+row p "bias diodes, vref sources" [list \
+    {7.5 2 2 b/p1d vbp1 vdd} \
+    {7.5 0.5 2 vbp1 vbpc b/p1d} \
+    {0.42 0.15 1 vbp1 bias_en vdd} \
+    {7.5 2 1 b/p1n vbp1 vdd} \
+    {7.5 0.5 1 vbn1 vbpc b/p1n} \
+    {7.5 2 4 b/p2d vbp2 vdd} \
+    {7.5 0.5 4 vbp2 vbpc b/p2d} \
+    {0.42 0.15 1 vbp2 bias_en vdd} \
+    {7.5 2 1 b/p2n vbp2 vdd} \
+    {7.5 0.5 1 vbn2 vbpc b/p2n} \
+    {1 1.5 1 b/pca vbpc vdd} \
+    {7.5 0.5 4 vbpc vbpc b/pca} \
+    {0.42 0.15 1 vbpc bias_en vdd} \
+    {7.5 2 1 b/vbnw vbp2 vdd} \
+    {7.5 2 1 vbnc vbp2 vdd} \
+    {7.5 2 1 vbncf vbp2 vdd} \
+    {0.42 0.15 1 vbpf bias_en vdd} \
+    {7.5 2 2 v/vbnr vbp2 vdd} \
+    {7.5 2 3 vref vbp2 vdd}]
+cap 40 40 vref vss
+
+# ports of .subckt cfta, in order
+set ports {vdd vss f zc1 zc2 zc3 z1 z2 x1p x1n x2p x2n rego regi ibias1 ibias2 bias_en bias_en_b clamp}
+
+# ---------------------------------------------------------------- shared nets
+# A net gets a trunk if it is a port or meets more than one channel.
+foreach r $rows {
+    set seen {}
+    foreach un [lindex $r 2] { foreach n [lrange $un 3 5] { dict set seen $n 1 } }
+    if {[lindex $r 0] eq "n"} { dict set seen vss 1 } else { dict set seen vdd 1 }
+    foreach n [dict keys $seen] { dict incr use $n }
+}
+foreach c $caps { foreach n [lrange $c 2 3] { dict set capnet $n 1 } }
+foreach n [dict keys $capnet] { dict incr use $n }
+set trunks $ports
+foreach n [lsort [dict keys $use]] {
+    if {[dict get $use $n] > 1 && [lsearch $trunks $n] < 0} { lappend trunks $n }
+}
+set xt0 0.0
+set i 0
+foreach n $trunks { set tx($n) [expr {$xt0 + $i * $TP}]; incr i }
+set xr0 [expr {$xt0 + [llength $trunks] * $TP + 1.5}]
+
+# ---------------------------------------------------------------- devices
+load cfta
+set ndev 0
+proc devcell {kind w l nf} {
+    set name [string map {. p} "cfta_${kind}_${w}x${l}_${nf}"]
+    if {![info exists ::made($name)]} {
+        load $name
+        box values 0 0 0 0
+        set p [dict merge [sky130::sky130_fd_pr__${kind}fet_01v8_defaults] \
+            [list w $w l $l nf $nf guard 0 topc 1 botc 0]]
+        sky130::sky130_fd_pr__${kind}fet_01v8_draw $p
+        load cfta
+        set ::made($name) 1
+    }
+    return $name
+}
+proc place {name x y} {
+    box values [u $x] [u $y] [u $x] [u $y]
+    getcell $name child 0 0
+    incr ::ndev
+}
+
+# Channel: tracks at y0, y0+TP, ...; stubs {net x y}; trunk vias where the net has one.
+proc channel {y0 nets stubs} {
+    set ylane {}
+    set i 0
+    foreach n $nets { dict set ylane $n [expr {$y0 + $i * $::TP}]; incr i }
+    foreach s $stubs {
+        lassign $s n x y
+        set yl [dict get $ylane $n]
+        R m2 [expr {$x-0.13}] $y [expr {$x+0.13}] $yl
+        via2 $x $yl
+        dict lappend xs $n $x
+    }
+    set hw [expr {$::TW / 2.0}]
+    foreach n $nets {
+        set yl [dict get $ylane $n]
+        set l [lsort -real [dict get $xs $n]]
+        set x1 [lindex $l 0]
+        set x2 [lindex $l end]
+        if {[info exists ::tx($n)]} {
+            set x1 $::tx($n)
+            via3 $x1 $yl
+            lappend ::tv($n) $yl
+        }
+        R m3 [expr {$x1-0.2}] [expr {$yl-$hw}] [expr {$x2+0.2}] [expr {$yl+$hw}]
+    }
+    return [expr {$y0 + ([llength $nets] - 1) * $::TP}]
+}
+
+set y0 2.0
+set xmax $xr0
+foreach r $rows {
+    lassign $r kind label units
+    set sup [expr {$kind eq "n" ? "vss" : "vdd"}]
+    set gpc [expr {$kind eq "n" ? 0.275 : 0.32}]    ;# gate to poly contact
+    set yo  [expr {$kind eq "n" ? 0.155 : 0.1775}]  ;# origin above diffusion centre
+    set ybot [expr {$y0 + 0.6}]
+    set ytop $ybot
+    set stubs [list [list $sup $xr0 $y0]]
+    set x [expr {$xr0 + 0.8}]
+    foreach un $units {
+        lassign $un w l nf d g s
+        set dx [expr {$l + 0.29}]
+        set yc [expr {$ybot + $w / 2.0}]
+        set yg [expr {$yc + $w / 2.0 + $gpc}]
+        place [devcell $kind $w $l $nf] [expr {$x + $nf * $dx / 2.0}] [expr {$yc + $yo}]
+        for {set k 0} {$k <= $nf} {incr k} {
+            set xs [expr {$x + $k * $dx}]
+            via1 $xs $yc
+            lappend stubs [list [expr {$k % 2 ? $s : $d}] $xs $yc]
+        }
+        # gate bar over the poly contacts, stub past the last stripe
+        set xg [expr {$x + $nf * $dx + 0.6}]
+        R m1 [expr {$x + $dx / 2.0}] [expr {$yg-0.115}] $xg [expr {$yg+0.115}]
+        via1 $xg $yg
+        lappend stubs [list $g $xg $yg]
+        if {$yg + 0.2 > $ytop} { set ytop [expr {$yg + 0.2}] }
+        set x [expr {$xg + 0.7}]
+    }
+    # tap strip under the row
+    box values [u [expr {$xr0-0.3}]] [u [expr {$y0-0.085}]] [u [expr {$x-0.4}]] [u [expr {$y0+0.085}]]
+    if {$kind eq "n"} {
+        sky130::subconn_draw
+    } else {
+        paint nsc
+        box grow e [u 0.08]; box grow w [u 0.08]; paint li
+        box grow e [u 0.04]; box grow w [u 0.04]; paint nsd
+        R nwell [expr {$xr0-0.8}] [expr {$y0-0.6}] [expr {$x-0.1}] [expr {$ytop+0.3}]
+    }
+    R m1 [expr {$xr0-0.3}] [expr {$y0-0.115}] [expr {$x-0.4}] [expr {$y0+0.115}]
+    R mcon [expr {$xr0-0.24}] [expr {$y0-0.085}] [expr {$x-0.46}] [expr {$y0+0.085}]
+    via1 $xr0 $y0
+    # channel: supply first, then the row's nets
+    set nets [list $sup]
+    foreach s $stubs { if {[lsearch $nets [lindex $s 0]] < 0} { lappend nets [lindex $s 0] } }
+    set ylast [channel [expr {$ytop + 0.8}] $nets $stubs]
+    puts "row $label: [llength $units] units, [format %.1f [expr {$x - $xr0}]] um, [llength $nets] tracks"
+    if {$x > $xmax} { set xmax $x }
+    set y0 [expr {$ylast + 1.6}]
+}
+
+# ---------------------------------------------------------------- MIM band
+# Plates drop on metal4 to a channel under the band; the channel keeps 1.6 um of the plates.
+set nets {}
+foreach c $caps { foreach n [lrange $c 2 3] { if {[lsearch $nets $n] < 0} { lappend nets $n } } }
+set ych [expr {$y0 + 0.6}]
+set yb [expr {$ych + ([llength $nets] - 1) * $TP + 0.2 + 1.6}]
+set ylane {}
+set i 0
+foreach n $nets { dict set ylane $n [expr {$ych + $i * $TP}]; incr i }
+set x [expr {$xr0 + 0.5}]
+set ycapmax $yb
+foreach c $caps {
+    lassign $c w l top bot
+    set name [string map {. p} "cfta_mim_${w}x${l}"]
+    if {![info exists made($name)]} {
+        load $name
+        box values 0 0 0 0
+        sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge \
+            [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] [list w $w l $l]]
+        load cfta
+        set made($name) 1
+    }
+    # cell: plate centre at x -0.73, bottom contact strip at w/2+0.67
+    set cx [expr {$x + $w / 2.0 + 0.93}]
+    set cy [expr {$yb + $l / 2.0 + 0.2}]
+    place $name $cx $cy
+    set xt [expr {$cx - 0.73}]
+    set xb [expr {$cx + $w / 2.0 + 0.67}]
+    set yt [dict get $ylane $top]
+    set ybt [dict get $ylane $bot]
+    R m4 [expr {$xt-0.5}] [expr {$yt-0.2}] [expr {$xt+0.5}] [expr {$cy - $l / 2.0 + 1.0}]
+    via3 $xt $yt
+    R m4 [expr {$xb-0.24}] [expr {$ybt-0.2}] [expr {$xb+0.24}] [expr {$cy - $l / 2.0}]
+    via3 $xb $ybt
+    dict lappend cxs $top $xt
+    dict lappend cxs $bot $xb
+    if {$cy + $l / 2.0 + 0.2 > $ycapmax} { set ycapmax [expr {$cy + $l / 2.0 + 0.2}] }
+    set x [expr {$x + $w + 1.86 + 1.5}]
+}
+if {$x > $xmax} { set xmax $x }
+foreach n $nets {
+    set yl [dict get $ylane $n]
+    set x2 [lindex [lsort -real [dict get $cxs $n]] end]
+    via3 $tx($n) $yl
+    lappend tv($n) $yl
+    R m3 [expr {$tx($n)-0.2}] [expr {$yl-0.2}] [expr {$x2+0.2}] [expr {$yl+0.2}]
+}
+
+# ---------------------------------------------------------------- trunks, ports
+set ytop [expr {$ycapmax + 1.0}]
+foreach n $trunks {
+    set l [lsort -real $tv($n)]
+    set y2 [expr {[lsearch $ports $n] >= 0 ? $ytop : [lindex $l end] + 0.2}]
+    R m4 [expr {$tx($n)-0.2}] [expr {[lindex $l 0]-0.2}] [expr {$tx($n)+0.2}] $y2
+}
+set i 1
+foreach n $ports {
+    box values [u [expr {$tx($n)-0.2}]] [u [expr {$ytop-0.4}]] [u [expr {$tx($n)+0.2}]] [u $ytop]
+    label $n n m4
+    port make $i
+    incr i
+}
+
+puts "cfta: [format %.1f [expr {$xmax + 0.5}]] um x [format %.1f [expr {$ytop + 0.5}]] um, $ndev instances, [llength $trunks] trunks"
+file mkdir build/layout
+gds write build/layout/cfta.gds
+quit -noprompt

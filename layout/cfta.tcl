@@ -69,8 +69,10 @@ proc gm {K z xp xn vbn} {
         D [list 6.5 2 1 vss vss vss] \
         A [list 6.5 2 1 ${p}d1 $z ${p}t] \
         B [list 6.5 2 1 ${p}d2 vref ${p}t]]
+    # clamp device of this cell's z node beside the pair
     row n "gm$K pair" [concat [pat DABBAD $map] \
-        [rep 4 [list 6.5 2 8 ${p}vbpf vref ${p}tf]]]
+        [rep 4 [list 6.5 2 8 ${p}vbpf vref ${p}tf]] \
+        [list [list 0.42 4 1 vdd clamp $z]]]
     # PMOS sources on the local fold line: diode F, fold sources 1 2
     set map [dict create \
         D [list 5 2 2 vdd vdd vdd] \
@@ -154,7 +156,7 @@ row n "bias mirrors, switches" [list \
     {0.42 0.15 1 vbn2 bias_en_b vss} \
     {7 4 2 vbpf ibias2 b/sf} \
     {4 0.15 1 b/sf bias_en vss}]
-row n "bias cascode lines, vref, clamp" [list \
+row n "bias cascode lines, vref" [list \
     {7 2 8 vbpc b/vbnw b/scc} \
     {7 2 8 vbpc b/vbnw b/scc} \
     {8 0.15 1 b/scc bias_en vss} \
@@ -174,9 +176,7 @@ row n "bias cascode lines, vref, clamp" [list \
     {0.42 0.15 1 v/vbnr bias_en_b vss} \
     {7 4 7 v/tr v/vbnr vss} \
     {5 2 1 vref vref v/tr} \
-    {0.42 0.15 1 vref bias_en_b vss} \
-    {0.42 4 1 vdd clamp z1} \
-    {0.42 4 1 vdd clamp z2}]
+    {0.42 0.15 1 vref bias_en_b vss}]
 row p "bias diodes, vref sources" [list \
     {7.5 2 2 b/p1d vbp1 vdd} \
     {7.5 0.5 2 vbp1 vbpc b/p1d} \
@@ -201,6 +201,9 @@ cap 40 40 vref vss
 
 # ports of .subckt cfta, in order
 set ports {vdd vss f zc1 zc2 zc3 z1 z2 x1p x1n x2p x2n rego regi ibias1 ibias2 bias_en bias_en_b clamp}
+
+# Bias rows at the bottom, gm rows at the top: the signal trunks to the port labels stay short.
+set rows [lreverse $rows]
 
 # ---------------------------------------------------------------- shared nets
 # A net gets a trunk if it is a port or meets more than one channel.
@@ -372,15 +375,17 @@ foreach n $nets {
 }
 
 # ---------------------------------------------------------------- trunks, ports
+# Ports are labelled at the top end of their trunks, not carried to the edge: parallel port
+# trunks to the edge put 35 fF between zc1, zc2 and zc3 and raised Q.
 set ytop [expr {$ycapmax + 1.0}]
 foreach n $trunks {
     set l [lsort -real $tv($n)]
-    set y2 [expr {[lsearch $ports $n] >= 0 ? $ytop : [lindex $l end] + 0.2}]
-    R m4 [expr {$tx($n)-0.2}] [expr {[lindex $l 0]-0.2}] [expr {$tx($n)+0.2}] $y2
+    set ty($n) [expr {[lindex $l end] + 0.8}]
+    R m4 [expr {$tx($n)-0.2}] [expr {[lindex $l 0]-0.2}] [expr {$tx($n)+0.2}] $ty($n)
 }
 set i 1
 foreach n $ports {
-    box values [u [expr {$tx($n)-0.2}]] [u [expr {$ytop-0.4}]] [u [expr {$tx($n)+0.2}]] [u $ytop]
+    box values [u [expr {$tx($n)-0.2}]] [u [expr {$ty($n)-0.4}]] [u [expr {$tx($n)+0.2}]] [u $ty($n)]
     label $n n m4
     port make $i
     incr i

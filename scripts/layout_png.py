@@ -9,18 +9,18 @@ import sys
 import klayout.db as db
 import klayout.lay as lay
 
-# SKY130 GDS layer, purpose, fill colour; drawn bottom to top
+# SKY130 GDS layer, purpose, colour, KLayout dither pattern (0 solid, 1 hollow, 2.. stipples)
 LAYERS = [
-    ("nwell", 64, 20, 0xC8E6C9),
-    ("diff", 65, 20, 0x2E7D32),
-    ("tap", 65, 44, 0x66BB6A),
-    ("poly", 66, 20, 0xD32F2F),
-    ("li1", 67, 20, 0x8E24AA),
-    ("met1", 68, 20, 0x1E88E5),
-    ("met2", 69, 20, 0xF06292),
-    ("met3", 70, 20, 0x26C6DA),
-    ("capm", 89, 44, 0x5D4037),
-    ("met4", 71, 20, 0xFFB300),
+    ("nwell", 64, 20, 0xDCEDC8, 0),
+    ("diff", 65, 20, 0x43A047, 0),
+    ("tap", 65, 44, 0x81C784, 0),
+    ("poly", 66, 20, 0xE53935, 0),
+    ("li1", 67, 20, 0x8E24AA, 2),
+    ("met1", 68, 20, 0x1E88E5, 5),
+    ("met2", 69, 20, 0xEC407A, 9),
+    ("met3", 70, 20, 0x00ACC1, 5),
+    ("capm", 89, 44, 0x5D4037, 1),
+    ("met4", 71, 20, 0xFB8C00, 9),
 ]
 WIDTH = 1000
 
@@ -31,16 +31,16 @@ def main(gds, png):
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "true")
     cv = view.cellview(view.load_layout(gds, True))
-    style = {(layer, purpose): (name, colour) for name, layer, purpose, colour in LAYERS}
+    style = {(layer, purpose): (name, colour, dither) for name, layer, purpose, colour, dither in LAYERS}
     it = view.begin_layers()
     while not it.at_end():
         node = it.current()
         key = (node.source_layer, node.source_datatype)
         if key in style:
-            node.name, colour = style[key]
+            node.name, colour, dither = style[key]
             node.fill_color = colour
             node.frame_color = colour
-            node.dither_pattern = 1
+            node.dither_pattern = dither
             node.visible = True
         else:
             node.visible = False

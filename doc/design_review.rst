@@ -78,7 +78,7 @@ those of ``signoff run`` in CI.
      - serious
      - cfta gets its own analog configuration; loop ports rego and regi
      - stab on the loop ports; layout fault
-     - loop ports built; layout not yet
+     - built; signoff/cfta.toml passes on the drawn core, its layout fault caught by lvs
    * - R11
      - a model of DC parameters cannot hold 3%
      - serious

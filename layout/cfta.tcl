@@ -8,7 +8,7 @@
 # and gate goes up on its own metal2 stub (via1, via2) to its net's track; tracks of shared
 # nets run left to their trunk (via3). The MIM capacitors sit in a band on top, their plates
 # dropped on metal4 to a channel of their own.
-# Unit devices of one size are one cell each; units in parallel are merged by LVS.
+# Each unit size is one generated cell, placed once per unit; LVS merges units in parallel.
 
 snap internal
 set um 200.0                ;# internal units per um
@@ -279,8 +279,10 @@ set xmax $xr0
 foreach r $rows {
     lassign $r kind label units
     set sup [expr {$kind eq "n" ? "vss" : "vdd"}]
-    set gpc [expr {$kind eq "n" ? 0.275 : 0.32}]    ;# gate to poly contact
-    set yo  [expr {$kind eq "n" ? 0.155 : 0.1775}]  ;# origin above diffusion centre
+    # generator geometry (guard 0, top gate contacts): finger pitch l+0.29,
+    # poly contact gpc above the diffusion edge, cell origin yo above the diffusion centre
+    set gpc [expr {$kind eq "n" ? 0.275 : 0.32}]
+    set yo  [expr {$kind eq "n" ? 0.155 : 0.1775}]
     set ybot [expr {$y0 + 0.6}]
     set ytop $ybot
     set stubs [list [list $sup $xr0 $y0]]

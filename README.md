@@ -24,7 +24,7 @@ The follower holds f near 0.55 V and copies the current into f to its three casc
 
 ## Results
 
-Schematic simulations with nominal tuning currents of 10 uA, from `signoff sim signoff/saver_biquad.toml BENCH --corner tt,ss_cold,ff_hot` of every bench on the second cut. Every figure is from the schematic (no layout exists yet). The power, dr and wake_1mhz figures at tt come from the final tree; the rest come from the run just before its last change (the vbp2 diode from 40 to 20 uA and the amplifier load's filter from 10 to 5 pF), which moved dr by 0.1 dB at tt. `signoff run` in CI repeats every row, and every row not met stands in signoff/pending with its figure.
+Schematic simulations with nominal tuning currents of 10 uA, from `signoff sim signoff/saver_biquad.toml BENCH --corner tt,ss_cold,ff_hot` of every bench on the second cut. Every figure is from the schematic with its estimated wire loads, before the core was drawn. The power, dr and wake_1mhz figures at tt come from the final tree; the rest come from the run just before its last change (the vbp2 diode from 40 to 20 uA and the amplifier load's filter from 10 to 5 pF), which moved dr by 0.1 dB at tt. `signoff run` in CI repeats every row, and every row not met stands in signoff/pending with its figure.
 
 | row | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
@@ -47,7 +47,38 @@ Schematic simulations with nominal tuning currents of 10 uA, from `signoff sim s
 | output offset on ilp, no input | no limit | -0.27 uA | -0.55 | 0.03 | ac |
 | sequencer benches (Icarus) | 0 failures | 0 | | | seq |
 
-The model, the OpenROAD flow of the sequencer and the layout of the core are not built yet. doc/design_notes.md keeps the noise and phase budgets by block.
+The model and the OpenROAD flow of the sequencer are not built yet. doc/design_notes.md keeps the noise and phase budgets by block.
+
+## Core layout
+
+layout/cfta.tcl draws the core in Magic from the kit's device generators (`make layout` writes build/layout/cfta.gds). The shared nets run on vertical metal4 trunks at the left edge; the devices stand in twelve rows of NMOS or PMOS units, each with a channel of metal3 tracks above it, one per net of the row, which every terminal reaches on its own metal2 stub. The bias rows are at the bottom and the gm rows at the top, under the band of the six MIM capacitors. Each gm pair is common-centroid (ABBA of 6.5 um fingers), and each gm cell's vbn sources and PMOS fold sources, and the follower's signal mirrors, are interdigitated unit by unit; every such array has dummies at its ends. The blocks' wire loads are gone from the schematic: the core is judged on its extracted netlist.
+
+`signoff run signoff/cfta.toml` (kind analog) checks DRC, LVS and extraction and runs core_ac, the core with its capacitors as bench parts, at three corners:
+
+| item | result |
+|---|---|
+| size | 231.1 x 298.8 um (cfta.area_um2 67836) |
+| instances | 223: 217 MOS units, 14 of them dummies, and 6 MIM capacitors |
+| drc | no violation (the kit's KLayout deck and Magic's full rules) |
+| lvs | 125 devices and 19 ports match |
+| pex | 4573 fF of wiring (capacitance only) |
+| core_q, 0.64 to 0.78 | 0.7321 at tt, 0.7370 at ss_cold, 0.7326 at ff_hot (schematic without wire loads: 0.7218, 0.7274, 0.7210) |
+| fault layout_pair_strap | caught by lvs |
+
+The ports are labelled on metal4 at the top ends of their trunks, in the order of the .subckt line:
+
+| port | net |
+|---|---|
+| vdd, vss | supplies; n-wells on vdd, substrate taps on vss |
+| f | follower input |
+| zc1, zc2, zc3 | follower copies |
+| z1, z2 | gm1 and gm2 inputs, the capacitor nodes |
+| x1p, x1n, x2p, x2n | gm1 and gm2 outputs |
+| rego, regi | follower regulation loop, tied at the level above |
+| ibias1, ibias2 | tuning currents |
+| bias_en, bias_en_b, clamp | power-down controls |
+
+`make layout-png` draws doc/cfta_layout.png from the GDS.
 
 ## Build, sign-off and tests
 
@@ -94,6 +125,7 @@ pd must be high while vdd rises and until vdd is in range, because pd is the seq
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | records/ | configurations for `make mismatch` (200 samples of ac and noise at tt) and `make crossings` (the short benches at the crossings of the specified ranges), run outside CI; not run yet on the second cut |
 | tests/ | measurement tests, their cases and the planted faults |
-| doc/ | design notes and the design review table |
+| layout/cfta.tcl | Magic script of the core layout |
+| doc/ | design notes, the design review table and the layout picture |
 
 The reference for the circuit is S.V. Singh, R.S. Tomar and D.S. Chauhan, "Single CFTA Based Current-Mode Universal Biquad Filter" (2016), sections 2 and 3.

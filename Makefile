@@ -7,14 +7,20 @@ CELLS   := $(wildcard spice/*.spice)
 
 .PHONY: all signoff test sim mismatch crossings layout layout-png clean
 
-all: $(SEQ_SPICE) build/seq_ready.spice build/saturation.inc build/layout/cfta.gds
+all: $(SEQ_SPICE) build/seq_ready.spice build/layout/cfta.gds build/saturation.inc build/core_map.txt
 
 build/seq_ready.spice: $(SEQ_SPICE) scripts/seq_ready.py
 	python3 scripts/seq_ready.py $(SEQ_SPICE) $@ xdut.xseq
 
-build/saturation.inc: $(CELLS) scripts/saturation_list.py
-	mkdir -p build
-	python3 scripts/saturation_list.py $@
+# The drawn core as the benches simulate it, its device names and its saturation probes
+build/extracted/cfta.spice: build/layout/cfta.gds $(CELLS) signoff/cfta.toml
+	signoff extract signoff/cfta.toml cfta
+
+build/core_map.txt: build/extracted/cfta.spice scripts/core_map.py
+	python3 scripts/core_map.py $< $@
+
+build/saturation.inc: build/extracted/cfta.spice scripts/saturation_list.py scripts/core_map.py
+	python3 scripts/saturation_list.py $< $@
 
 # cfta core layout, drawn by Magic's device generators
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

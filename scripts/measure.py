@@ -8,8 +8,12 @@ prints a message on stderr and exits non-zero with no figure at all.
 import argparse
 import math
 import sys
+from pathlib import Path
 
 import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import core_map  # noqa: E402
 
 # Reference frequency for pass-band gain and phase
 F_REF = 10e3
@@ -445,20 +449,29 @@ def read_contributors(path, prefix="onoise"):
     return found
 
 
-def block_of(device):
-    """The block a noise source belongs to: a core block, a filter part or a bench part."""
+def block_of(device, drawn=None):
+    """The block a noise source belongs to: a core block, a filter part or a bench part.
+
+    drawn maps the extracted core's device names to schematic paths (scripts/core_map.py).
+    """
     parts = device.split(".")
     if parts[0] == "r" and len(parts) > 1:
         # ngspice names a resistor inside a subcircuit r.PATH
         parts = parts[1:]
     if parts[:2] == ["xdut", "xcore"] and len(parts) > 3:
         return parts[2]
+    if parts[:2] == ["xdut", "xcore"] and len(parts) == 3:
+        if drawn is None:
+            raise MeasureError(f"'{device}' is a drawn device: give the core's map")
+        if parts[2] not in drawn:
+            raise MeasureError(f"'{device}' is not in the core's map")
+        return drawn[parts[2]].split(".")[0]
     if parts[0] == "xdut":
         return "filter"
     return "bench"
 
 
-def noise_budget(densities, total):
+def noise_budget(densities, total, drawn=None):
     """Each block's share: root sum of squares at each density point and integrated.
 
     densities is a list of (label, {device: density}); total is {device: rms}.
@@ -471,7 +484,7 @@ def noise_budget(densities, total):
             raise MeasureError("the noise runs list different devices")
     budget = {}
     for device in names:
-        block = block_of(device)
+        block = block_of(device, drawn)
         row = budget.setdefault(block, [0.0] * len(columns))
         for i, found in enumerate(columns):
             row[i] += found[device] ** 2
@@ -486,7 +499,7 @@ def budget_lines(densities, budget):
     for block, row in sorted(budget.items(), key=lambda item: -item[1][-1]):
         cells = "".join(f"{value * 1e12:10.2f}" for value in row[:-1])
         lines.append(f"noise budget {cells}{row[-1] * 1e9:11.2f}  {block}")
-        if block not in ("bench", "filter"):
+        if block not in ("bench", "filter", "dummy"):
             figures[f"noise_{block}_na"] = row[-1] * 1e9
     return lines, figures
 
@@ -513,6 +526,8 @@ def _parser():
                    help="one-point .noise listing (print all), pA/rtHz per device")
     k.add_argument("--total", required=True, metavar="FILE",
                    help="integrated .noise listing (print all), rms per device")
+    k.add_argument("--map", metavar="FILE",
+                   help="the drawn core's device names (scripts/core_map.py)")
 
     k = sub.add_parser("ac", parents=[common], help="f0, Q and gain of H(f)")
     k.add_argument("file")
@@ -601,7 +616,13 @@ def main(argv=None):
                 if not sep or not label or not path:
                     raise MeasureError(f"--density '{item}' is not LABEL=FILE")
                 densities.append((label, read_contributors(path)))
-            budget = noise_budget(densities, read_contributors(args.total, "onoise_total"))
+            drawn = None
+            if args.map:
+                try:
+                    drawn = core_map.read_map(args.map)
+                except (core_map.MapError, OSError) as err:
+                    raise MeasureError(str(err)) from err
+            budget = noise_budget(densities, read_contributors(args.total, "onoise_total"), drawn)
             lines, figures = budget_lines(densities, budget)
         except MeasureError as err:
             print(f"measure: {args.kind}: {err}", file=sys.stderr)

@@ -94,9 +94,9 @@ those of ``signoff run`` in CI.
    * - R13
      - f0 at the crossings reaches 1.5 and 2.65 MHz
      - minor
-     - none in the circuit; later calibration
-     - crossing runs
-     - not run yet
+     - none in the circuit; the tuning currents set f0
+     - ``make crossings`` (records/crossings.md, schematic)
+     - run; f0 2.51 MHz at ss, -20 C, 1.62 V, cap low, listed in signoff/pending
    * - R14
      - CI time understated
      - minor

@@ -37,6 +37,12 @@ proc via3 {x y} {
 set TP 0.8                  ;# track and trunk pitch
 set TW 0.4                  ;# track and trunk width
 
+# Quiet nets ride between supply tracks and trunks. The wake timer (byp) ramps 1.8 V over
+# microseconds after wake, and its tracks beside the filtered load gate (vbpa) and the f sink's
+# gate (vbnf) left the output 0.4 uA off for microseconds; each of the three gets a shield on
+# either side.
+set quiet {f/byp f/vbnf f/vbpa}
+
 # ---------------------------------------------------------------- netlist
 # A unit: {w l nf d g s}, w per finger. Even stripes are drains, odd ones sources.
 set rows {}
@@ -107,12 +113,14 @@ row n "follower input, mirrors" [concat \
           {10 1 12 rego f vss} \
           {10 8 4 f f/vbnf vss} \
           {10 8 4 f/vbnf f/vbnf vss}]]
+# The bypass switch is drawn with vbpa on its far stripe, away from the gate stub: every fF
+# from byp to vbpa shifts the load gate as the timer ramps down after the switch is off.
 row n "follower filter, timer" [list \
     {0.5 20 1 vbp2 bias_en f/vra} \
     {0.5 20 1 f/vra bias_en f/vrb} \
     {0.5 20 1 f/vrb bias_en f/vrc} \
     {0.5 20 1 f/vrc bias_en f/vbpa} \
-    {2 0.15 1 vbp2 f/byp f/vbpa} \
+    {0.42 0.15 1 f/vbpa f/byp vbp2} \
     {0.42 8 1 f/byp f/vbnf vss} \
     {4 0.5 1 f/cz f/cz vss} \
     {0.42 0.15 1 f/vbnf bias_en_b vss} \
@@ -219,10 +227,21 @@ set trunks $ports
 foreach n [lsort [dict keys $use]] {
     if {[dict get $use $n] > 1 && [lsearch $trunks $n] < 0} { lappend trunks $n }
 }
+# quiet trunks between vdd shield trunks
+set t {}
+foreach n $trunks {
+    if {[lsearch $quiet $n] >= 0} { lappend t =vdd $n =vdd } else { lappend t $n }
+}
 set xt0 0.0
 set i 0
-foreach n $trunks { set tx($n) [expr {$xt0 + $i * $TP}]; incr i }
-set xr0 [expr {$xt0 + [llength $trunks] * $TP + 1.5}]
+set shields {}
+foreach n $t {
+    if {$n eq "=vdd"} { lappend shields [expr {$xt0 + $i * $TP}] } else { set tx($n) [expr {$xt0 + $i * $TP}] }
+    incr i
+}
+set trunks [lsearch -all -inline -not -exact $t =vdd]
+set ntrunk [llength $t]
+set xr0 [expr {$xt0 + $ntrunk * $TP + 1.5}]
 
 # ---------------------------------------------------------------- devices
 load cfta
@@ -246,8 +265,21 @@ proc place {name x y} {
     incr ::ndev
 }
 
+
 # Channel: tracks at y0, y0+TP, ...; stubs {net x y}; trunk vias where the net has one.
+# The first net is the row's supply; each quiet net follows it with a shield lane after it.
 proc channel {y0 nets stubs} {
+    set sup [lindex $nets 0]
+    set shielded {}
+    set head [list $sup]
+    foreach q $::quiet {
+        if {[lsearch $nets $q] > 0} {
+            lappend head $q shield[llength $shielded]
+            lappend shielded $q
+        }
+    }
+    foreach n $head { set nets [lsearch -all -inline -not -exact $nets $n] }
+    set nets [concat $head $nets]
     set ylane {}
     set i 0
     foreach n $nets { dict set ylane $n [expr {$y0 + $i * $::TP}]; incr i }
@@ -259,6 +291,17 @@ proc channel {y0 nets stubs} {
         dict lappend xs $n $x
     }
     set hw [expr {$::TW / 2.0}]
+    set k 0
+    foreach q $shielded {
+        # shield lane on the supply, from its trunk to past the quiet net's last stub
+        set x2 [lindex [lsort -real [dict get $xs $q]] end]
+        set yl [dict get $ylane shield$k]
+        via3 $::tx($sup) $yl
+        lappend ::tv($sup) $yl
+        R m3 [expr {$::tx($sup)-0.2}] [expr {$yl-$hw}] [expr {$x2+0.6}] [expr {$yl+$hw}]
+        set nets [lsearch -all -inline -not -exact $nets shield$k]
+        incr k
+    }
     foreach n $nets {
         set yl [dict get $ylane $n]
         set l [lsort -real [dict get $xs $n]]
@@ -271,7 +314,7 @@ proc channel {y0 nets stubs} {
         }
         R m3 [expr {$x1-0.2}] [expr {$yl-$hw}] [expr {$x2+0.2}] [expr {$yl+$hw}]
     }
-    return [expr {$y0 + ([llength $nets] - 1) * $::TP}]
+    return [expr {$y0 + ([dict size $ylane] - 1) * $::TP}]
 }
 
 set y0 2.0
@@ -332,6 +375,10 @@ foreach r $rows {
 # Plates drop on metal4 to a channel under the band; the channel keeps 1.6 um of the plates.
 set nets {}
 foreach c $caps { foreach n [lrange $c 2 3] { if {[lsearch $nets $n] < 0} { lappend nets $n } } }
+# quiet plates between the two supplies and vref
+set head {vdd f/vbpa vss f/byp vref}
+foreach n $head { set nets [lsearch -all -inline -not -exact $nets $n] }
+set nets [concat $head $nets]
 set ych [expr {$y0 + 0.6}]
 set yb [expr {$ych + ([llength $nets] - 1) * $TP + 0.2 + 1.6}]
 set ylane {}
@@ -384,6 +431,12 @@ foreach n $trunks {
     set l [lsort -real $tv($n)]
     set ty($n) [expr {[lindex $l end] + 0.8}]
     R m4 [expr {$tx($n)-0.2}] [expr {[lindex $l 0]-0.2}] [expr {$tx($n)+0.2}] $ty($n)
+}
+# shield trunks, tied to every vdd track they cross
+set l [lsort -real $tv(vdd)]
+foreach x $shields {
+    R m4 [expr {$x-0.2}] [expr {[lindex $l 0]-0.2}] [expr {$x+0.2}] [expr {[lindex $l end]+0.2}]
+    foreach y $l { via3 $x $y }
 }
 set i 1
 foreach n $ports {

@@ -68,7 +68,9 @@ xca vbpa vdd sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 * 2 kOhm for milliseconds: with the bypass on clamp (1 us) vbp could not charge the 20 pF in
 * time and the output settled 7.8 uA off. The timer is byp, precharged in power-down and
 * pulled down by a 0.5 uA copy of the f sink, so it stretches with the tuning currents.
-xmas vbp byp vbpa vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Minimum width: every fF from byp to vbpa steps the load gate as the timer ramps on after
+* the switch is off. At w=2 with the drawn core's wiring the output sat 2.7% low 7 us after wake.
+xmas vbp byp vbpa vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmbp byp bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmbd byp vbnf vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xcb byp vss sky130_fd_pr__cap_mim_m3_1 w=24 l=24

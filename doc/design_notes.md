@@ -214,3 +214,27 @@ From the block benches follower_phase, gm_phase and znode at tt (schematic), nom
 | z2 loss against C2 | | +0.05 | |
 
 xp's lag moves only f0. Q follows the loop through xn and the follower, where the tail capacitor's lead on xn takes back most of the follower's lag, so Q sits at 0.72 to 0.74 over the corners and the tuning range with C1 at two units of C2.
+
+## Drawn core
+
+The core is drawn by layout/cfta.tcl and every models row now runs on its extracted netlist (capacitance only, 4.6 pF of wiring). The blocks' estimated wire loads are gone from the schematic, since LVS refuses ideal elements.
+
+**Q rose to 0.743 to 0.747 on the first layout.** The port trunks ran in parallel to the edge and put 35 fF between zc1, zc2 and zc3 and about 33 fF between the gm outputs. Fix: each port is labelled at the top end of its own trunk, the clamps sit beside the pairs and the bias rows at the bottom. core_q 0.732 at tt, 0.737 at ss_cold, 0.733 at ff_hot (`signoff run signoff/cfta.toml`, extracted).
+
+**The saturation probes named devices that the extracted netlist does not have.** Magic numbers the drawn units X0, X1, ..., so the ac and tune benches stopped with 'no such device'. Fix: scripts/core_map.py matches each drawn unit to its schematic device by model, gate net and drain-source pair, and the probes and the noise budget follow that map. The probe file carries a digest of the extracted devices, and the ac and tune posts fail if the run simulated another netlist.
+
+**The output had not settled at the end of the wake bench, and THD fell to -37 dB.** On the extracted core the wake timer's track ran beside the filtered amplifier load gate (vbpa) over the follower's row and coupled 11 fF into it; the rego and compensation tracks added 20 and 18 fF. As the timer ramped down after the bypass, vbpa stepped by a few millivolts and then crept back through the filter's 7 us time constant, so ilp sat 0.36 uA low 12 us after release and V(f) was 465 uV off the DC block at 17.9 us (`signoff run`, extracted, tt; the schematic gave 7 uV). The thd bench, which wakes the filter first, read -38.3 dB at tt and -37.0 dB at ff_hot. Fix: vbpa rides between the row's supply track and a shield track on the same supply in every channel, and between vdd and vss in the capacitor band; the coupling fell to 0.9 fF from the timer, 6 fF from rego and 3.4 fF from the compensation node.
+
+**Loop phase margin fell from 61 to 51 degrees at tt.** The extracted rego node carries 179 fF, and the compensation node 148 fF. The stability rows still hold (50 to 55 degrees at the corners, 45.2 degrees at 4 MHz tuning at tt, thin).
+
+## Crossings
+
+`make crossings` (records/crossings.md, schematic with wire loads, before the core was drawn) ran ac, zin, stab, noise and pd at five crossings of the specified ranges. Every block works there, and every row holds except dr (pending) and f0_corners at ss, -20 C, 1.62 V with cap low: 2.51 MHz against 2.4. The pairs run in weak inversion, so gm = I/(n UT) rises 19% from 27 to -20 C at fixed tuning current, and cap low takes 11% off C. The corners that signoff runs pair cold with cap high (1.98 MHz) and hot with cap low (2.10 MHz), where the two cancel. The radio sets f0 by the two tuning currents, which cover 1 to 4 MHz, so the receiver's tuning brings f0 back at that crossing; without it the nominal currents miss the range. The case stands in signoff/pending with its figure. The 1.9 to 2.1 MHz f0 row is specified at typical only, so its misses at the crossings are not findings.
+
+## Mismatch
+
+`make mismatch` (records/mismatch.md, 200 samples at tt, schematic with wire loads) gives Q 0.700 to 0.740 (sigma 0.008), an ilp offset of -1.93 to +1.21 uA (mean -0.22, sigma 0.60) and dr 43.1 to 43.5 dB.
+
+## Output offset
+
+ilp carries -0.29 uA with no input at tt (ac bench; -0.63 at ss_cold, +0.05 at ff_hot), and -1.99 to +0.54 uA over the 20 mismatch samples of `signoff run`. An operating point of the ac bench at tt on the schematic gives gm1's branches: fold sources 19.64 uA each, fold feed 19.63, tail 19.38, sinks 10.04 and 10.02, pair 9.47 (z1 side) and 9.91 (vref side), z1 2.9 mV below vref. Cause: the tail's drain sits at 0.19 V against the fold feed's 0.28 V, so it copies vbn 1.3% low and the cell's outputs together sink 0.16 uA more than they source; the loop settles z1 where xn balances, which leaves the rest on xp, the ilp output. Holding the feed's drain at the tail's (xmfm, now 80 mV off) is the lever; it is not changed yet.

@@ -121,7 +121,8 @@ row n "follower filter, timer" [list \
     {0.5 20 1 f/vrb bias_en f/vrc} \
     {0.5 20 1 f/vrc bias_en f/vbpa} \
     {0.42 0.15 1 f/vbpa f/byp vbp2} \
-    {0.42 8 1 f/byp f/vbnf vss} \
+    {0.42 8 1 f/byp f/vbnf f/bs} \
+    {0.42 0.5 1 f/bs f/bs vss} \
     {4 0.5 1 f/cz f/cz vss} \
     {0.42 0.15 1 f/vbnf bias_en_b vss} \
     {0.42 0.15 1 rego bias_en_b vss}]

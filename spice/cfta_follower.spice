@@ -72,7 +72,10 @@ xca vbpa vdd sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 * the switch is off. At w=2 with the drawn core's wiring the output sat 2.7% low 7 us after wake.
 xmas vbp byp vbpa vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmbp byp bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmbd byp vbnf vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmbd byp vbnf bs vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* Timer floor, a threshold above vss: byp stops near vbpa's level, so the swing that couples
+* into vbpa after the switch is off is about half of a ramp to vss.
+xmbs bs bs vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xcb byp vss sky130_fd_pr__cap_mim_m3_1 w=24 l=24
 * pd pull-up, long for low off current
 xmapu vbpa bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42

@@ -1,6 +1,7 @@
 # saver-biquad: build, sign-off and tests
 
 include Makefile.seq
+include Makefile.flow
 
 SIGNOFF := signoff/saver_biquad.toml
 CELLS   := $(wildcard spice/*.spice)
@@ -64,6 +65,7 @@ crossings: all
 test: all
 	python3 -m pytest -q tests
 	$(MAKE) -s seq-selfcheck
+	$(MAKE) -s flow-selfcheck
 
 clean:
 	rm -rf build

@@ -45,9 +45,9 @@ read_reports() {
         die "no completed detailed routing with a violation count in $log"
     # The DRC report gives each violation left in three lines (type, sources, box); it
     # must agree with the log.
-    nrpt=$(grep -c '^ *violation type: ' "$drc")
-    [ "$(grep -c '^ *srcs:' "$drc")" -eq "$nrpt" ] &&
-        [ "$(grep -c '^ *bbox = (.*) on Layer ' "$drc")" -eq "$nrpt" ] &&
+    nrpt=$(grep -c '^[[:space:]]*violation type: ' "$drc")
+    [ "$(grep -c '^[[:space:]]*srcs:' "$drc")" -eq "$nrpt" ] &&
+        [ "$(grep -c '^[[:space:]]*bbox = (.*) on Layer ' "$drc")" -eq "$nrpt" ] &&
         [ "$(grep -c '[^[:space:]]' "$drc")" -eq $((3 * nrpt)) ] ||
         die "unparsed DRC report $drc"
     [ "$nrpt" -eq "$nlog" ] || die "$log counts $nlog violations, $drc lists $nrpt"

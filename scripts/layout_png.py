@@ -25,13 +25,13 @@ LAYERS = [
 WIDTH = 1000
 
 
-def main(gds, png):
+def main(gds, png, layers=LAYERS):
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "true")
     cv = view.cellview(view.load_layout(gds, True))
-    style = {(layer, purpose): (name, colour, dither) for name, layer, purpose, colour, dither in LAYERS}
+    style = {(layer, purpose): (name, colour, dither) for name, layer, purpose, colour, dither in layers}
     it = view.begin_layers()
     while not it.at_end():
         node = it.current()

@@ -47,7 +47,7 @@ Schematic simulations with nominal tuning currents of 10 uA, from `signoff sim s
 | output offset on ilp, no input | no limit | -0.27 uA | -0.55 | 0.03 | ac |
 | sequencer benches (Icarus) | 0 failures | 0 | | | seq |
 
-The model and the OpenROAD flow of the sequencer are not built yet. doc/design_notes.md keeps the noise and phase budgets by block.
+The model is not built yet. doc/design_notes.md keeps the noise and phase budgets by block.
 
 ## Core layout
 
@@ -80,6 +80,26 @@ The ports are labelled on metal4 at the top ends of their trunks, in the order o
 
 `make layout-png` draws doc/cfta_layout.png from the GDS.
 
+## Sequencer layout
+
+scripts/flow_seq.sh places and routes the sequencer on the kit's stock OpenROAD flow (ORFS, sky130hd) from the netlist of scripts/synth_seq.tcl, so the layout keeps the and2b_1 clock gate and the drive-1 cells of synthesis; the resizer and the tree builder are held to drive strength 1 as well. The flow's inputs are flow/saver_seq/config.mk and constraint.sdc: 62.5 ns clock, pd untimed (asynchronous, taken by the synchroniser), outputs at 20% of the period, 0.25 ns clock uncertainty and a 5% derate. It times the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners in one session, both outside the macro's ss_cold and ff_hot. Its work folder is the argument or $SIGNOFF_DIR; `make flow` uses build/flow.
+
+The bench flow reads the flow's own reports and prints three figures:
+
+| figure | report | result | limit |
+|---|---|---|---|
+| setup_slack_ns | 6_finish.rpt, report_checks -path_delay max (slow) | 46.02 ns | at least 0 |
+| hold_slack_ns | 6_finish.rpt, report_checks -path_delay min (fast) | 0.22 ns | at least 0 |
+| route_violations | 5_2_route.log, last count of detailed routing, matched against 5_route_drc.rpt | 0 | 0 |
+
+| item | result |
+|---|---|
+| die | 38.4 x 38.4 um |
+| cells | 87, 696 um^2: 11 flip-flops, 33 logic cells with the tie cell, 4 clock-tree cells, 8 buffers (6 at the ports, 2 from placement), 17 hold delay cells (dlygate4sd3_1), 14 taps |
+| run time | about 1 minute on 2 cores |
+
+The layout holds cells that the transistor-level benches do not simulate: the clock tree, the buffers (one of them on pd, ahead of the clock gate and the resets) and the hold delay cells. `make flow-selfcheck` (part of `make test`) runs the report reader on tests/cases/flow_good, which must give known figures, and on a missing and a garbled report in tests/cases/flow_bad, which must stop it. `make flow-png` draws doc/saver_seq_routed.png from the routed GDS.
+
 ## Build, sign-off and tests
 
 On a fresh machine of the project's kind (ngspice, Yosys, Icarus Verilog, signoff and the sky130A kit in `$PDK_ROOT`):
@@ -89,7 +109,7 @@ python3 -m pip install -r requirements.txt && make signoff
 make test
 ```
 
-`make signoff` builds the sequencer's netlists and the bench includes from source and runs `signoff run signoff/saver_biquad.toml` whole. `make test` runs the tests of the bench measurements (pytest) and the sequencer bench's own failure check. `bash .ci/run` does all of this as CI does.
+`make signoff` builds the sequencer's netlists and the bench includes from source and runs `signoff run signoff/saver_biquad.toml` whole. `make test` runs the tests of the bench measurements and of the flow's report reader (pytest), and the failure checks of the sequencer bench and the flow bench. `bash .ci/run` does all of this as CI does.
 
 signoff is a tool this project needs: it runs the benches at every corner and holds each figure to the specification. Only `SIGNOFF PASS` on its last line is signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending.
 
@@ -126,6 +146,7 @@ pd must be high while vdd rises and until vdd is in range, because pd is the seq
 | records/ | configurations for `make mismatch` (200 samples of ac and noise at tt) and `make crossings` (the short benches at the crossings of the specified ranges), run outside CI; not run yet on the second cut |
 | tests/ | measurement tests, their cases and the planted faults |
 | layout/cfta.tcl | Magic script of the core layout |
-| doc/ | design notes, the design review table and the layout picture |
+| flow/saver_seq/ | ORFS configuration and constraints of the sequencer |
+| doc/ | design notes, the design review table and the layout pictures |
 
 The reference for the circuit is S.V. Singh, R.S. Tomar and D.S. Chauhan, "Single CFTA Based Current-Mode Universal Biquad Filter" (2016), sections 2 and 3.

@@ -7,8 +7,7 @@
 #
 # Exit 2, with no figure printed, when the flow fails or a report is missing or unparsed.
 set -u -o pipefail
-cd "$(dirname "$0")/.."
-root=$PWD
+root=$(cd "$(dirname "$0")/.." && pwd -P)
 
 die() {
     echo "flow_seq.sh: $*" >&2
@@ -65,14 +64,14 @@ fi
 [ $# -le 1 ] || die "usage: flow_seq.sh [DIR]"
 work=${1:-${SIGNOFF_DIR:-}}
 [ -n "$work" ] || die "no work folder: give DIR or set SIGNOFF_DIR"
-mkdir -p "$work" || die "cannot make $work"
-work=$(cd "$work" && pwd -P)
+work=$(realpath -m "$work") || die "bad work folder"
 case "$work/" in
 "$root"/*)
     git -C "$root" check-ignore -q "$work" ||
         die "$work lies in the repository's tracked tree; use build/ or a folder outside"
     ;;
 esac
+mkdir -p "$work" || die "cannot make $work"
 
 for tool in make yosys openroad klayout timeout; do
     command -v "$tool" >/dev/null || die "$tool not found"
@@ -81,7 +80,7 @@ done
 [ -n "${PDK_ROOT:-}" ] || die "PDK_ROOT is not set"
 
 # Netlist from scripts/synth_seq.tcl, brought up to date with the RTL
-TMPDIR=/tmp make -s -f Makefile.seq build/saver_seq.v >"$work/synth.log" 2>&1 ||
+(cd "$root" && TMPDIR=/tmp make -s -f Makefile.seq build/saver_seq.v) >"$work/synth.log" 2>&1 ||
     { tail -n 20 "$work/synth.log" >&2; die "synthesis failed"; }
 
 # Clear the flow's folders first: ORFS makes only what is out of date, so old reports

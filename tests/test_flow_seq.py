@@ -105,3 +105,13 @@ def test_garbled_report(tmp_path, name, old, new):
     assert old in text
     path.write_text(text.replace(old, new, 1))
     assert_fails(read(d))
+
+
+# Work folder
+
+@pytest.mark.parametrize("folder", [".", "flow/saver_seq", "doc/flow_run"])
+def test_refuses_tracked_tree(folder):
+    run = subprocess.run(["bash", str(SCRIPT), folder], capture_output=True, text=True, cwd=ROOT)
+    assert_fails(run)
+    assert "tracked tree" in run.stderr
+    assert not (ROOT / "doc" / "flow_run").exists()

@@ -5,6 +5,9 @@ export DESIGN_NICKNAME = saver_seq
 export PLATFORM        = sky130hd
 
 SEQ_FLOW_DIR := $(dir $(DESIGN_CONFIG))
+ifeq ($(SEQ_NETLIST),)
+$(error SEQ_NETLIST is not set; run scripts/flow_seq.sh)
+endif
 
 # The flow places the netlist of scripts/synth_seq.tcl rather than resynthesising the RTL,
 # so that the layout holds the same and2b_1 clock gate and drive-1 cells that the
@@ -26,7 +29,8 @@ export DONT_USE_CELLS += sky130_fd_sc_hd__*_2 sky130_fd_sc_hd__*_4 sky130_fd_sc_
     sky130_fd_sc_hd__*clkinv* sky130_fd_sc_hd__*sparecell*
 export CTS_BUF_LIST    = sky130_fd_sc_hd__clkbuf_1
 
-# Floorplan and margins
+# Floorplan and margins. Hold is repaired to 0.2 ns because the flow times both corners
+# in one session, where sign-off takes one at a time.
 export CORE_UTILIZATION  = 35
 export PLACE_DENSITY     = 0.60
 export HOLD_SLACK_MARGIN = 0.2

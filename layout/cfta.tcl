@@ -40,8 +40,9 @@ set TW 0.4                  ;# track and trunk width
 # Quiet nets ride between supply tracks and trunks. The wake timer (byp) ramps 1.8 V over
 # microseconds after wake, and its tracks beside the filtered load gate (vbpa) and the f sink's
 # gate (vbnf) left the output 0.4 uA off for microseconds; each of the three gets a shield on
-# either side.
-set quiet {f/byp f/vbnf f/vbpa}
+# either side. The sequencer's control lines are shielded too: its clock edges coupled
+# through them into rego and the compensation node and put 2% spikes on the output.
+set quiet {f/byp f/vbnf f/vbpa bias_en bias_en_b clamp}
 
 # ---------------------------------------------------------------- netlist
 # A unit: {w l nf d g s}, w per finger. Even stripes are drains, odd ones sources.

@@ -40,6 +40,7 @@ layout-png: build/layout/cfta.gds scripts/layout_png.py
 	$(or $(PYTHON_EXE),python3) scripts/layout_png.py build/layout/cfta.gds doc/cfta_layout.png
 
 signoff: all
+	signoff run signoff/cfta.toml
 	signoff run $(SIGNOFF)
 
 # One bench at one corner while designing, e.g. make sim BENCH=ac CORNER=tt

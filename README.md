@@ -51,7 +51,7 @@ The model is not built yet. doc/design_notes.md keeps the noise and phase budget
 
 ## Core layout
 
-layout/cfta.tcl draws the core in Magic from the kit's device generators (`make layout` writes build/layout/cfta.gds). The shared nets run on vertical metal4 trunks at the left edge; the devices stand in twelve rows of NMOS or PMOS units, each with a channel of metal3 tracks above it, one per net of the row, which every terminal reaches on its own metal2 stub. The bias rows are at the bottom and the gm rows at the top, under the band of the six MIM capacitors. Each gm pair is common-centroid (ABBA of 6.5 um fingers), and each gm cell's vbn sources and PMOS fold sources, and the follower's signal mirrors, are interdigitated unit by unit; every such array has dummies at its ends. The blocks' wire loads are gone from the schematic: the core is judged on its extracted netlist.
+layout/cfta.tcl draws the core in Magic from the kit's device generators (`make layout` writes build/layout/cfta.gds). The shared nets run on vertical metal4 trunks at the left edge; the devices stand in twelve rows of NMOS or PMOS units, each with a channel of metal3 tracks above it, one per net of the row, which every terminal reaches on its own metal2 stub. The bias rows are at the bottom and the gm rows at the top, under the band of the six MIM capacitors. The follower's filtered load gate, its wake timer, the f sink's gate and the sequencer's control lines run between shield tracks and trunks on the supplies (doc/design_notes.md, Drawn core). Each gm pair is common-centroid (ABBA of 6.5 um fingers), and each gm cell's vbn sources and PMOS fold sources, and the follower's signal mirrors, are interdigitated unit by unit; every such array has dummies at its ends. The blocks' wire loads are gone from the schematic: the core is judged on its extracted netlist.
 
 `signoff run signoff/cfta.toml` (kind analog) checks DRC, LVS and extraction and runs core_ac, the core with its capacitors as bench parts, at three corners:
 
@@ -102,14 +102,14 @@ The layout holds cells that the transistor-level benches do not simulate: the cl
 
 ## Build, sign-off and tests
 
-On a fresh machine of the project's kind (ngspice, Yosys, Icarus Verilog, signoff and the sky130A kit in `$PDK_ROOT`):
+On a fresh machine of the project's kind (ngspice, Yosys, Icarus Verilog, Magic, OpenROAD with its flow scripts in `$FLOW_HOME`, signoff and the sky130A kit in `$PDK_ROOT`):
 
 ```
 python3 -m pip install -r requirements.txt && make signoff
 make test
 ```
 
-`make signoff` builds the sequencer's netlists and the bench includes from source and runs `signoff run signoff/saver_biquad.toml` whole. `make test` runs the tests of the bench measurements and of the flow's report reader (pytest), and the failure checks of the sequencer bench and the flow bench. `bash .ci/run` does all of this as CI does.
+`make signoff` builds the sequencer's netlists, the core's layout, its extracted netlist and the bench includes from source, then runs `signoff run` whole on signoff/cfta.toml (the drawn core) and signoff/saver_biquad.toml (every row, on the extracted core). `make test` runs the tests of the bench measurements and of the flow's report reader (pytest), and the failure checks of the sequencer bench and the flow bench. `bash .ci/run` does all of this as CI does.
 
 signoff is a tool this project needs: it runs the benches at every corner and holds each figure to the specification. Only `SIGNOFF PASS` on its last line is signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending.
 

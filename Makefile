@@ -6,7 +6,7 @@ include Makefile.flow
 SIGNOFF := signoff/saver_biquad.toml
 CELLS   := $(wildcard spice/*.spice)
 
-.PHONY: all signoff test sim mismatch crossings layout layout-png clean
+.PHONY: all signoff test sim mismatch crossings layout layout-png datasheet clean
 
 all: $(SEQ_SPICE) build/seq_ready.spice build/layout/cfta.gds build/saturation.inc build/core_map.txt
 
@@ -61,6 +61,21 @@ crossings: all
 	signoff sim records/crossings.toml $(CROSS_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings | tee build/crossings.log
 	python3 scripts/record_table.py build/crossings/spec/values.csv --title "Crossings of the specified ranges" \
 		--command "make crossings (signoff sim records/crossings.toml $(CROSS_BENCHES) --corner $(CROSSINGS))" > records/crossings.md
+
+# Datasheet plots and table from a finished signoff run; the model records are CSV files
+DS_SPEC    := build/signoff/saver_biquad/spec
+DS_REPORT  := build/signoff/saver_biquad/report.json
+DS_AREA    := build/signoff/cfta/report.json
+DS_RUN     := signoff run
+DS_TUNING  := build/model/tuning.csv
+DS_THD     := build/model/thd.csv
+
+datasheet:
+	python3 scripts/datasheet_plots.py --spec $(DS_SPEC) --run "$(DS_RUN)" \
+		--tuning $(DS_TUNING) --thd $(DS_THD) --out doc/datasheet
+	python3 scripts/datasheet_table.py --config $(SIGNOFF) --values $(DS_SPEC)/values.csv \
+		--report $(DS_REPORT) --run "$(DS_RUN)" --area $(DS_AREA) --pending signoff/pending \
+		--doc doc/datasheet.md
 
 test: all
 	python3 -m pytest -q tests

@@ -69,9 +69,13 @@ DS_AREA    := build/signoff/cfta/report.json
 DS_RUN     := signoff run
 DS_TUNING  := build/model/tuning.csv
 DS_THD     := build/model/thd.csv
+# The wake plot may come from another run: make datasheet DS_WAKE_SPEC=DIR DS_WAKE_RUN="words"
+DS_WAKE_SPEC :=
+DS_WAKE_RUN  := signoff sim wake
 
 datasheet:
 	python3 scripts/datasheet_plots.py --spec $(DS_SPEC) --run "$(DS_RUN)" \
+		$(if $(DS_WAKE_SPEC),--wake-spec $(DS_WAKE_SPEC) --wake-run "$(DS_WAKE_RUN)") \
 		--tuning $(DS_TUNING) --thd $(DS_THD) --out doc/datasheet
 	python3 scripts/datasheet_table.py --config $(SIGNOFF) --values $(DS_SPEC)/values.csv \
 		--report $(DS_REPORT) --run "$(DS_RUN)" --area $(DS_AREA) --pending signoff/pending \

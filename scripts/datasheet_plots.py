@@ -31,6 +31,9 @@ WAKE_PD_S = (1e-6, 6e-6)
 MAX_PNG_BYTES = 300_000
 DPI = 100
 PLOTS = ("response", "noise", "wake", "tuning", "thd")
+# Limits drawn on the model plots: the q and thd rows
+Q_LIMITS = (0.64, 0.78)
+THD_LIMIT_DB = -40
 
 
 class PlotError(Exception):
@@ -210,6 +213,8 @@ def draw_all(data, out):
         ax2 = ax.twinx()
         ax2.plot(rec["ibias_ua"], rec["q"], "s--", color="C1")
         ax2.set_ylabel("Q", color="C1")
+        ax2.axhspan(*Q_LIMITS, color="C1", alpha=0.08)
+        ax2.set_ylim(min(0.6, rec["q"].min() - 0.02), max(0.82, rec["q"].max() + 0.02))
         ax.set_title(f"f0 and Q against the tuning currents\n{caption}")
         written.append(_finish(plt, fig, out / "tuning.png"))
 
@@ -219,6 +224,7 @@ def draw_all(data, out):
         ax.plot(rec["amplitude_ua"], rec["thd_db"], "o-")
         ax.set_xlabel("input amplitude (uA peak)")
         ax.set_ylabel("THD (dB)")
+        ax.axhline(THD_LIMIT_DB, color="0.5", ls="--", lw=0.8)
         ax.grid(True, lw=0.3)
         ax.set_title(f"THD at 200 kHz against input amplitude\n{caption}")
         written.append(_finish(plt, fig, out / "thd.png"))
@@ -227,8 +233,8 @@ def draw_all(data, out):
 
 def _finish(plt, fig, path):
     fig.tight_layout()
-    # No date or software stamp in the PNG, so a rebuild from the same run is byte-identical
-    fig.savefig(path, dpi=DPI, metadata={"Software": None})
+    # Generator named, no version stamp, so a rebuild from the same run is byte-identical
+    fig.savefig(path, dpi=DPI, metadata={"Software": "scripts/datasheet_plots.py"})
     plt.close(fig)
     size = Path(path).stat().st_size
     if size > MAX_PNG_BYTES:

@@ -113,6 +113,8 @@ make test
 
 signoff is a tool this project needs: it runs the benches at every corner and holds each figure to the specification. Only `SIGNOFF PASS` on its last line is signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending.
 
+`make datasheet` redraws the plots in doc/datasheet/ and rewrites the results table of doc/datasheet.md from the last `signoff run` in build/signoff (scripts/datasheet_plots.py and scripts/datasheet_table.py). It needs the real-number model's records as well (DS_TUNING and DS_THD, CSV files) and stops without them.
+
 While designing, one bench at one corner:
 
 ```
@@ -147,6 +149,6 @@ pd must be high while vdd rises and until vdd is in range, because pd is the seq
 | tests/ | measurement tests, their cases and the planted faults |
 | layout/cfta.tcl | Magic script of the core layout |
 | flow/saver_seq/ | ORFS configuration and constraints of the sequencer |
-| doc/ | design notes, the design review table and the layout pictures |
+| doc/ | design notes, the design review table, the datasheet (doc/datasheet.md, its plots in doc/datasheet/) and the layout pictures |
 
 The reference for the circuit is S.V. Singh, R.S. Tomar and D.S. Chauhan, "Single CFTA Based Current-Mode Universal Biquad Filter" (2016), sections 2 and 3.

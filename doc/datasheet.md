@@ -1,0 +1,170 @@
+# saver-biquad datasheet
+
+saver-biquad is a 2 MHz second-order current-mode Butterworth low-pass hard macro on SKY130 for the baseband of a low-power receiver. It takes the down-converted current of a passive mixer at a low-impedance input, low-passes it and hands a current to the next stage's follower input. It is one CFTA core with two grounded MIM capacitors, a power-down that cuts every branch, and a wake-up sequencer that raises READY once the output has settled. It uses nfet_01v8, pfet_01v8 and cap_mim_m3_1 only.
+
+```
+                 ibias1 ibias2          clk  pd
+                    |      |             |   |
+              +-----v------v-----+   +---v---v----+
+              |    cfta_bias     |<--| saver_seq  |--> ready
+              +--+-----+------+--+   +------------+
+                 |     |      |        bias_en, clamp
+   iin    +------v---+ |  +---v----+
+ -------->| follower |-|->|  gm2   |--+--> z1 --[C1 = 2 units]-- vss
+     f    | zc1 zc2  | |  +--^-----+  |
+          | zc3      | |     |z2      |
+          +-+--+--+--+ |     +--[C2 = 1 unit]-- vss
+            |  |  |    |  +--------+  |
+      ihp <-+  |  +->ical |  gm1   |<-+ z1
+               +--> z2    +---+----+
+   feedback into f:  -gm1 (z1), +gm2 (z2)   +--> ilp
+```
+
+The follower holds f near 0.55 V and copies the current into f to three cascoded outputs. gm1 and gm2 are the same folded NMOS-pair cell at equal tuning currents, and C1 is two instances of the C2 unit, so Q = sqrt(gm1 C2 / (gm2 C1)) = 0.707 rests on a unit count and two matched transconductors. The core layout is below ([cfta_layout.png](cfta_layout.png)); the sequencer is placed and routed on standard cells ([saver_seq_routed.png](saver_seq_routed.png)).
+
+![cfta core layout](cfta_layout.png)
+
+## Pins
+
+| pin | direction | description |
+|---|---|---|
+| vdd, vss | supply | 1.8 V nominal, 1.62 to 1.98 V |
+| iin | current in | mixer current into f, low impedance (at most 50 Ohm to 4 MHz); the source must be DC-blocked |
+| ilp | current out | low-pass output, into the next stage's follower input |
+| ihp, ical | current out | follower copies (inverted high-pass); load them like ilp |
+| ibias1 | current in | tuning current of gm1, 10 uA nominal, sunk into a diode |
+| ibias2 | current in | tuning current of gm2, the follower, the cascode gates and vref, 10 uA nominal, sunk into a diode |
+| clk | in | 16 MHz; may run in power-down |
+| pd | in | 1 = power-down, asynchronous; the sequencer's only reset |
+| ready | out | 1 once the filter has settled after a wake |
+
+The tuning-current diodes stay connected in power-down, so the two currents flow whatever pd is; the power-down current below excludes them.
+
+## Operating conditions
+
+| item | range |
+|---|---|
+| supply vdd | 1.62 to 1.98 V |
+| temperature | -20 to 85 C |
+| tuning currents ibias1 = ibias2 | 10 uA each for f0 = 2 MHz; about 3.9 to 30 uA for 1 to 4 MHz |
+| input signal | 5 uA peak full scale (the THD and dynamic-range rows) |
+| clk | 16 MHz (the sequencer's timing assumes a 62.5 ns period) |
+
+Sign-off runs three corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low). records/crossings.md covers five more crossings of the ranges.
+
+## Power-up
+
+Hold pd high while vdd rises and until vdd is within 1.62 to 1.98 V. pd is the only reset of the sequencer; without it the registers start in any state, ready included. The clock may run during power-up and power-down: the gate on clk & ~pd keeps every register still while pd is high. In power-down the clamps hold z1 and z2 near their operating point, each through an NMOS follower from vdd, so that the wake does not start from vss.
+
+## Tuning f0
+
+f0 = gm / (2 pi sqrt(2) C2), with gm1 set by ibias1 and gm2 by ibias2. Drive the two currents together: Q follows gm1/gm2 and holds at 0.707 only while they are equal. Nominal is 10 uA each. The pairs run in weak inversion, so f0 rises somewhat less than in proportion to the current. The tune bench of the run in the table found f0 = 1 MHz at 0.387 times nominal (3.9 uA) and 4 MHz at 3.00 times (30 uA), extracted core, tt; the rows q_1mhz, q_4mhz, sat_margin_4mhz and tune_gain_4mhz hold the filter there. At 4 MHz the smallest saturation margin in the core was under 2 mV in that run, so 4 MHz is the end of the range, not a point with headroom.
+
+f0 is untrimmed. gm = I/(n UT) rises about 19% from 27 C to -20 C at fixed current, and the MIM capacitors move by about 11% over their corner; the signed-off corners pair cold with capacitors high and hot with low, where the two cancel. Where they add (ss, -20 C, 1.62 V, capacitors low) f0 is 2.51 MHz at nominal currents (records/crossings.md, schematic), outside 1.6 to 2.4 MHz. The receiver sets f0 by the tuning currents; at nominal currents it stays within the untrimmed range only at the signed-off corners.
+
+ibias2 also sets the follower's standing current, so the active power (0.789 mW at tt, nominal tuning) and the noise change with the tuning; the power row is specified at nominal tuning only.
+
+## Wake sequence
+
+When pd falls, the sequencer synchronises the release in two flip-flops and then counts rising clk edges (rtl/saver_seq.sv, N_BIAS = 16, N_SETTLE = 50):
+
+| event | rising clk edge after pd falls | time at 16 MHz |
+|---|---|---|
+| bias_en rises: every branch biased, clamps still on | 3 | 0.125 to 0.188 us |
+| clamp falls: z1 and z2 released | 3 + N_BIAS = 19 | 1.125 to 1.188 us |
+| ready rises | 3 + N_BIAS + N_SETTLE = 69 | 4.250 to 4.313 us |
+
+The first edge comes up to one period after pd falls, hence each span. If pd falls while clk is high, the gated clock rises with it and the sequence may start one edge early, so ready rises 4.19 to 4.31 us after pd falls. The output must be within 1% of its settled value by then (rows wake, ready_after_settle and, at 1 MHz tuning, ready_after_settle_1mhz). Do not use ilp before ready.
+
+pd may rise at any time: it resets the sequencer at once, bias_en falls and the clamps close.
+
+## Results
+
+`make datasheet` writes this table from the values of a signoff run (scripts/datasheet_table.py). "made by" names the run and the netlist each figure comes from: "extracted core" is the drawn cfta core from its layout (capacitance-only extraction) with the capacitors; "schematic sequencer" is the sequencer's transistor netlist from synthesis, which has no transistor layout to extract. n/s: the row is not specified at that corner. not measured: the run gave no figure for that row. The last column is signoff's own verdict on the row.
+
+The run below predates the last changes to the drawn core (vbpa shielded and the filter bypass switch at minimum width, doc/design_notes.md, Drawn core): its wake benches did not settle, which left the wake rows without a figure, and THD and thd_start still show the coupling into vbpa. The flow rows predate the sequencer's flow bench.
+
+<!-- datasheet-table begin -->
+<!-- written by scripts/datasheet_table.py; do not edit by hand -->
+
+| row | limit | tt | ss_cold | ff_hot | unit | made by | signoff |
+|---|---|---|---|---|---|---|---|
+| f0 | 1.9 to 2.1 | 2.052 | n/s | n/s | MHz | signoff run, extracted core | met |
+| f0_corners | 1.6 to 2.4 | 2.052 | 1.983 | 2.097 | MHz | signoff run, extracted core | met |
+| q | 0.64 to 0.78 | 0.7321 | 0.737 | 0.7326 |  | signoff run, extracted core | met |
+| q_mismatch | 0.64 to 0.78 | 0.7235 to 0.7461 (20 samples) |  |  |  | signoff run, extracted core | met |
+| q_1mhz | 0.64 to 0.78 | 0.7485 | n/s | n/s |  | signoff run, extracted core | met |
+| q_4mhz | 0.64 to 0.78 | 0.7247 | n/s | n/s |  | signoff run, extracted core | met |
+| thd | at most -40 | -38.25 | -38.77 | -37.02 | dB | signoff run, extracted core, schematic sequencer | missed |
+| thd_stretch | at most -46 (stretch) | -38.25 | -38.77 | -37.02 | dB | signoff run, extracted core, schematic sequencer | stretch, not judged |
+| dr | at least 48 | 43.3 | 43.64 | 42.95 | dB | signoff run, extracted core | missed, pending |
+| dr_stretch | at least 54 (stretch) | 43.3 | 43.64 | 42.95 | dB | signoff run, extracted core | stretch, not judged |
+| zin | at most 50 | 36.7 | 43.04 | 41.1 | Ohm | signoff run, extracted core | met |
+| stability | at least 45 | 51.04 | 54.71 | 49.98 | deg | signoff run, extracted core | met |
+| wake | at most 5 | not measured | not measured | not measured | us |  | no value |
+| pd_current | at most 1 | 0.1191 | 0.05267 | 0.153 | uA | signoff run, extracted core, schematic sequencer | met |
+| power | at most 0.8 | 0.789 | n/s | n/s | mW | signoff run, extracted core, schematic sequencer | met |
+| model_f0 | at most 3 | not measured | not measured | not measured | % |  | missed, pending |
+| seq_bench | at most 0 | 0 | n/s | n/s |  | signoff run, sequencer RTL and gates (Icarus) | met |
+| seq_setup_slack | at least 0 | not measured | n/s | n/s | ns |  | missed, pending |
+| seq_hold_slack | at least 0 | not measured | n/s | n/s | ns |  | missed, pending |
+| seq_route | at most 0 | not measured | n/s | n/s |  |  | missed, pending |
+| thd_start | at most 40 | 287.4 | 198.2 | 458 | uV | signoff run, extracted core, schematic sequencer | missed |
+| wake_start | at most 40 | not measured | not measured | not measured | uV |  | no value |
+| pd_start | at most 40 | 20.18 | 21.68 | 18.24 | uV | signoff run, extracted core, schematic sequencer | met |
+| ready_after_settle | at least 0 | not measured | not measured | not measured | us |  | no value |
+| ready_after_settle_1mhz | at least 0 | not measured | n/s | n/s | us |  | no value |
+| sat_margin | at least 0 | 41.99 | 57.22 | 22.46 | mV | signoff run, extracted core | met |
+| sat_margin_1mhz | at least 0 | 38.8 | n/s | n/s | mV | signoff run, extracted core | met |
+| sat_margin_4mhz | at least 0 | 1.673 | n/s | n/s | mV | signoff run, extracted core | met |
+| stability_1mhz | at least 45 | 67.47 | n/s | n/s | deg | signoff run, extracted core | met |
+| stability_4mhz | at least 45 | 45.18 | n/s | n/s | deg | signoff run, extracted core | met |
+| ilp_offset | no limit | -0.2922 | -0.6311 | 0.05001 | uA | signoff run, extracted core | stretch, not judged |
+| ilp_offset_mismatch | no limit | -1.989 to 0.5397 (20 samples) |  |  | uA | signoff run, extracted core | stretch, not judged |
+| ready_time | at most 5 | not measured | not measured | not measured | us |  | no value |
+| tune_gain_4mhz | -1 to 1 | -0.2293 | n/s | n/s | dB | signoff run, extracted core | met |
+
+<!-- datasheet-table end -->
+
+## Plots
+
+Written by scripts/datasheet_plots.py (`make datasheet`); each title names the run and the netlist.
+
+![Low-pass response at tt, ss_cold and ff_hot](datasheet/response.png)
+
+![Output noise density at tt and its integral from 10 kHz](datasheet/noise.png)
+
+The dr row integrates the same spectrum from 10 kHz to 2 MHz against a 5 uA-peak sine.
+
+![Wake from power-down with ready at tt](datasheet/wake.png)
+
+The wake plot is from a `signoff sim signoff/saver_biquad.toml wake --corner tt` run after those changes, the one quoted in doc/design_notes.md: output within 1% 4.21 us after pd falls, ready at 4.27 us.
+
+f0 and Q against the tuning current, and THD against input amplitude, are drawn from the real-number model's records (doc/datasheet/tuning.png and thd.png). The model is not built yet, so `make datasheet` stops there for now; the tune and thd rows above are the transistor-level figures.
+
+## Output offset
+
+ilp carries a small current with no input: the ilp_offset rows above, at each corner and over 20 mismatch samples. Over 200 mismatch samples at tt (records/mismatch.md, schematic with estimated wire loads, before the core was drawn) it spans -1.93 to +1.21 uA, mean -0.22 uA, sigma 0.60 uA, against a 5 uA-peak full scale. The cause of the mean is in doc/design_notes.md (Output offset).
+
+## Power-down current
+
+The pd_current row is the supply current in power-down with the 16 MHz clock running, tuning currents excluded (at most 1 uA). The two tuning currents still flow into their diodes in power-down and are not counted in the row; the wake benches keep them on throughout.
+
+## Area and rows not met
+
+<!-- datasheet-figures begin -->
+<!-- written by scripts/datasheet_table.py; do not edit by hand -->
+
+Core area (cfta.area_um2 of `signoff run signoff/cfta.toml`): 74117 um^2.
+
+Not met, from signoff/pending:
+
+| item | figure or reason |
+|---|---|
+| saver_biquad:spec:dr | 43.3 dB at tt, 43.6 at ss_cold, 42.9 at ff_hot against 48 (23 nA rms); thermal and flicker of each standing source in the follower (13 nA) and the gm cells (12.6 nA each); five attempts in doc/design_notes.md |
+| saver_biquad:spec:model_f0 | the real-number model and its bench are not built yet |
+| model | real-number SystemVerilog model of the filter, not built yet |
+| fault_c1_c2_exchanged | circuit fault that moves the model's figure, comes with the model |
+| crossing_f0_ss_cold_caplow | f0 2.51 MHz against 1.6 to 2.4 at ss, -20 C, 1.62 V, cap low (make crossings, schematic): weak-inversion gm rises 19% from 27 to -20 C and cap low takes 11% off C; the tuning currents bring f0 back, the nominal currents do not |
+
+<!-- datasheet-figures end -->

@@ -60,7 +60,7 @@ Hold pd high while vdd rises and until vdd is within 1.62 to 1.98 V. pd is the o
 
 f0 = gm / (2 pi sqrt(2) C2), with gm1 set by ibias1 and gm2 by ibias2. Drive the two currents together: Q follows gm1/gm2 and holds at 0.707 only while they are equal. Nominal is 10 uA each. The pairs run in weak inversion, so f0 rises somewhat less than in proportion to the current. The tune bench of the run in the table found f0 = 1 MHz at 0.387 times nominal (3.9 uA) and 4 MHz at 3.00 times (30 uA), extracted core, tt; the rows q_1mhz, q_4mhz, sat_margin_4mhz and tune_gain_4mhz hold the filter there. At 4 MHz the smallest saturation margin in the core was under 2 mV in that run, so 4 MHz is the end of the range, not a point with headroom.
 
-f0 is untrimmed. gm = I/(n UT) rises about 19% from 27 C to -20 C at fixed current, and the MIM capacitors move by about 11% over their corner; the signed-off corners pair cold with capacitors high and hot with low, where the two cancel. Where they add (ss, -20 C, 1.62 V, capacitors low) f0 is 2.51 MHz at nominal currents (records/crossings.md, schematic), outside 1.6 to 2.4 MHz. The receiver sets f0 by the tuning currents; at nominal currents it stays within the untrimmed range only at the signed-off corners.
+f0 is untrimmed. gm = I/(n UT) rises about 19% from 27 C to -20 C at fixed current, and the MIM capacitors move by about 11% over their corner; the signed-off corners pair cold with capacitors high and hot with low, where the two cancel. Where they add (ss, -20 C, 1.62 V, capacitors low) f0 is 2.51 MHz at nominal currents (records/crossings.md, schematic), outside 1.6 to 2.4 MHz. The receiver sets f0 by the tuning currents, which bring it back there; the nominal currents do not.
 
 ibias2 also sets the follower's standing current, so the active power (0.789 mW at tt, nominal tuning) and the noise change with the tuning; the power row is specified at nominal tuning only.
 
@@ -80,7 +80,7 @@ pd may rise at any time: it resets the sequencer at once, bias_en falls and the 
 
 ## Results
 
-`make datasheet` writes this table from the values of a signoff run (scripts/datasheet_table.py). "made by" names the run and the netlist each figure comes from: "extracted core" is the drawn cfta core from its layout (capacitance-only extraction) with the capacitors; "schematic sequencer" is the sequencer's transistor netlist from synthesis, which has no transistor layout to extract. n/s: the row is not specified at that corner. not measured: the run gave no figure for that row. The last column is signoff's own verdict on the row.
+`make datasheet` writes this table from the values of a signoff run (scripts/datasheet_table.py). "made by" names the run and the netlist each figure comes from: "extracted core" is the drawn cfta core from its layout (capacitance-only extraction), in saver_filter with C1, C2 and the estimated loads of the nets between them, which are not drawn yet; "schematic sequencer" is the sequencer's transistor netlist from synthesis, which has no transistor layout to extract. n/s: the row is not specified at that corner. not measured: the run gave no figure for that row. The last column is signoff's own verdict on the row.
 
 The run below predates the last changes to the drawn core (vbpa shielded and the filter bypass switch at minimum width, doc/design_notes.md, Drawn core): its wake benches did not settle, which left the wake rows without a figure, and THD and thd_start still show the coupling into vbpa. The flow rows predate the sequencer's flow bench.
 

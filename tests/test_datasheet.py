@@ -238,3 +238,27 @@ def test_table_needs_markers(tmp_path):
     doc = DOC.replace("<!-- datasheet-figures end -->\n", "")
     done, text = table(tmp_path, doc=doc)
     assert done.returncode != 0 and text == doc
+
+
+@pytest.mark.parametrize("which, text", [
+    ("--area", '{"figures": {"cfta.wiring_fF": 4573.0}}'),
+    ("--area", '{"figures": {"cfta.area_um2": 0}}'),
+    ("--area", "not json"),
+    ("--report", '{"checks": {}}'),
+    ("--report", '{"checks": {"spec": {"items": [{"name": "f0", "status": "pass"}]}}}'),
+    ("--pending", "saver_biquad:spec:dr\n")])
+def test_table_garbled_side_files_fail(tmp_path, which, text):
+    bad = tmp_path / "bad"
+    bad.write_text(text)
+    path = tmp_path / "datasheet.md"
+    path.write_text(DOC)
+    pending = tmp_path / "pending"
+    pending.write_text("saver_biquad:spec:dr        43.3 dB at tt against 48\n")
+    args = {"--config": str(CASES / "ds_config.toml"), "--values": str(CASES / "ds_values.csv"),
+            "--run": "signoff run", "--area": str(CASES / "ds_area.json"), "--pending": str(pending),
+            "--report": str(CASES / "ds_report.json"), "--doc": str(path)}
+    args[which] = str(bad)
+    done = subprocess.run([sys.executable, str(TABLE), *[x for kv in args.items() for x in kv]],
+                          capture_output=True, text=True)
+    assert done.returncode != 0 and "datasheet_table:" in done.stderr
+    assert path.read_text() == DOC

@@ -223,7 +223,9 @@ The core is drawn by layout/cfta.tcl and every models row now runs on its extrac
 
 **The saturation probes named devices that the extracted netlist does not have.** Magic numbers the drawn units X0, X1, ..., so the ac and tune benches stopped with 'no such device'. Fix: scripts/core_map.py matches each drawn unit to its schematic device by model, gate net and drain-source pair, and the probes and the noise budget follow that map. The probe file carries a digest of the extracted devices, and the ac and tune posts fail if the run simulated another netlist.
 
-**The output had not settled at the end of the wake bench, and THD fell to -37 dB.** On the extracted core the wake timer's track ran beside the filtered amplifier load gate (vbpa) over the follower's row and coupled 11 fF into it; the rego and compensation tracks added 20 and 18 fF. As the timer ramped down after the bypass, vbpa stepped by a few millivolts and then crept back through the filter's 7 us time constant, so ilp sat 0.36 uA low 12 us after release and V(f) was 465 uV off the DC block at 17.9 us (`signoff run`, extracted, tt; the schematic gave 7 uV). The thd bench, which wakes the filter first, read -38.3 dB at tt and -37.0 dB at ff_hot. First fix: vbpa, byp and the f sink's gate vbnf ride between the row's supply track and a shield track on the same supply in every channel, and between vdd shield trunks; in the capacitor band vbpa lies between vdd and vss. The coupling into vbpa fell to 0.9 fF from the timer, 6 fF from rego and 0.8 fF from the compensation node, THD came back to -41.2 dB and thd_start to 32 uV at tt, but the output still settled only 8.9 us after release (`signoff sim ... wake thd --corner tt`, extracted), since the bypass switch's own gate overlap and its gate stub beside vbpa still gave about 1.4 fF against 0.5 fF on the schematic. Second fix: the switch is drawn with vbpa on its far stripe and at minimum width (w=0.42; its 5.3 pF settles through it in well under 0.1 us), which leaves 0.4 fF of wiring. Wake 4.21 us at tt, 0.06 us before ready (`signoff sim ... wake --corner tt`, extracted); the output still dips about 1% as the timer ramps on.
+**The output had not settled at the end of the wake bench, and THD fell to -37 dB.** On the extracted core the wake timer's track ran beside the filtered amplifier load gate (vbpa) over the follower's row and coupled 11 fF into it; the rego and compensation tracks added 20 and 18 fF. As the timer ramped down after the bypass, vbpa stepped by a few millivolts and then crept back through the filter's 7 us time constant, so ilp sat 0.36 uA low 12 us after release and V(f) was 465 uV off the DC block at 17.9 us (`signoff run`, extracted, tt; the schematic gave 7 uV). The thd bench, which wakes the filter first, read -38.3 dB at tt and -37.0 dB at ff_hot. First fix: vbpa, byp and the f sink's gate vbnf ride between the row's supply track and a shield track on the same supply in every channel, and between vdd shield trunks; in the capacitor band vbpa lies between vdd and vss. The coupling into vbpa fell to 0.9 fF from the timer, 6 fF from rego and 0.8 fF from the compensation node, THD came back to -41.2 dB and thd_start to 32 uV at tt, but the output still settled only 8.9 us after release (`signoff sim ... wake thd --corner tt`, extracted), since the bypass switch's own gate overlap and its gate stub beside vbpa still gave about 1.4 fF against 0.5 fF on the schematic. Second fix: the switch is drawn with vbpa on its far stripe and at minimum width (w=0.42; its 5.3 pF settles through it in well under 0.1 us), which leaves 0.4 fF of wiring. Wake 4.21 us at tt, 0.06 us before ready (`signoff sim ... wake --corner tt`, extracted); the output still dipped about 1% as the timer ramped on, and at ff_hot it settled 7.1 us after release. Third fix: the timer's pull-down stands on a diode (xmbs), so byp stops a threshold above vss, near vbpa's level, and swings about half as far after the switch is off. The output then held within 0.2% from 9 us at ff_hot.
+
+**Spikes of 2% on the output at the sequencer's clock edges.** With the wake drift gone, the output still broke the 1% band 62 ns before READY and at READY itself (+1.9% and -1.2% at tt and ff_hot; 0.3% on the schematic), so the wake figure equalled the ready time. Cause: bias_en and bias_en_b ran beside rego, the compensation node and the bias lines (17, 14 and 12 fF), and the sequencer's output flops pass a little of each clock edge. Fix: the three control lines run between shield tracks and trunks like the quiet nets; what is left is the switches' own gate overlap. wake_1mhz then settled 4.00 us after release, 0.27 us before ready (`signoff sim ... wake_1mhz --corner tt`, extracted).
 
 **Loop phase margin fell from 61 to 51 degrees at tt.** The extracted rego node carries 179 fF, and the compensation node 148 fF. The stability rows still hold (50 to 55 degrees at the corners, 45.2 degrees at 4 MHz tuning at tt, thin).
 

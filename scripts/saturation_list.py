@@ -16,9 +16,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from core_map import MapError, core_map, extracted_devices  # noqa: E402
 
 # Switches, the vref replica's triode device, the triode halves of the self-cascode
-# cascode-gate diodes and the follower's wake timer work out of saturation by design.
+# cascode-gate diodes and the follower's wake timer work out of saturation by design; the
+# timer's floor diode carries only leakage once its ramp has ended.
 NOT_SATURATED = {"bias_en", "bias_en_b", "clamp", "vdd"}
-TRIODE = {"xvref.xmnt", "xbias.xmpct", "xbias.xmnct", "xbias.xmnft", "xfol.xmas", "xfol.xmbd"}
+TRIODE = {"xvref.xmnt", "xbias.xmpct", "xbias.xmnct", "xbias.xmnft", "xfol.xmas", "xfol.xmbd",
+          "xfol.xmbs"}
 
 
 def digest(text):

@@ -6,8 +6,7 @@ below has its failing case in short, its severity, the fix, the run that covers 
 status. A second review of the plan added S1 and S2. V1 to V7 come from a review of the first
 cut (its CI run and a per-device .noise at tt), and P1 to P5 from a review of the plan for the
 second cut (doc/design_notes.md), which worked cases at the corners on single devices and small
-circuits. Figures come from ``signoff sim`` on the schematic unless stated; corner runs are
-those of ``signoff run`` in CI.
+circuits. Statuses give the figures of the last ``signoff run`` on the extracted core unless stated.
 
 .. list-table::
    :header-rows: 1
@@ -120,61 +119,61 @@ those of ``signoff run`` in CI.
      - serious
      - noise budget by block in the noise bench; second cut: 50 uA at f with Zin from loop gain, line noise cancelled in the fold, gm outputs straight from the fold
      - dr at every corner; noise budget lines in the noise bench log
-     - open: 32 nA, DR 40.6 dB at tt; pending
+     - open: 23 nA, DR 42.9 to 43.6 dB at the corners (extracted core); pending with five attempts
    * - V2
      - Q 0.768 at tt and 0.782 at ss_cold from excess phase
      - serious
      - phase benches (follower_phase, gm_phase, znode); gm mirror poles removed
      - q, q_mismatch, q_1mhz, q_4mhz, core_q
-     - q 0.746 to 0.751 at the corners, 0.735 to 0.760 over mismatch, q_1mhz 0.750; q_4mhz 0.818 open
+     - fixed: q 0.734 to 0.739 at the corners and 0.720 to 0.749 over mismatch, q_1mhz 0.751, q_4mhz 0.727, core_q 0.734 to 0.739 (extracted core)
    * - V3
      - regulation amplifier load out of saturation at ss_cold (-32 mV); Zin 69 Ohm there
      - serious
      - common-gate device at l=0.15, amplifier at 40 uA on eight load units; margin rows of the project's own
      - zin; sat_margin at every corner; sat_margin_1mhz and sat_margin_4mhz at tt
-     - Zin 29 to 36 Ohm, margin 32 mV at ss_cold; sat_margin_4mhz open
+     - fixed: Zin 38 to 43 Ohm; margins 22 to 57 mV, 2 mV at 4 MHz tuning (thin; extracted core)
    * - V4
      - READY at 9.15 us while the output settles by 4.9 us
      - serious
      - clamps hold z1 and z2 near their operating point; N_BIAS 16, N_SETTLE 42
      - ready_time (wake.t_ready_us), ready_after_settle, ready_after_settle_1mhz
-     - fixed: ready at 3.77 us at every corner
+     - fixed: ready 4.27 us after pd falls, 2.2 us after the output settles at every corner (extracted core)
    * - V5
      - 0.44 uA on ilp with no input
      - minor
      - output balance by unit counts; offset printed as a figure with no limit
      - ilp_offset at every corner, ilp_offset_mismatch over 20 samples
-     - 0.34 uA at tt, 0.10 at ss_cold, 0.61 at ff_hot
+     - -0.29 uA at tt, -0.63 at ss_cold, +0.05 at ff_hot; cause in doc/design_notes.md (Output offset), not yet removed
    * - V6
      - 0.74 mW, nearly twice the 220 uA budget
      - minor
      - follower current from 120 to 50 uA at f
      - power
-     - 0.69 mW at tt
+     - 0.789 mW at tt (thin)
    * - V7
      - thin margins: wake 4.86 us at ss_cold, THD -41.5 dB at ff_hot
      - minor
      - none beyond V4
      - wake, thd
-     - wake 1.33 to 1.58 us; THD -41.7 dB at ss_cold
+     - wake 2.02 to 2.09 us; THD -40.0 dB at ss_cold (thin), -41.5 at tt
    * - P1
      - the plan's noise budget counts flicker only and integrates it low (the kit's exponent gives 289 X, not 230 X); with the white floors the planned sizes give 46.7 dB at tt
      - serious
      - budget from the kit's .noise per device (the noise bench's budget lines), not from hand estimates
      - dr; noise budget lines
-     - open: the second cut's budget is measured; DR still short
+     - budget measured per block; DR still short, pending
    * - P2
      - the follower's fold diode at 0.4 V overdrive leaves no room for the d-node stack at ss_cold, and at 4 MHz tuning the stack is 0.55 V short
      - serious
      - fold diode and copies at w=1 l=1.25; d source twice as wide; the stack checked at 3.9 times the currents
      - sat_margin at every corner; sat_margin_4mhz
-     - nominal margins met; open at 4 MHz tuning (-223 mV)
+     - fixed: margins met at nominal tuning and at 4 MHz (2 mV, thin)
    * - P3
      - an RC on the tail gates cannot filter in band and still settle within the wake
      - serious
      - no RC on the tails; the tail line's noise is to cancel at the outputs by deriving every current of a gm cell from its own line
      - wake; dr
-     - RC dropped; line noise still 27 nA in cfta_bias, open
+     - fixed: RC dropped; line noise cancels, cfta_bias gives 3.3 nA
    * - P4
      - a clamp that follows vdd settles wherever leakage lets it, 0.5 to 0.9 V above vref with a 1/0.15 device
      - serious

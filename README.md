@@ -24,30 +24,35 @@ The follower holds f near 0.55 V and copies the current into f to its three casc
 
 ## Results
 
-Schematic simulations with nominal tuning currents of 10 uA, from `signoff sim signoff/saver_biquad.toml BENCH --corner tt,ss_cold,ff_hot` of every bench on the second cut. Every figure is from the schematic with its estimated wire loads, before the core was drawn. The power, dr and wake_1mhz figures at tt come from the final tree; the rest come from the run just before its last change (the vbp2 diode from 40 to 20 uA and the amplifier load's filter from 10 to 5 pF), which moved dr by 0.1 dB at tt. `signoff run` in CI repeats every row, and every row not met stands in signoff/pending with its figure.
+Every figure below comes from one run, `signoff run signoff/saver_biquad.toml` on the final tree of the drawn core (before the model was added), with nominal tuning currents of 10 uA. The cfta core is simulated from its extracted layout (capacitance only); the sequencer is its synthesised gate netlist at transistor level, and C1, C2 and the filter-level wiring are the schematic's. CI repeats the run, and every row not met stands in signoff/pending with its figure.
 
 | row | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
-| LP cut-off f0 | 1.90 to 2.10 MHz (tt), 1.6 to 2.4 | 2.055 MHz | 1.990 | 2.098 | ac |
-| Q | 0.64 to 0.78 | 0.731 | 0.738 | 0.731 | ac |
-| Q over 20 mismatch samples | 0.64 to 0.78 | in range | | | ac |
-| Q, f0 tuned to 1 MHz | 0.64 to 0.78 | 0.745 | | | tune |
-| Q, f0 tuned to 4 MHz | 0.64 to 0.78 | 0.726, gain -0.25 dB | | | tune |
-| THD, 5 uA peak at 200 kHz | at most -40 dB | -41.6 dB | -40.4 | -42.1 | thd |
+| LP cut-off f0 | 1.90 to 2.10 MHz (tt), 1.6 to 2.4 | 2.056 MHz | 1.987 | 2.103 | ac |
+| Q | 0.64 to 0.78 | 0.734 | 0.739 | 0.735 | ac |
+| Q over 20 mismatch samples | 0.64 to 0.78 | 0.720 to 0.749 | | | ac |
+| Q, f0 tuned to 1 MHz | 0.64 to 0.78 | 0.751 | | | tune |
+| Q, f0 tuned to 4 MHz | 0.64 to 0.78 | 0.727, gain -0.23 dB | | | tune |
+| THD, 5 uA peak at 200 kHz | at most -40 dB | -41.5 dB | -40.0 (thin) | -42.1 | thd |
 | dynamic range, 10 kHz to 2 MHz | at least 48 dB | 43.3 dB (missed) | 43.6 (missed) | 42.9 (missed) | noise |
-| input impedance, 10 kHz to 4 MHz | at most 50 Ohm | 29 Ohm | 35 | 32 | zin |
-| follower loop phase margin | at least 45 deg | 61 deg | 63 | 61 | stab |
-| same, f0 tuned to 1 and 4 MHz | at least 45 deg | 75, 55 deg | | | stab |
-| wake, 2 uA DC input | at most 5 us | 1.74 us | 1.72 | 1.82 | wake |
+| input impedance, 10 kHz to 4 MHz | at most 50 Ohm | 38 Ohm | 43 | 43 | zin |
+| follower loop phase margin | at least 45 deg | 54 deg | 57 | 53 | stab |
+| same, f0 tuned to 1 and 4 MHz | at least 45 deg | 70, 49 deg | | | stab |
+| wake, 2 uA DC input | at most 5 us | 2.04 us | 2.09 | 2.02 | wake |
 | pd falling to ready | at most 5 us | 4.27 us | 4.27 | 4.27 | wake |
+| ready after the output settles, nominal and 1 MHz | at least 0 | 2.23, 0.27 us | 2.18 | 2.25 | wake, wake_1mhz |
 | power-down supply current | at most 1 uA | 0.12 uA | 0.05 | 0.15 | pd |
-| active power, tuning currents included | at most 0.8 mW | 0.789 mW | | | power |
-| smallest saturation margin in the core | at least 0 | 49 mV | 63 | 27 | ac |
-| same, f0 tuned to 1 and 4 MHz | at least 0 | 44, 11 mV | | | tune |
-| output offset on ilp, no input | no limit | -0.27 uA | -0.55 | 0.03 | ac |
+| active power, tuning currents included | at most 0.8 mW | 0.789 mW (thin) | | | power |
+| smallest saturation margin in the core | at least 0 | 42 mV | 57 | 22 | ac |
+| same, f0 tuned to 1 and 4 MHz | at least 0 | 39, 2 mV (thin) | | | tune |
+| output offset on ilp, no input | no limit | -0.29 uA | -0.63 | 0.05 | ac |
+| same, 20 mismatch samples | no limit | -1.95 to 1.03 uA | | | ac |
 | sequencer benches (Icarus) | 0 failures | 0 | | | seq |
+| sequencer setup and hold slack, 5% derate | at least 0 | 46.0, 0.22 ns | | | flow |
+| sequencer routing violations | 0 | 0 | | | flow |
+| model cut-off against transistors | at most 3% | not built | | | model |
 
-The model is not built yet. doc/design_notes.md keeps the noise and phase budgets by block.
+The core alone (`signoff run signoff/cfta.toml`, extracted) passes DRC and LVS and gives core_q 0.734 to 0.739 at the three corners. doc/design_notes.md keeps the noise and phase budgets by block, and records/ the mismatch (200 samples) and crossing runs.
 
 ## Core layout
 
@@ -57,12 +62,12 @@ layout/cfta.tcl draws the core in Magic from the kit's device generators (`make 
 
 | item | result |
 |---|---|
-| size | 231.1 x 298.8 um (cfta.area_um2 67836) |
-| instances | 223: 217 MOS units, 14 of them dummies, and 6 MIM capacitors |
+| size | 240.7 x 313.2 um (cfta.area_um2 74117) |
+| instances | 224: 218 MOS units, 14 of them dummies, and 6 MIM capacitors |
 | drc | no violation (the kit's KLayout deck and Magic's full rules) |
-| lvs | 125 devices and 19 ports match |
-| pex | 4573 fF of wiring (capacitance only) |
-| core_q, 0.64 to 0.78 | 0.7321 at tt, 0.7370 at ss_cold, 0.7326 at ff_hot (schematic without wire loads: 0.7218, 0.7274, 0.7210) |
+| lvs | 126 devices and 19 ports match |
+| pex | 5145 fF of wiring (capacitance only) |
+| core_q, 0.64 to 0.78 | 0.7343 at tt, 0.7390 at ss_cold, 0.7351 at ff_hot |
 | fault layout_pair_strap | caught by lvs |
 
 The ports are labelled on metal4 at the top ends of their trunks, in the order of the .subckt line:
@@ -145,7 +150,7 @@ pd must be high while vdd rises and until vdd is in range, because pd is the seq
 | scripts/ | sequencer synthesis and its SPICE writer, bench include writers, the bench measurements |
 | benches/ | ngspice decks (filter benches, block benches follower_phase, gm_phase and znode for the phase budget), their fixtures and the sequencer's Icarus bench |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| records/ | configurations for `make mismatch` (200 samples of ac and noise at tt) and `make crossings` (the short benches at the crossings of the specified ranges), run outside CI; not run yet on the second cut |
+| records/ | configurations for `make mismatch` (200 samples of ac and noise at tt) and `make crossings` (the short benches at the crossings of the specified ranges), run outside CI, and their results (mismatch.md, crossings.md), on the schematic before the core was drawn |
 | tests/ | measurement tests, their cases and the planted faults |
 | layout/cfta.tcl | Magic script of the core layout |
 | flow/saver_seq/ | ORFS configuration and constraints of the sequencer |

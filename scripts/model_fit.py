@@ -84,8 +84,8 @@ def fit(blocks, c1_units, c2_units, plate):
             raise FitError(f"{name} has {len(blocks[name])} points, the scale {f.size}")
 
     def cap(y, fx):
-        c = _at(f, y, fx).imag / (2 * math.pi * fx)
-        return c
+        # capacitance interpolated, not the admittance, which rises with f
+        return _at(f, np.imag(y) / (2 * math.pi * f), fx).real
 
     low = {name: abs(_at(f, blocks[name], F_LOW)) for name in ("g1n", "g2n", "a_f")}
     c_unit = cap(blocks["ycu"], F_LOW)

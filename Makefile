@@ -5,7 +5,8 @@ include Makefile.seq
 SIGNOFF := signoff/saver_biquad.toml
 CELLS   := $(wildcard spice/*.spice)
 
-.PHONY: all signoff test sim mismatch crossings layout layout-png clean
+.PHONY: all signoff test sim mismatch crossings layout layout-png clean \
+	model-par model-thd model-spectrum model-tuning model-speed
 
 all: $(SEQ_SPICE) build/seq_ready.spice build/layout/cfta.gds build/saturation.inc build/core_map.txt
 
@@ -60,6 +61,31 @@ crossings: all
 	signoff sim records/crossings.toml $(CROSS_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings | tee build/crossings.log
 	python3 scripts/record_table.py build/crossings/spec/values.csv --title "Crossings of the specified ranges" \
 		--command "make crossings (signoff sim records/crossings.toml $(CROSS_BENCHES) --corner $(CROSSINGS))" > records/crossings.md
+
+# Records of the real-number model outside CI, on the parameters of the model bench at tt
+MODEL_OUT := build/model_tt
+MODEL_RUN := $(MODEL_OUT)/spec/model/tt
+MODEL_REC := python3 scripts/model_records.py
+
+model-par: all
+	signoff sim $(SIGNOFF) model --corner tt --samples 0 --out $(MODEL_OUT)
+	@test -s $(MODEL_RUN)/saver_biquad.par || { echo "model-par: no parameter file" >&2; exit 1; }
+
+model-thd: model-par
+	$(MODEL_REC) thd --run $(MODEL_RUN) --title "Model THD against input amplitude" \
+		--command "make model-thd" > records/model_thd.md.tmp && mv records/model_thd.md.tmp records/model_thd.md
+
+model-spectrum: model-par
+	$(MODEL_REC) spectrum --run $(MODEL_RUN) --title "Model output noise spectrum" \
+		--command "make model-spectrum" > records/model_spectrum.md.tmp && mv records/model_spectrum.md.tmp records/model_spectrum.md
+
+model-tuning: model-par
+	$(MODEL_REC) tuning --run $(MODEL_RUN) --title "Model f0 and Q over the tuning range" \
+		--command "make model-tuning" > records/model_tuning.md.tmp && mv records/model_tuning.md.tmp records/model_tuning.md
+
+model-speed: model-par
+	$(MODEL_REC) speed --run $(MODEL_RUN) --title "Model against transistors: run time" \
+		--command "make model-speed" > records/model_speed.md.tmp && mv records/model_speed.md.tmp records/model_speed.md
 
 test: all
 	python3 -m pytest -q tests

@@ -20,7 +20,10 @@ import subprocess
 import sys
 from pathlib import Path
 
-import numpy as np
+# one BLAS thread
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+
+import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))

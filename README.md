@@ -47,7 +47,7 @@ Schematic simulations with nominal tuning currents of 10 uA, from `signoff sim s
 | output offset on ilp, no input | no limit | -0.27 uA | -0.55 | 0.03 | ac |
 | sequencer benches (Icarus) | 0 failures | 0 | | | seq |
 
-The model and the OpenROAD flow of the sequencer are not built yet. doc/design_notes.md keeps the noise and phase budgets by block.
+The OpenROAD flow of the sequencer is not built yet. doc/design_notes.md keeps the noise and phase budgets by block.
 
 ## Core layout
 
@@ -79,6 +79,30 @@ The ports are labelled on metal4 at the top ends of their trunks, in the order o
 | bias_en, bias_en_b, clamp | power-down controls |
 
 `make layout-png` draws doc/cfta_layout.png from the GDS.
+
+## Real-number model
+
+model/saver_biquad.sv is a real-number SystemVerilog model of the macro for system simulation in Icarus (`iverilog -g2012 model/saver_biquad.sv rtl/saver_seq.sv`). It carries the core's equations: two bilinear integrators on C1 and C2, the follower's copies and the four gm outputs, each path with one first-order section for its excess phase at f0, gm scaled by ibias1 and ibias2 over 10 uA, a cubic term at the input from the THD figure and a seeded input noise, white with a 1/f corner, fitted to the .noise density. Power-down and wake run through rtl/saver_seq.sv itself: the outputs are 0 while bias_en is low, the bias ramps once it rises, and v1 and v2 stay at rest while clamp is high. The step is 2.5 ns. Its parameters come from a file named by `+saver_par=FILE`.
+
+| pin | type | description |
+|---|---|---|
+| iin | real in | input current, A, into the pin |
+| ilp, ihp, ical | real out | output currents, A, out of the pin into the load |
+| ibias1, ibias2 | real in | tuning currents, A, 10 uA nominal |
+| clk, pd | logic in | as the macro's |
+| ready | logic out | the sequencer's |
+
+The bench `model` (scripts/model_bench.py, a command bench on cfta) simulates gm1, gm2, the follower, the z-port capacitance, one MIM unit and the supply current on the extracted core at each corner, writes the parameter file, runs the model's impulse response in Icarus and the transistor filter's AC, and compares the two -3 dB cut-offs with scripts/measure.py ac. Both transfers are taken against the current into the iin pin.
+
+| row | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| model_f0, f0 model against transistors | at most 3 % | 0.37 % | 0.43 | 0.39 |
+| model_q, Q model against transistors | no limit | 0.20 % | 0.15 | 0.28 |
+| model_dc_gain, 10 kHz gain | no limit | 0.10 dB | 0.10 | 0.11 |
+| cut-off, model / transistors | | 2.034 / 2.042 MHz | 1.965 / 1.973 | 2.077 / 2.085 |
+| fault c1_c2_exchanged, model_f0 | caught | 28.3 % | 28.0 | 28.3 |
+
+Each corner takes about 25 s. The records outside CI run the model on the parameters of the bench at tt: `make model-thd`, `make model-spectrum`, `make model-tuning` and `make model-speed` write records/model_*.md.
 
 ## Build, sign-off and tests
 
@@ -120,10 +144,11 @@ pd must be high while vdd rises and until vdd is in range, because pd is the seq
 |---|---|
 | spice/ | cfta_bias, cfta_follower, cfta_gm, cfta_vref, cfta_clamp, cfta (the core), saver_filter (core and capacitors), saver_biquad (top) |
 | rtl/saver_seq.sv | wake-up sequencer |
+| model/ | real-number model of the macro and its Icarus bench |
 | scripts/ | sequencer synthesis and its SPICE writer, bench include writers, the bench measurements |
 | benches/ | ngspice decks (filter benches, block benches follower_phase, gm_phase and znode for the phase budget), their fixtures and the sequencer's Icarus bench |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| records/ | configurations for `make mismatch` (200 samples of ac and noise at tt) and `make crossings` (the short benches at the crossings of the specified ranges), run outside CI; not run yet on the second cut |
+| records/ | configurations for `make mismatch` (200 samples of ac and noise at tt) and `make crossings` (the short benches at the crossings of the specified ranges), run outside CI; not run yet on the second cut; the model records (model_*.md) |
 | tests/ | measurement tests, their cases and the planted faults |
 | layout/cfta.tcl | Magic script of the core layout |
 | doc/ | design notes, the design review table and the layout picture |

@@ -1,0 +1,13 @@
+# Model f0 and Q over the tuning range
+
+Made by `make model-tuning`, with the model's parameters from the model bench at tt. Generated file.
+
+f0 and Q of the model over the tuning range, both tuning currents scaled together, from the impulse response (scripts/measure.py ac).
+
+| scale | ibias1 = ibias2 (uA) | f0 (MHz) | Q | gain (dB) |
+|---|---|---|---|---|
+| 0.42 | 4.2 | 1.016 | 0.729 | -0.18 |
+| 0.6 | 6.0 | 1.352 | 0.729 | -0.18 |
+| 1 | 10.0 | 2.034 | 0.730 | -0.18 |
+| 1.6 | 16.0 | 2.964 | 0.729 | -0.18 |
+| 2.38 | 23.8 | 4.069 | 0.730 | -0.18 |

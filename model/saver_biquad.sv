@@ -28,8 +28,9 @@
 // comments; scripts/model_bench.py writes it. An unknown name, a missing block value or
 // an unparsed line stops the simulation.
 //
-// Icarus: iverilog -g2012 model/saver_biquad.sv rtl/saver_seq.sv. Verilator needs
-// --timing for the step loop.
+// Icarus: iverilog -g2012 model/saver_biquad.sv rtl/saver_seq.sv. Verilator 5 lints it
+// with --timing (unused-signal warnings only); i_vdd is the supply current for power
+// accounting, read hierarchically.
 
 `timescale 1ns / 1ps
 

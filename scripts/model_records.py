@@ -11,7 +11,6 @@ import os
 import re
 import subprocess
 import sys
-import tempfile
 import time
 from pathlib import Path
 
@@ -207,16 +206,20 @@ def main(argv=None):
     p.add_argument("--title", required=True)
     p.add_argument("--command", required=True, help="the command that makes the record")
     args = p.parse_args(argv)
+    args.run = args.run.resolve()
     par = args.run / "saver_biquad.par"
     try:
         if not par.is_file():
             raise RecordError(f"missing {par}")
-        with tempfile.TemporaryDirectory(prefix="model_rec.", dir="/tmp") as tmp:
-            work = Path(tmp)
-            if args.kind == "speed":
-                body = speed(work, par, args.run)
-            else:
-                body = {"thd": thd, "spectrum": spectrum, "tuning": tuning}[args.kind](work, par)
+        # runs and logs stay in build/ for a look after a failure
+        work = ROOT / "build" / "model_records" / args.kind
+        work.mkdir(parents=True, exist_ok=True)
+        for old in work.glob("*.vvp"):
+            old.unlink()
+        if args.kind == "speed":
+            body = speed(work, par, args.run)
+        else:
+            body = {"thd": thd, "spectrum": spectrum, "tuning": tuning}[args.kind](work, par)
     except (RecordError, measure.MeasureError, model_fit.FitError) as err:
         print(f"model_records: {err}", file=sys.stderr)
         return 1

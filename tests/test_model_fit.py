@@ -194,3 +194,34 @@ def test_model_refuses_a_bad_parameter_file(tmp_path, name):
     assert proc.returncode != 0
     assert "saver_biquad:" in proc.stdout + proc.stderr
     assert not out.exists()
+
+
+# ---------------------------------------------------------------- bench helpers
+
+import model_bench  # noqa: E402
+
+
+def test_subckt_text_takes_one_subckt(tmp_path):
+    net = tmp_path / "n.spice"
+    net.write_text(".include x.spice\n.subckt a p q\nr1 p q 1k\n.ends a\n"
+                   ".subckt saver_filter p\nc1 p 0 1p\n.ends saver_filter\n")
+    text = model_bench.subckt_text(net, "saver_filter")
+    assert text.splitlines() == [".subckt saver_filter p", "c1 p 0 1p", ".ends saver_filter"]
+
+
+def test_subckt_text_refuses_an_open_subckt(tmp_path):
+    net = tmp_path / "n.spice"
+    net.write_text(".subckt saver_filter p\nc1 p 0 1p\n")
+    with pytest.raises(model_bench.BenchError):
+        model_bench.subckt_text(net, "saver_filter")
+
+
+def test_printed_reads_one_value():
+    assert model_bench.printed("x\nidd_ua = 4.1e+02\n", "idd_ua", "t") == pytest.approx(410)
+
+
+@pytest.mark.parametrize("text", ["", "idd_ua = 1\nidd_ua = 2\n", "idd_ua = nan\n",
+                                  "idd_ua = 4.1e+0x\n"])
+def test_printed_refuses(text):
+    with pytest.raises(model_bench.BenchError):
+        model_bench.printed(text, "idd_ua", "t")

@@ -84,7 +84,7 @@ those of ``signoff run`` in CI.
      - serious
      - one pole per path from the complex gain at f0; bilinear integration
      - model_f0
-     - model not yet
+     - built; model_f0 0.37 % at tt, 0.43 at ss_cold, 0.39 at ff_hot (signoff sim, extracted core); fault c1_c2_exchanged 28 %
    * - R12
      - a 15 uA vref branch slews 10 pF for over 1 us
      - minor

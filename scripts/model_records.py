@@ -189,9 +189,11 @@ print ilp_end
     if proc.returncode != 0 or re.search(r"\berror\b", text, re.IGNORECASE) \
             or "ilp_end =" not in text:
         raise RecordError(f"ngspice speed.sp failed, see {work / 'speed.log'}")
-    text = (f"The same {SPEED_T * 1e6:g} us record, a 5 uA sine at 200 kHz into the filter "
-            "already awake, each on one core: the model in Icarus (vvp, 2.5 ns step) and the "
-            "transistor filter in ngspice (extracted core, tran 2.5n, num_threads 1).\n\n"
+    text = (f"The same {SPEED_T * 1e6:g} us record, a 5 uA sine at 200 kHz into the filter, "
+            "each on one core: the model in Icarus (vvp, 2.5 ns step) and the "
+            "transistor filter in ngspice (extracted core, tran 2.5n, num_threads 1). The model's "
+            "time also holds its 6 us wake through the sequencer and the writing of every step; "
+            "the transistor filter is held awake by bench levels.\n\n"
             + table(["run", "wall time (s)"],
                     [["model, vvp", f"{t_model:.2f}"], ["transistors, ngspice", f"{t_spice:.1f}"]])
             + f"\n\nSpeed ratio: {t_spice / t_model:.0f}.")

@@ -75,7 +75,14 @@ DS_THD     := build/model/thd.csv
 DS_WAKE_SPEC :=
 DS_WAKE_RUN  := signoff sim wake
 
-datasheet:
+# The model plots come from the committed records of make model-tuning and make model-thd.
+build/model/tuning.csv: records/model_tuning.md scripts/records_csv.py
+	python3 scripts/records_csv.py $< $@ "scale=scale" "ibias1 = ibias2 (uA)=ibias_ua" "f0 (MHz)=f0_mhz" "Q=q"
+
+build/model/thd.csv: records/model_thd.md scripts/records_csv.py
+	python3 scripts/records_csv.py $< $@ "input peak (uA)=amplitude_ua" "THD (dB)=thd_db"
+
+datasheet: build/model/tuning.csv build/model/thd.csv
 	python3 scripts/datasheet_plots.py --spec $(DS_SPEC) --run "$(DS_RUN)" \
 		$(if $(DS_WAKE_SPEC),--wake-spec $(DS_WAKE_SPEC) --wake-run "$(DS_WAKE_RUN)") \
 		--tuning $(DS_TUNING) --thd $(DS_THD) --out doc/datasheet

@@ -82,47 +82,49 @@ pd may rise at any time: it resets the sequencer at once, bias_en falls and the 
 
 `make datasheet` writes this table from the values of a signoff run (scripts/datasheet_table.py). "made by" names the run and the netlist each figure comes from: "extracted core" is the drawn cfta core from its layout (capacitance-only extraction), in saver_filter with C1, C2 and the estimated loads of the nets between them, which are not drawn yet; "schematic sequencer" is the sequencer's transistor netlist from synthesis, which has no transistor layout to extract. n/s: the row is not specified at that corner. not measured: the run gave no figure for that row. The last column is signoff's own verdict on the row.
 
-The run below predates the last changes to the drawn core (vbpa shielded and the filter bypass switch at minimum width, doc/design_notes.md, Drawn core): its wake benches did not settle, which left the wake rows without a figure, and THD and thd_start still show the coupling into vbpa. The flow rows predate the sequencer's flow bench.
+The run below is the `signoff run` of CI on a clean clone of the final tree.
 
 <!-- datasheet-table begin -->
 <!-- written by scripts/datasheet_table.py; do not edit by hand -->
 
 | row | limit | tt | ss_cold | ff_hot | unit | made by | signoff |
 |---|---|---|---|---|---|---|---|
-| f0 | 1.9 to 2.1 | 2.052 | n/s | n/s | MHz | signoff run, extracted core | met |
-| f0_corners | 1.6 to 2.4 | 2.052 | 1.983 | 2.097 | MHz | signoff run, extracted core | met |
-| q | 0.64 to 0.78 | 0.7321 | 0.737 | 0.7326 |  | signoff run, extracted core | met |
-| q_mismatch | 0.64 to 0.78 | 0.7235 to 0.7461 (20 samples) |  |  |  | signoff run, extracted core | met |
-| q_1mhz | 0.64 to 0.78 | 0.7485 | n/s | n/s |  | signoff run, extracted core | met |
-| q_4mhz | 0.64 to 0.78 | 0.7247 | n/s | n/s |  | signoff run, extracted core | met |
-| thd | at most -40 | -38.25 | -38.77 | -37.02 | dB | signoff run, extracted core, schematic sequencer | missed |
-| thd_stretch | at most -46 (stretch) | -38.25 | -38.77 | -37.02 | dB | signoff run, extracted core, schematic sequencer | stretch, not judged |
+| f0 | 1.9 to 2.1 | 2.056 | n/s | n/s | MHz | signoff run, extracted core | met |
+| f0_corners | 1.6 to 2.4 | 2.056 | 1.987 | 2.103 | MHz | signoff run, extracted core | met |
+| q | 0.64 to 0.78 | 0.7343 | 0.739 | 0.7351 |  | signoff run, extracted core | met |
+| q_mismatch | 0.64 to 0.78 | 0.7203 to 0.7486 (20 samples) |  |  |  | signoff run, extracted core | met |
+| q_1mhz | 0.64 to 0.78 | 0.7513 | n/s | n/s |  | signoff run, extracted core | met |
+| q_4mhz | 0.64 to 0.78 | 0.7266 | n/s | n/s |  | signoff run, extracted core | met |
+| thd | at most -40 | -41.48 | -40.01 | -42.15 | dB | signoff run, extracted core, schematic sequencer | met |
+| thd_stretch | at most -46 (stretch) | -41.48 | -40.01 | -42.15 | dB | signoff run, extracted core, schematic sequencer | stretch, not judged |
 | dr | at least 48 | 43.3 | 43.64 | 42.95 | dB | signoff run, extracted core | missed, pending |
 | dr_stretch | at least 54 (stretch) | 43.3 | 43.64 | 42.95 | dB | signoff run, extracted core | stretch, not judged |
-| zin | at most 50 | 36.7 | 43.04 | 41.1 | Ohm | signoff run, extracted core | met |
-| stability | at least 45 | 51.04 | 54.71 | 49.98 | deg | signoff run, extracted core | met |
-| wake | at most 5 | not measured | not measured | not measured | us |  | no value |
-| pd_current | at most 1 | 0.1191 | 0.05267 | 0.153 | uA | signoff run, extracted core, schematic sequencer | met |
+| zin | at most 50 | 38.03 | 43.36 | 42.89 | Ohm | signoff run, extracted core | met |
+| stability | at least 45 | 53.85 | 57.24 | 52.9 | deg | signoff run, extracted core | met |
+| wake | at most 5 | 2.036 | 2.094 | 2.021 | us | signoff run, extracted core, schematic sequencer | met |
+| pd_current | at most 1 | 0.1196 | 0.05273 | 0.1532 | uA | signoff run, extracted core, schematic sequencer | met |
 | power | at most 0.8 | 0.789 | n/s | n/s | mW | signoff run, extracted core, schematic sequencer | met |
 | model_f0 | at most 3 | not measured | not measured | not measured | % |  | missed, pending |
 | seq_bench | at most 0 | 0 | n/s | n/s |  | signoff run, sequencer RTL and gates (Icarus) | met |
-| seq_setup_slack | at least 0 | not measured | n/s | n/s | ns |  | missed, pending |
-| seq_hold_slack | at least 0 | not measured | n/s | n/s | ns |  | missed, pending |
-| seq_route | at most 0 | not measured | n/s | n/s |  |  | missed, pending |
-| thd_start | at most 40 | 287.4 | 198.2 | 458 | uV | signoff run, extracted core, schematic sequencer | missed |
-| wake_start | at most 40 | not measured | not measured | not measured | uV |  | no value |
-| pd_start | at most 40 | 20.18 | 21.68 | 18.24 | uV | signoff run, extracted core, schematic sequencer | met |
-| ready_after_settle | at least 0 | not measured | not measured | not measured | us |  | no value |
-| ready_after_settle_1mhz | at least 0 | not measured | n/s | n/s | us |  | no value |
+| seq_setup_slack | at least 0 | 46.02 | n/s | n/s | ns | signoff run, sequencer layout (ORFS) | met |
+| seq_hold_slack | at least 0 | 0.22 | n/s | n/s | ns | signoff run, sequencer layout (ORFS) | met |
+| seq_route | at most 0 | 0 | n/s | n/s |  | signoff run, sequencer layout (ORFS) | met |
+| thd_start | at most 40 | 7.378 | 7.376 | 9.719 | uV | signoff run, extracted core, schematic sequencer | met |
+| wake_start | at most 40 | 15.07 | 14.43 | 17.51 | uV | signoff run, extracted core, schematic sequencer | met |
+| pd_start | at most 40 | 20.15 | 21.59 | 18.18 | uV | signoff run, extracted core, schematic sequencer | met |
+| ready_after_settle | at least 0 | 2.235 | 2.178 | 2.25 | us | signoff run, extracted core, schematic sequencer | met |
+| ready_after_settle_1mhz | at least 0 | 0.2717 | n/s | n/s | us | signoff run, extracted core, schematic sequencer | met |
 | sat_margin | at least 0 | 41.99 | 57.22 | 22.46 | mV | signoff run, extracted core | met |
-| sat_margin_1mhz | at least 0 | 38.8 | n/s | n/s | mV | signoff run, extracted core | met |
-| sat_margin_4mhz | at least 0 | 1.673 | n/s | n/s | mV | signoff run, extracted core | met |
-| stability_1mhz | at least 45 | 67.47 | n/s | n/s | deg | signoff run, extracted core | met |
-| stability_4mhz | at least 45 | 45.18 | n/s | n/s | deg | signoff run, extracted core | met |
-| ilp_offset | no limit | -0.2922 | -0.6311 | 0.05001 | uA | signoff run, extracted core | stretch, not judged |
-| ilp_offset_mismatch | no limit | -1.989 to 0.5397 (20 samples) |  |  | uA | signoff run, extracted core | stretch, not judged |
-| ready_time | at most 5 | not measured | not measured | not measured | us |  | no value |
-| tune_gain_4mhz | -1 to 1 | -0.2293 | n/s | n/s | dB | signoff run, extracted core | met |
+| sat_margin_1mhz | at least 0 | 38.82 | n/s | n/s | mV | signoff run, extracted core | met |
+| sat_margin_4mhz | at least 0 | 2.159 | n/s | n/s | mV | signoff run, extracted core | met |
+| stability_1mhz | at least 45 | 70.38 | n/s | n/s | deg | signoff run, extracted core | met |
+| stability_4mhz | at least 45 | 48.8 | n/s | n/s | deg | signoff run, extracted core | met |
+| ilp_offset | no limit | -0.2922 | -0.6311 | 0.05002 | uA | signoff run, extracted core | stretch, not judged |
+| ilp_offset_mismatch | no limit | -1.947 to 1.035 (20 samples) |  |  | uA | signoff run, extracted core | stretch, not judged |
+| ready_time | at most 5 | 4.271 | 4.271 | 4.271 | us | signoff run, extracted core, schematic sequencer | met |
+| tune_gain_4mhz | -1 to 1 | -0.2294 | n/s | n/s | dB | signoff run, extracted core | met |
+| model_q | no limit | not measured | not measured | not measured | % |  | stretch, not judged |
+| model_dc_gain | no limit | not measured | not measured | not measured | dB |  | stretch, not judged |
 
 <!-- datasheet-table end -->
 
@@ -138,9 +140,13 @@ The dr row integrates the same spectrum from 10 kHz to 2 MHz against a 5 uA-peak
 
 ![Wake from power-down with ready at tt](datasheet/wake.png)
 
-The wake plot is from a `signoff sim signoff/saver_biquad.toml wake --corner tt` run after those changes, the one quoted in doc/design_notes.md: output within 1% 4.21 us after pd falls, ready at 4.27 us.
+The wake plot comes from the same run as the table.
 
-f0 and Q against the tuning current, and THD against input amplitude, are drawn from the real-number model's records (doc/datasheet/tuning.png and thd.png). The model is not built yet, so `make datasheet` stops there for now; the tune and thd rows above are the transistor-level figures.
+![f0 and Q against the tuning current, model](datasheet/tuning.png)
+
+![THD against input amplitude at 200 kHz, model](datasheet/thd.png)
+
+The last two plots are the real-number model's (records/model_tuning.md and records/model_thd.md, on the parameters that the model bench draws from the extracted core at tt). The model holds Q flat over tuning, where the transistors read 0.751 at 1 MHz and 0.727 at 4 MHz, and its only distortion is a cubic term set at 5 uA, so it folds over near 15.6 uA: above 10 uA the THD plot shows the model's limit, not the circuit's.
 
 ## Output offset
 
@@ -162,9 +168,6 @@ Not met, from signoff/pending:
 | item | figure or reason |
 |---|---|
 | saver_biquad:spec:dr | 43.3 dB at tt, 43.6 at ss_cold, 42.9 at ff_hot against 48 (23 nA rms); thermal and flicker of each standing source in the follower (13 nA) and the gm cells (12.6 nA each); five attempts in doc/design_notes.md |
-| saver_biquad:spec:model_f0 | the real-number model and its bench are not built yet |
-| model | real-number SystemVerilog model of the filter, not built yet |
-| fault_c1_c2_exchanged | circuit fault that moves the model's figure, comes with the model |
 | crossing_f0_ss_cold_caplow | f0 2.51 MHz against 1.6 to 2.4 at ss, -20 C, 1.62 V, cap low (make crossings, schematic): weak-inversion gm rises 19% from 27 to -20 C and cap low takes 11% off C; the tuning currents bring f0 back, the nominal currents do not |
 
 <!-- datasheet-figures end -->

@@ -24,7 +24,7 @@ The follower holds f near 0.55 V and copies the current into f to its three casc
 
 ## Results
 
-Every figure below comes from one run, `signoff run signoff/saver_biquad.toml` on the final tree of the drawn core (before the model was added), with nominal tuning currents of 10 uA. The cfta core is simulated from its extracted layout (capacitance only); the sequencer is its synthesised gate netlist at transistor level, and C1, C2 and the filter-level wiring are the schematic's. CI repeats the run, and every row not met stands in signoff/pending with its figure.
+Every figure below comes from one run, the `signoff run signoff/saver_biquad.toml` of CI on a clean clone (17 min 5 s for the whole of CI), with nominal tuning currents of 10 uA. A whole run just before the model was added gave the same figures for every other row. The cfta core is simulated from its extracted layout (capacitance only); the sequencer is its synthesised gate netlist at transistor level, and C1, C2 and the filter-level wiring are the schematic's. CI repeats the run, and every row not met stands in signoff/pending with its figure.
 
 | row | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
@@ -50,7 +50,7 @@ Every figure below comes from one run, `signoff run signoff/saver_biquad.toml` o
 | sequencer benches (Icarus) | 0 failures | 0 | | | seq |
 | sequencer setup and hold slack, 5% derate | at least 0 | 46.0, 0.22 ns | | | flow |
 | sequencer routing violations | 0 | 0 | | | flow |
-| model cut-off against transistors | at most 3% | 0.37% | 0.43 | 0.39 | model (run on the model branch, see below) |
+| model cut-off against transistors | at most 3% | 0.40% | 0.46 | 0.43 | model |
 
 The core alone (`signoff run signoff/cfta.toml`, extracted) passes DRC and LVS and gives core_q 0.734 to 0.739 at the three corners. doc/design_notes.md keeps the noise and phase budgets by block, and records/ the mismatch (200 samples) and crossing runs.
 
@@ -121,11 +121,13 @@ The bench `model` (scripts/model_bench.py, a command bench on cfta) simulates gm
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| model_f0, f0 model against transistors | at most 3 % | 0.37 % | 0.43 | 0.39 |
-| model_q, Q model against transistors | no limit | 0.20 % | 0.15 | 0.28 |
+| model_f0, f0 model against transistors | at most 3 % | 0.40 % | 0.46 | 0.43 |
+| model_q, Q model against transistors | no limit | 0.15 % | 0.11 | 0.24 |
 | model_dc_gain, 10 kHz gain | no limit | 0.10 dB | 0.10 | 0.11 |
-| cut-off, model / transistors | | 2.034 / 2.042 MHz | 1.965 / 1.973 | 2.077 / 2.085 |
+| cut-off, model / transistors | | 2.034 / 2.043 MHz | 1.965 / 1.974 | 2.077 / 2.086 |
 | fault c1_c2_exchanged, model_f0 | caught | 28.3 % | 28.0 | 28.3 |
+
+The cut-offs and errors above are from the CI run; the fault's figures are from `signoff sim` on a patched copy, and CI's fault run catches it.
 
 Each corner takes about 25 s. The records outside CI run the model on the parameters of the bench at tt: `make model-thd`, `make model-spectrum`, `make model-tuning` and `make model-speed` write records/model_*.md.
 

@@ -82,49 +82,49 @@ pd may rise at any time: it resets the sequencer at once, bias_en falls and the 
 
 `make datasheet` writes this table from the values of a signoff run (scripts/datasheet_table.py). "made by" names the run and the netlist each figure comes from: "extracted core" is the drawn cfta core from its layout (capacitance-only extraction), in saver_filter with C1, C2 and the estimated loads of the nets between them, which are not drawn yet; "schematic sequencer" is the sequencer's transistor netlist from synthesis, which has no transistor layout to extract. n/s: the row is not specified at that corner. not measured: the run gave no figure for that row. The last column is signoff's own verdict on the row.
 
-The run below is the `signoff run` of CI on a clean clone of the final tree.
+The run below is the `signoff run` of CI on a clean clone; the commits after it change only the documents, the datasheet scripts and their tests.
 
 <!-- datasheet-table begin -->
 <!-- written by scripts/datasheet_table.py; do not edit by hand -->
 
 | row | limit | tt | ss_cold | ff_hot | unit | made by | signoff |
 |---|---|---|---|---|---|---|---|
-| f0 | 1.9 to 2.1 | 2.056 | n/s | n/s | MHz | signoff run, extracted core | met |
-| f0_corners | 1.6 to 2.4 | 2.056 | 1.987 | 2.103 | MHz | signoff run, extracted core | met |
-| q | 0.64 to 0.78 | 0.7343 | 0.739 | 0.7351 |  | signoff run, extracted core | met |
-| q_mismatch | 0.64 to 0.78 | 0.7203 to 0.7486 (20 samples) |  |  |  | signoff run, extracted core | met |
-| q_1mhz | 0.64 to 0.78 | 0.7513 | n/s | n/s |  | signoff run, extracted core | met |
-| q_4mhz | 0.64 to 0.78 | 0.7266 | n/s | n/s |  | signoff run, extracted core | met |
-| thd | at most -40 | -41.48 | -40.01 | -42.15 | dB | signoff run, extracted core, schematic sequencer | met |
-| thd_stretch | at most -46 (stretch) | -41.48 | -40.01 | -42.15 | dB | signoff run, extracted core, schematic sequencer | stretch, not judged |
-| dr | at least 48 | 43.3 | 43.64 | 42.95 | dB | signoff run, extracted core | missed, pending |
-| dr_stretch | at least 54 (stretch) | 43.3 | 43.64 | 42.95 | dB | signoff run, extracted core | stretch, not judged |
-| zin | at most 50 | 38.03 | 43.36 | 42.89 | Ohm | signoff run, extracted core | met |
-| stability | at least 45 | 53.85 | 57.24 | 52.9 | deg | signoff run, extracted core | met |
-| wake | at most 5 | 2.036 | 2.094 | 2.021 | us | signoff run, extracted core, schematic sequencer | met |
-| pd_current | at most 1 | 0.1196 | 0.05273 | 0.1532 | uA | signoff run, extracted core, schematic sequencer | met |
-| power | at most 0.8 | 0.789 | n/s | n/s | mW | signoff run, extracted core, schematic sequencer | met |
-| model_f0 | at most 3 | not measured | not measured | not measured | % |  | missed, pending |
-| seq_bench | at most 0 | 0 | n/s | n/s |  | signoff run, sequencer RTL and gates (Icarus) | met |
-| seq_setup_slack | at least 0 | 46.02 | n/s | n/s | ns | signoff run, sequencer layout (ORFS) | met |
-| seq_hold_slack | at least 0 | 0.22 | n/s | n/s | ns | signoff run, sequencer layout (ORFS) | met |
-| seq_route | at most 0 | 0 | n/s | n/s |  | signoff run, sequencer layout (ORFS) | met |
-| thd_start | at most 40 | 7.378 | 7.376 | 9.719 | uV | signoff run, extracted core, schematic sequencer | met |
-| wake_start | at most 40 | 15.07 | 14.43 | 17.51 | uV | signoff run, extracted core, schematic sequencer | met |
-| pd_start | at most 40 | 20.15 | 21.59 | 18.18 | uV | signoff run, extracted core, schematic sequencer | met |
-| ready_after_settle | at least 0 | 2.235 | 2.178 | 2.25 | us | signoff run, extracted core, schematic sequencer | met |
-| ready_after_settle_1mhz | at least 0 | 0.2717 | n/s | n/s | us | signoff run, extracted core, schematic sequencer | met |
-| sat_margin | at least 0 | 41.99 | 57.22 | 22.46 | mV | signoff run, extracted core | met |
-| sat_margin_1mhz | at least 0 | 38.82 | n/s | n/s | mV | signoff run, extracted core | met |
-| sat_margin_4mhz | at least 0 | 2.159 | n/s | n/s | mV | signoff run, extracted core | met |
-| stability_1mhz | at least 45 | 70.38 | n/s | n/s | deg | signoff run, extracted core | met |
-| stability_4mhz | at least 45 | 48.8 | n/s | n/s | deg | signoff run, extracted core | met |
-| ilp_offset | no limit | -0.2922 | -0.6311 | 0.05002 | uA | signoff run, extracted core | stretch, not judged |
-| ilp_offset_mismatch | no limit | -1.947 to 1.035 (20 samples) |  |  | uA | signoff run, extracted core | stretch, not judged |
-| ready_time | at most 5 | 4.271 | 4.271 | 4.271 | us | signoff run, extracted core, schematic sequencer | met |
-| tune_gain_4mhz | -1 to 1 | -0.2294 | n/s | n/s | dB | signoff run, extracted core | met |
-| model_q | no limit | not measured | not measured | not measured | % |  | stretch, not judged |
-| model_dc_gain | no limit | not measured | not measured | not measured | dB |  | stretch, not judged |
+| f0 | 1.9 to 2.1 | 2.056 | n/s | n/s | MHz | signoff run (CI), extracted core | met |
+| f0_corners | 1.6 to 2.4 | 2.056 | 1.987 | 2.103 | MHz | signoff run (CI), extracted core | met |
+| q | 0.64 to 0.78 | 0.7343 | 0.739 | 0.7351 |  | signoff run (CI), extracted core | met |
+| q_mismatch | 0.64 to 0.78 | 0.7203 to 0.7486 (20 samples) |  |  |  | signoff run (CI), extracted core | met |
+| q_1mhz | 0.64 to 0.78 | 0.7513 | n/s | n/s |  | signoff run (CI), extracted core | met |
+| q_4mhz | 0.64 to 0.78 | 0.7266 | n/s | n/s |  | signoff run (CI), extracted core | met |
+| thd | at most -40 | -41.48 | -40.01 | -42.15 | dB | signoff run (CI), extracted core, schematic sequencer | met |
+| thd_stretch | at most -46 (stretch) | -41.48 | -40.01 | -42.15 | dB | signoff run (CI), extracted core, schematic sequencer | stretch, not judged |
+| dr | at least 48 | 43.3 | 43.64 | 42.95 | dB | signoff run (CI), extracted core | missed, pending |
+| dr_stretch | at least 54 (stretch) | 43.3 | 43.64 | 42.95 | dB | signoff run (CI), extracted core | stretch, not judged |
+| zin | at most 50 | 38.03 | 43.36 | 42.89 | Ohm | signoff run (CI), extracted core | met |
+| stability | at least 45 | 53.85 | 57.24 | 52.9 | deg | signoff run (CI), extracted core | met |
+| wake | at most 5 | 2.036 | 2.094 | 2.021 | us | signoff run (CI), extracted core, schematic sequencer | met |
+| pd_current | at most 1 | 0.1196 | 0.05273 | 0.1532 | uA | signoff run (CI), extracted core, schematic sequencer | met |
+| power | at most 0.8 | 0.789 | n/s | n/s | mW | signoff run (CI), extracted core, schematic sequencer | met |
+| model_f0 | at most 3 | 0.4038 | 0.465 | 0.4266 | % | signoff run (CI), model | met |
+| seq_bench | at most 0 | 0 | n/s | n/s |  | signoff run (CI), sequencer RTL and gates (Icarus) | met |
+| seq_setup_slack | at least 0 | 46.02 | n/s | n/s | ns | signoff run (CI), sequencer layout (ORFS) | met |
+| seq_hold_slack | at least 0 | 0.22 | n/s | n/s | ns | signoff run (CI), sequencer layout (ORFS) | met |
+| seq_route | at most 0 | 0 | n/s | n/s |  | signoff run (CI), sequencer layout (ORFS) | met |
+| thd_start | at most 40 | 7.378 | 7.376 | 9.719 | uV | signoff run (CI), extracted core, schematic sequencer | met |
+| wake_start | at most 40 | 15.07 | 14.43 | 17.51 | uV | signoff run (CI), extracted core, schematic sequencer | met |
+| pd_start | at most 40 | 20.15 | 21.59 | 18.18 | uV | signoff run (CI), extracted core, schematic sequencer | met |
+| ready_after_settle | at least 0 | 2.235 | 2.178 | 2.25 | us | signoff run (CI), extracted core, schematic sequencer | met |
+| ready_after_settle_1mhz | at least 0 | 0.2717 | n/s | n/s | us | signoff run (CI), extracted core, schematic sequencer | met |
+| sat_margin | at least 0 | 41.99 | 57.22 | 22.46 | mV | signoff run (CI), extracted core | met |
+| sat_margin_1mhz | at least 0 | 38.82 | n/s | n/s | mV | signoff run (CI), extracted core | met |
+| sat_margin_4mhz | at least 0 | 2.159 | n/s | n/s | mV | signoff run (CI), extracted core | met |
+| stability_1mhz | at least 45 | 70.38 | n/s | n/s | deg | signoff run (CI), extracted core | met |
+| stability_4mhz | at least 45 | 48.8 | n/s | n/s | deg | signoff run (CI), extracted core | met |
+| ilp_offset | no limit | -0.2922 | -0.6311 | 0.05002 | uA | signoff run (CI), extracted core | stretch, not judged |
+| ilp_offset_mismatch | no limit | -1.947 to 1.035 (20 samples) |  |  | uA | signoff run (CI), extracted core | stretch, not judged |
+| ready_time | at most 5 | 4.271 | 4.271 | 4.271 | us | signoff run (CI), extracted core, schematic sequencer | met |
+| tune_gain_4mhz | -1 to 1 | -0.2294 | n/s | n/s | dB | signoff run (CI), extracted core | met |
+| model_q | no limit | 0.1532 | 0.1098 | 0.2353 | % | signoff run (CI), model | stretch, not judged |
+| model_dc_gain | no limit | 0.1023 | 0.1017 | 0.1058 | dB | signoff run (CI), model | stretch, not judged |
 
 <!-- datasheet-table end -->
 

@@ -99,21 +99,14 @@ model-par: all
 	signoff sim $(SIGNOFF) model --corner tt --samples 0 --out $(MODEL_OUT)
 	@test -s $(MODEL_RUN)/saver_biquad.par || { echo "model-par: no parameter file" >&2; exit 1; }
 
-model-thd: model-par
-	$(MODEL_REC) thd --run $(MODEL_RUN) --title "Model THD against input amplitude" \
-		--command "make model-thd" > records/model_thd.md.tmp && mv records/model_thd.md.tmp records/model_thd.md
+MODEL_TITLE_thd      := Model THD against input amplitude
+MODEL_TITLE_spectrum := Model output noise spectrum
+MODEL_TITLE_tuning   := Model f0 and Q over the tuning range
+MODEL_TITLE_speed    := Model against transistors: run time
 
-model-spectrum: model-par
-	$(MODEL_REC) spectrum --run $(MODEL_RUN) --title "Model output noise spectrum" \
-		--command "make model-spectrum" > records/model_spectrum.md.tmp && mv records/model_spectrum.md.tmp records/model_spectrum.md
-
-model-tuning: model-par
-	$(MODEL_REC) tuning --run $(MODEL_RUN) --title "Model f0 and Q over the tuning range" \
-		--command "make model-tuning" > records/model_tuning.md.tmp && mv records/model_tuning.md.tmp records/model_tuning.md
-
-model-speed: model-par
-	$(MODEL_REC) speed --run $(MODEL_RUN) --title "Model against transistors: run time" \
-		--command "make model-speed" > records/model_speed.md.tmp && mv records/model_speed.md.tmp records/model_speed.md
+model-thd model-spectrum model-tuning model-speed: model-%: model-par
+	$(MODEL_REC) $* --run $(MODEL_RUN) --title "$(MODEL_TITLE_$*)" \
+		--command "make model-$*" > records/model_$*.md.tmp && mv records/model_$*.md.tmp records/model_$*.md
 
 test: all
 	python3 -m pytest -q tests

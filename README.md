@@ -89,7 +89,7 @@ The ports are labelled on metal4 at the top ends of their trunks, in the order o
 
 scripts/flow_seq.sh places and routes the sequencer on the kit's stock OpenROAD flow (ORFS, sky130hd) from the netlist of scripts/synth_seq.tcl, so the layout keeps the and2b_1 clock gate and the drive-1 cells of synthesis; the resizer and the tree builder are held to drive strength 1 as well. The flow's inputs are flow/saver_seq/config.mk and constraint.sdc: 62.5 ns clock, pd untimed (asynchronous, taken by the synchroniser), outputs at 20% of the period, 0.25 ns clock uncertainty and a 5% derate. It times the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners in one session, both outside the macro's ss_cold and ff_hot. Its work folder is the argument or $SIGNOFF_DIR; `make flow` uses build/flow.
 
-The bench flow reads the flow's own reports and prints three figures:
+The bench flow reads the flow's own reports and prints three figures; the results below are from the CI run (the flow's own routed layout of the sequencer), and the die and cells from the same flow:
 
 | figure | report | result | limit |
 |---|---|---|---|

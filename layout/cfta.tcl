@@ -124,7 +124,7 @@ row n "follower filter, timer" [list \
     {0.42 0.15 1 f/vbpa f/byp vbp2} \
     {0.42 8 1 f/byp f/vbnf f/bs} \
     {0.42 0.5 1 f/bs f/bs vss} \
-    {4 0.5 1 f/cz f/cz vss} \
+    {6 0.5 2 f/cz f/cz vss} \
     {0.42 0.15 1 f/vbnf bias_en_b vss} \
     {0.42 0.15 1 rego bias_en_b vss}]
 row p "follower sources" [list \
@@ -147,7 +147,7 @@ row p "follower sources" [list \
     {0.42 4 1 f/vbpa bias_en vdd}]
 cap 50 50 f/vbpa vdd
 cap 24 24 f/byp vss
-cap 14 14 rego f/cz
+cap 12 12 rego f/cz
 
 # bias
 row n "bias mirrors, switches" [list \

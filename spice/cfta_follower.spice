@@ -79,11 +79,14 @@ xmbs bs bs vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.4
 xcb byp vss sky130_fd_pr__cap_mim_m3_1 w=24 l=24
 * pd pull-up, long for low off current
 xmapu vbpa bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* compensation: 0.39 pF in series with a 10 uA diode
+* compensation: 0.3 pF in series with a 10 uA diode
 * The diode's 1/gm puts a zero near the f-node pole; it tracks the tuning currents, so the
 * loop holds its phase margin from 0.37 to 3.9 times the nominal currents.
-xcc rego cz sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xmz cz cz vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Smaller than the schematic alone wanted: the drawn core adds 0.18 pF on rego, and at 0.39 pF
+* Zin reached 56 Ohm at 85 C and 1.62 V with cap high. The diode is wide for a low 1/gm, which
+* gives back 1.5 degrees of the margin at 4 MHz tuning.
+xcc rego cz sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xmz cz cz vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16
 xmzp cz vbp vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=2 nf=2 ad=4.35 as=4.35 pd=31.16 ps=31.16
 xmau rego bias_en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 

@@ -180,9 +180,15 @@ def cells_of(row, found):
         return [f"{fmt(min(nums))} to {fmt(max(nums))} ({len(nums)} samples)", "", ""], marks
     cells = []
     for corner in CORNERS:
+        # a row with 'at' is printed under "CORNER temp=.. vdd=..", once for each combination
+        runs = [v for w, v in found.items() if w.split()[0] == corner and len(w.split()) > 1]
         if row.get("corners") and corner not in row["corners"]:
             cells.append("n/s")
-        elif corner in found:
+        elif row.get("at") and runs:
+            nums = [v for v, _ in runs]
+            marks |= {m for _, m in runs}
+            cells.append(fmt(nums[0]) if len(nums) == 1 else f"{fmt(min(nums))} to {fmt(max(nums))}")
+        elif corner in found and not row.get("at"):
             value, mark = found[corner]
             cells.append(fmt(value))
             marks.add(mark)
@@ -205,7 +211,11 @@ def table_lines(rows, values, run, verdicts=None):
         cells, marks = cells_of(row, found)
         bench = row["figure"].split(".")[0]
         made = "; ".join(f"{run}, {view_of(bench, m)}" for m in sorted(marks)) or ""
-        line = (f"| {name} | {limit_text(row)} | " + " | ".join(cells)
+        label = name
+        if row.get("at"):
+            label += " at " + ", ".join(f"{key} {'/'.join(str(x) for x in (v if isinstance(v, list) else [v]))}"
+                                        for key, v in row["at"].items())
+        line = (f"| {label} | {limit_text(row)} | " + " | ".join(cells)
                 + f" | {row.get('unit', '')} | {made} |")
         if verdicts is not None and row.get("stretch"):
             # signoff gates nothing on a stretch row and lists no verdict for it

@@ -201,6 +201,17 @@ def test_table_known_rows(tmp_path):
     assert "| saver_biquad:spec:dr | 43.3 dB at tt against 48 |" in text
 
 
+def test_table_rows_at_conditions(tmp_path):
+    """A row with 'at' takes its cells from "CORNER temp=.. vdd=..", a range where there are two."""
+    done, text = table(tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert ("| zin_hot at temp 85, vdd 1.62 | at most 50 | 45 | 47 | not measured | Ohm |"
+            " signoff run, extracted core | met |") in text
+    # the two temperatures come in either order in values.csv
+    assert ("| zin_two at temp -20/85, vdd 1.62 | at most 50 | not measured | 30 to 47 | 40 to 50 | Ohm |"
+            " signoff run, extracted core | met |") in text
+
+
 def test_table_rows_in_limits_order(tmp_path):
     _, text = table(tmp_path)
     names = [line.split("|")[1].strip() for line in text.splitlines() if line.startswith("| ")]

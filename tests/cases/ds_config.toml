@@ -18,3 +18,17 @@ name = "ilp_offset"
 figure = "ac.ilp_offset_ua"
 stretch = true
 unit = "uA"
+
+[[spec]]
+name = "zin_hot"
+figure = "zin.zin_max_ohm"
+max = 50
+unit = "Ohm"
+at = {temp = [85], vdd = 1.62}
+
+[[spec]]
+name = "zin_two"
+figure = "zin.zin_max_ohm"
+max = 50
+unit = "Ohm"
+at = {temp = [-20, 85], vdd = 1.62}

@@ -94,8 +94,8 @@ circuits. Statuses give the figures of the last ``signoff run`` on the extracted
      - f0 at the crossings reaches 1.5 and 2.65 MHz
      - minor
      - none in the circuit; the tuning currents set f0
-     - ``make crossings`` (records/crossings.md, schematic)
-     - run; f0 2.51 MHz at ss, -20 C, 1.62 V, cap low, listed in signoff/pending
+     - ``make crossings`` (records/crossings.md, extracted core)
+     - run; f0 2.51 MHz at ss, -20 C, 1.62 V, cap low, and 1.62 MHz at ss, 85 C, 1.62 V, cap high; four attempts in doc/design_notes.md (Crossings); listed in signoff/pending
    * - R14
      - CI time understated
      - minor
@@ -130,8 +130,8 @@ circuits. Statuses give the figures of the last ``signoff run`` on the extracted
      - regulation amplifier load out of saturation at ss_cold (-32 mV); Zin 69 Ohm there
      - serious
      - common-gate device at l=0.15, amplifier at 40 uA on eight load units; margin rows of the project's own
-     - zin; sat_margin at every corner; sat_margin_1mhz and sat_margin_4mhz at tt
-     - fixed: Zin 38 to 43 Ohm; margins 22 to 57 mV, 2 mV at 4 MHz tuning (thin; extracted core)
+     - zin and zin_hot_lowvdd; sat_margin at every corner; sat_margin_1mhz and sat_margin_4mhz at tt
+     - fixed: Zin 34 to 40 Ohm at the corners and 47 Ohm at 85 C and 1.62 V (zin_hot_lowvdd); margins 22 to 57 mV, 2 mV at 4 MHz tuning (thin; extracted core)
    * - V4
      - READY at 9.15 us while the output settles by 4.9 us
      - serious
@@ -185,4 +185,4 @@ circuits. Statuses give the figures of the last ``signoff run`` on the extracted
      - minor
      - amplifier at 40 uA
      - zin and stab at every corner and both tuning ends
-     - fixed: Zin 32 Ohm at ff_hot
+     - fixed: Zin 38 Ohm at ff_hot and 44 Ohm at ff, 85 C, 1.62 V (extracted core)

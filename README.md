@@ -24,35 +24,36 @@ The follower holds f near 0.55 V and copies the current into f to its three casc
 
 ## Results
 
-Every figure below comes from one run, the `signoff run signoff/saver_biquad.toml` of CI on a clean clone (17 min 5 s for the whole of CI), with nominal tuning currents of 10 uA. A whole run just before the model was added gave the same figures for every other row. The cfta core is simulated from its extracted layout (capacitance only); the sequencer is its synthesised gate netlist at transistor level, and C1, C2 and the filter-level wiring are the schematic's. CI repeats the run, and every row not met stands in signoff/pending with its figure.
+Every figure below comes from one whole `signoff run signoff/saver_biquad.toml` on the circuits, benches and layout of this revision, with nominal tuning currents of 10 uA. The cfta core is simulated from its extracted layout (capacitance only); the sequencer is its synthesised gate netlist at transistor level, and C1, C2 and the filter-level wiring are the schematic's. CI repeats the run, and every row not met stands in signoff/pending with its figure.
 
 | row | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
-| LP cut-off f0 | 1.90 to 2.10 MHz (tt), 1.6 to 2.4 | 2.056 MHz | 1.987 | 2.103 | ac |
+| LP cut-off f0 | 1.90 to 2.10 MHz (tt), 1.6 to 2.4 | 2.055 MHz | 1.986 | 2.101 | ac |
 | Q | 0.64 to 0.78 | 0.734 | 0.739 | 0.735 | ac |
-| Q over 20 mismatch samples | 0.64 to 0.78 | 0.720 to 0.749 | | | ac |
-| Q, f0 tuned to 1 MHz | 0.64 to 0.78 | 0.751 | | | tune |
+| Q over 20 mismatch samples | 0.64 to 0.78 | 0.717 to 0.743 | | | ac |
+| Q, f0 tuned to 1 MHz | 0.64 to 0.78 | 0.750 | | | tune |
 | Q, f0 tuned to 4 MHz | 0.64 to 0.78 | 0.727, gain -0.23 dB | | | tune |
 | THD, 5 uA peak at 200 kHz | at most -40 dB | -41.5 dB | -40.0 (thin) | -42.1 | thd |
 | dynamic range, 10 kHz to 2 MHz | at least 48 dB | 43.3 dB (missed) | 43.6 (missed) | 42.9 (missed) | noise |
-| input impedance, 10 kHz to 4 MHz | at most 50 Ohm | 38 Ohm | 43 | 43 | zin |
-| follower loop phase margin | at least 45 deg | 54 deg | 57 | 53 | stab |
-| same, f0 tuned to 1 and 4 MHz | at least 45 deg | 70, 49 deg | | | stab |
-| wake, 2 uA DC input | at most 5 us | 2.04 us | 2.09 | 2.02 | wake |
+| input impedance, 10 kHz to 4 MHz | at most 50 Ohm | 34 Ohm | 40 | 38 | zin |
+| same, at 85 C and 1.62 V | at most 50 Ohm | 45 Ohm | 47 | 44 | zin |
+| follower loop phase margin | at least 45 deg | 51 deg | 54 | 49 | stab |
+| same, f0 tuned to 1 and 4 MHz | at least 45 deg | 65, 47 deg | | | stab |
+| wake, 2 uA DC input | at most 5 us | 2.03 us | 2.10 | 1.89 | wake |
 | pd falling to ready | at most 5 us | 4.27 us | 4.27 | 4.27 | wake |
-| ready after the output settles, nominal and 1 MHz | at least 0 | 2.23, 0.27 us | 2.18 | 2.25 | wake, wake_1mhz |
+| ready after the output settles, nominal and 1 MHz | at least 0 | 2.24, 0.28 us | 2.18 | 2.38 | wake, wake_1mhz |
 | power-down supply current | at most 1 uA | 0.12 uA | 0.05 | 0.15 | pd |
 | active power, tuning currents included | at most 0.8 mW | 0.789 mW (thin) | | | power |
 | smallest saturation margin in the core | at least 0 | 42 mV | 57 | 22 | ac |
 | same, f0 tuned to 1 and 4 MHz | at least 0 | 39, 2 mV (thin) | | | tune |
 | output offset on ilp, no input | no limit | -0.29 uA | -0.63 | 0.05 | ac |
-| same, 20 mismatch samples | no limit | -1.95 to 1.03 uA | | | ac |
+| same, 20 mismatch samples | no limit | -2.32 to 1.07 uA | | | ac |
 | sequencer benches (Icarus) | 0 failures | 0 | | | seq |
 | sequencer setup and hold slack, 5% derate | at least 0 | 46.0, 0.22 ns | | | flow |
 | sequencer routing violations | 0 | 0 | | | flow |
 | model cut-off against transistors | at most 3% | 0.40% | 0.46 | 0.43 | model |
 
-The core alone (`signoff run signoff/cfta.toml`, extracted) passes DRC and LVS and gives core_q 0.734 to 0.739 at the three corners. doc/design_notes.md keeps the noise and phase budgets by block, and records/ the mismatch (200 samples) and crossing runs.
+The core alone (`signoff run signoff/cfta.toml`, extracted) passes DRC and LVS and gives core_q 0.734 to 0.739 at the three corners. doc/design_notes.md keeps the noise and phase budgets by block, and records/ the mismatch (200 samples) and crossing runs. At the crossings of the specified ranges (records/crossings.md, drawn core) every row holds except dr and f0 at ss, -20 C, 1.62 V with cap low, 2.51 MHz against 2.4 at nominal tuning currents. That case stands in signoff/pending; doc/design_notes.md (Crossings) shows why fixed tuning currents cannot hold f0 over the ranges, with four attempts.
 
 ## Core layout
 
@@ -62,12 +63,12 @@ layout/cfta.tcl draws the core in Magic from the kit's device generators (`make 
 
 | item | result |
 |---|---|
-| size | 240.7 x 313.2 um (cfta.area_um2 74117) |
+| size | 238.7 x 315.2 um (cfta.area_um2 73970) |
 | instances | 224: 218 MOS units, 14 of them dummies, and 6 MIM capacitors |
 | drc | no violation (the kit's KLayout deck and Magic's full rules) |
 | lvs | 126 devices and 19 ports match |
-| pex | 5145 fF of wiring (capacitance only) |
-| core_q, 0.64 to 0.78 | 0.7343 at tt, 0.7390 at ss_cold, 0.7351 at ff_hot |
+| pex | 5152 fF of wiring (capacitance only) |
+| core_q, 0.64 to 0.78 | 0.7338 at tt, 0.7386 at ss_cold, 0.7346 at ff_hot |
 | fault layout_pair_strap | caught by lvs |
 
 The ports are labelled on metal4 at the top ends of their trunks, in the order of the .subckt line:
@@ -177,7 +178,7 @@ pd must be high while vdd rises and until vdd is in range, because pd is the seq
 | scripts/ | sequencer synthesis and its SPICE writer, bench include writers, the bench measurements |
 | benches/ | ngspice decks (filter benches, block benches follower_phase, gm_phase and znode for the phase budget), their fixtures and the sequencer's Icarus bench |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| records/ | configurations for `make mismatch` (200 samples of ac and noise at tt) and `make crossings` (the short benches at the crossings of the specified ranges), run outside CI, and their results (mismatch.md, crossings.md, on the schematic before the core was drawn), and the model records (model_*.md) |
+| records/ | configurations for `make mismatch` (200 samples of ac and noise at tt) and `make crossings` (the short benches at the crossings of the specified ranges), run outside CI, and their results (mismatch.md on the schematic before the core was drawn, crossings.md on the drawn core), and the model records (model_*.md) |
 | tests/ | measurement tests, their cases and the planted faults |
 | layout/cfta.tcl | Magic script of the core layout |
 | flow/saver_seq/ | ORFS configuration and constraints of the sequencer |

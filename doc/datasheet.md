@@ -50,7 +50,7 @@ The tuning-current diodes stay connected in power-down, so the two currents flow
 | input signal | 5 uA peak full scale (the THD and dynamic-range rows) |
 | clk | 16 MHz (the sequencer's timing assumes a 62.5 ns period) |
 
-Sign-off runs three corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low). records/crossings.md covers five more crossings of the ranges.
+Sign-off runs three corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low). records/crossings.md covers seven more crossings of the ranges, and the zin_hot_lowvdd row repeats each corner at 85 C and 1.62 V, where the input impedance is highest.
 
 ## Power-up
 
@@ -58,9 +58,9 @@ Hold pd high while vdd rises and until vdd is within 1.62 to 1.98 V. pd is the o
 
 ## Tuning f0
 
-f0 = gm / (2 pi sqrt(2) C2), with gm1 set by ibias1 and gm2 by ibias2. Drive the two currents together: Q follows gm1/gm2 and holds at 0.707 only while they are equal. Nominal is 10 uA each. The pairs run in weak inversion, so f0 rises somewhat less than in proportion to the current. The tune bench of the run in the table found f0 = 1 MHz at 0.387 times nominal (3.9 uA) and 4 MHz at 3.00 times (30 uA), extracted core, tt; the rows q_1mhz, q_4mhz, sat_margin_4mhz and tune_gain_4mhz hold the filter there. At 4 MHz the smallest saturation margin in the core was under 2 mV in that run, so 4 MHz is the end of the range, not a point with headroom.
+f0 = gm / (2 pi sqrt(2) C2), with gm1 set by ibias1 and gm2 by ibias2. Drive the two currents together: Q follows gm1/gm2 and holds at 0.707 only while they are equal. Nominal is 10 uA each. The pairs run in weak inversion, so f0 rises somewhat less than in proportion to the current. The tune bench of the run in the table found f0 = 1 MHz at 0.386 times nominal (3.9 uA) and 4 MHz at 3.00 times (30 uA), extracted core, tt; the rows q_1mhz, q_4mhz, sat_margin_4mhz and tune_gain_4mhz hold the filter there. At 4 MHz the smallest saturation margin in the core was 2.1 mV in that run, so 4 MHz is the end of the range, not a point with headroom.
 
-f0 is untrimmed. gm = I/(n UT) rises about 19% from 27 C to -20 C at fixed current, and the MIM capacitors move by about 11% over their corner; the signed-off corners pair cold with capacitors high and hot with low, where the two cancel. Where they add (ss, -20 C, 1.62 V, capacitors low) f0 is 2.51 MHz at nominal currents (records/crossings.md, schematic), outside 1.6 to 2.4 MHz. The receiver sets f0 by the tuning currents, which bring it back there; the nominal currents do not.
+f0 is untrimmed. At fixed tuning currents the pairs' gm rises as the temperature falls, and the MIM capacitors move by 11.5% each way over their corner. The signed-off corners pair cold with capacitors high and hot with low, where the two cancel. Where they add, f0 at nominal currents spans 1.62 MHz (ss, 85 C, 1.62 V, capacitors high) to 2.51 MHz (ss, -20 C, 1.62 V, capacitors low), on the extracted core (records/crossings.md). The top end is outside 1.6 to 2.4 MHz, and the spread is wider than that window, so no nominal setting holds both ends. To hold f0 over temperature, supply the tuning currents from a reference that rises with absolute temperature, or calibrate f0 with them.
 
 ibias2 also sets the follower's standing current, so the active power (0.789 mW at tt, nominal tuning) and the noise change with the tuning; the power row is specified at nominal tuning only.
 
@@ -82,49 +82,50 @@ pd may rise at any time: it resets the sequencer at once, bias_en falls and the 
 
 `make datasheet` writes this table from the values of a signoff run (scripts/datasheet_table.py). "made by" names the run and the netlist each figure comes from: "extracted core" is the drawn cfta core from its layout (capacitance-only extraction), in saver_filter with C1, C2 and the estimated loads of the nets between them, which are not drawn yet; "schematic sequencer" is the sequencer's transistor netlist from synthesis, which has no transistor layout to extract. n/s: the row is not specified at that corner. not measured: the run gave no figure for that row. The last column is signoff's own verdict on the row.
 
-The run below is the `signoff run` of CI on a clean clone; the commits after it change only the documents, the datasheet scripts and their tests.
+The run below is a whole `signoff run signoff/saver_biquad.toml` on the circuits, benches and layout of this revision, outside CI; CI repeats it on a clean clone.
 
 <!-- datasheet-table begin -->
 <!-- written by scripts/datasheet_table.py; do not edit by hand -->
 
 | row | limit | tt | ss_cold | ff_hot | unit | made by | signoff |
 |---|---|---|---|---|---|---|---|
-| f0 | 1.9 to 2.1 | 2.056 | n/s | n/s | MHz | signoff run (CI), extracted core | met |
-| f0_corners | 1.6 to 2.4 | 2.056 | 1.987 | 2.103 | MHz | signoff run (CI), extracted core | met |
-| q | 0.64 to 0.78 | 0.7343 | 0.739 | 0.7351 |  | signoff run (CI), extracted core | met |
-| q_mismatch | 0.64 to 0.78 | 0.7203 to 0.7486 (20 samples) |  |  |  | signoff run (CI), extracted core | met |
-| q_1mhz | 0.64 to 0.78 | 0.7513 | n/s | n/s |  | signoff run (CI), extracted core | met |
-| q_4mhz | 0.64 to 0.78 | 0.7266 | n/s | n/s |  | signoff run (CI), extracted core | met |
-| thd | at most -40 | -41.48 | -40.01 | -42.15 | dB | signoff run (CI), extracted core, schematic sequencer | met |
-| thd_stretch | at most -46 (stretch) | -41.48 | -40.01 | -42.15 | dB | signoff run (CI), extracted core, schematic sequencer | stretch, not judged |
-| dr | at least 48 | 43.3 | 43.64 | 42.95 | dB | signoff run (CI), extracted core | missed, pending |
-| dr_stretch | at least 54 (stretch) | 43.3 | 43.64 | 42.95 | dB | signoff run (CI), extracted core | stretch, not judged |
-| zin | at most 50 | 38.03 | 43.36 | 42.89 | Ohm | signoff run (CI), extracted core | met |
-| stability | at least 45 | 53.85 | 57.24 | 52.9 | deg | signoff run (CI), extracted core | met |
-| wake | at most 5 | 2.036 | 2.094 | 2.021 | us | signoff run (CI), extracted core, schematic sequencer | met |
-| pd_current | at most 1 | 0.1196 | 0.05273 | 0.1532 | uA | signoff run (CI), extracted core, schematic sequencer | met |
-| power | at most 0.8 | 0.789 | n/s | n/s | mW | signoff run (CI), extracted core, schematic sequencer | met |
-| model_f0 | at most 3 | 0.4038 | 0.465 | 0.4266 | % | signoff run (CI), model | met |
-| seq_bench | at most 0 | 0 | n/s | n/s |  | signoff run (CI), sequencer RTL and gates (Icarus) | met |
-| seq_setup_slack | at least 0 | 46.02 | n/s | n/s | ns | signoff run (CI), sequencer layout (ORFS) | met |
-| seq_hold_slack | at least 0 | 0.22 | n/s | n/s | ns | signoff run (CI), sequencer layout (ORFS) | met |
-| seq_route | at most 0 | 0 | n/s | n/s |  | signoff run (CI), sequencer layout (ORFS) | met |
-| thd_start | at most 40 | 7.378 | 7.376 | 9.719 | uV | signoff run (CI), extracted core, schematic sequencer | met |
-| wake_start | at most 40 | 15.07 | 14.43 | 17.51 | uV | signoff run (CI), extracted core, schematic sequencer | met |
-| pd_start | at most 40 | 20.15 | 21.59 | 18.18 | uV | signoff run (CI), extracted core, schematic sequencer | met |
-| ready_after_settle | at least 0 | 2.235 | 2.178 | 2.25 | us | signoff run (CI), extracted core, schematic sequencer | met |
-| ready_after_settle_1mhz | at least 0 | 0.2717 | n/s | n/s | us | signoff run (CI), extracted core, schematic sequencer | met |
-| sat_margin | at least 0 | 41.99 | 57.22 | 22.46 | mV | signoff run (CI), extracted core | met |
-| sat_margin_1mhz | at least 0 | 38.82 | n/s | n/s | mV | signoff run (CI), extracted core | met |
-| sat_margin_4mhz | at least 0 | 2.159 | n/s | n/s | mV | signoff run (CI), extracted core | met |
-| stability_1mhz | at least 45 | 70.38 | n/s | n/s | deg | signoff run (CI), extracted core | met |
-| stability_4mhz | at least 45 | 48.8 | n/s | n/s | deg | signoff run (CI), extracted core | met |
-| ilp_offset | no limit | -0.2922 | -0.6311 | 0.05002 | uA | signoff run (CI), extracted core | stretch, not judged |
-| ilp_offset_mismatch | no limit | -1.947 to 1.035 (20 samples) |  |  | uA | signoff run (CI), extracted core | stretch, not judged |
-| ready_time | at most 5 | 4.271 | 4.271 | 4.271 | us | signoff run (CI), extracted core, schematic sequencer | met |
-| tune_gain_4mhz | -1 to 1 | -0.2294 | n/s | n/s | dB | signoff run (CI), extracted core | met |
-| model_q | no limit | 0.1532 | 0.1098 | 0.2353 | % | signoff run (CI), model | stretch, not judged |
-| model_dc_gain | no limit | 0.1023 | 0.1017 | 0.1058 | dB | signoff run (CI), model | stretch, not judged |
+| f0 | 1.9 to 2.1 | 2.055 | n/s | n/s | MHz | signoff run, extracted core | met |
+| f0_corners | 1.6 to 2.4 | 2.055 | 1.986 | 2.101 | MHz | signoff run, extracted core | met |
+| q | 0.64 to 0.78 | 0.7338 | 0.7386 | 0.7346 |  | signoff run, extracted core | met |
+| q_mismatch | 0.64 to 0.78 | 0.7174 to 0.7433 (20 samples) |  |  |  | signoff run, extracted core | met |
+| q_1mhz | 0.64 to 0.78 | 0.7501 | n/s | n/s |  | signoff run, extracted core | met |
+| q_4mhz | 0.64 to 0.78 | 0.7265 | n/s | n/s |  | signoff run, extracted core | met |
+| thd | at most -40 | -41.48 | -40.01 | -42.15 | dB | signoff run, extracted core, schematic sequencer | met |
+| thd_stretch | at most -46 (stretch) | -41.48 | -40.01 | -42.15 | dB | signoff run, extracted core, schematic sequencer | stretch, not judged |
+| dr | at least 48 | 43.3 | 43.64 | 42.95 | dB | signoff run, extracted core | missed, pending |
+| dr_stretch | at least 54 (stretch) | 43.3 | 43.64 | 42.95 | dB | signoff run, extracted core | stretch, not judged |
+| zin | at most 50 | 33.66 | 39.79 | 38.22 | Ohm | signoff run, extracted core | met |
+| stability | at least 45 | 50.71 | 54.5 | 49.17 | deg | signoff run, extracted core | met |
+| wake | at most 5 | 2.035 | 2.095 | 1.891 | us | signoff run, extracted core, schematic sequencer | met |
+| pd_current | at most 1 | 0.1196 | 0.05274 | 0.1532 | uA | signoff run, extracted core, schematic sequencer | met |
+| power | at most 0.8 | 0.789 | n/s | n/s | mW | signoff run, extracted core, schematic sequencer | met |
+| model_f0 | at most 3 | 0.4029 | 0.4641 | 0.4255 | % | signoff run, model | met |
+| seq_bench | at most 0 | 0 | n/s | n/s |  | signoff run, sequencer RTL and gates (Icarus) | met |
+| seq_setup_slack | at least 0 | 46.02 | n/s | n/s | ns | signoff run, sequencer layout (ORFS) | met |
+| seq_hold_slack | at least 0 | 0.22 | n/s | n/s | ns | signoff run, sequencer layout (ORFS) | met |
+| seq_route | at most 0 | 0 | n/s | n/s |  | signoff run, sequencer layout (ORFS) | met |
+| thd_start | at most 40 | 7.417 | 7.432 | 9.738 | uV | signoff run, extracted core, schematic sequencer | met |
+| wake_start | at most 40 | 15.11 | 14.48 | 17.52 | uV | signoff run, extracted core, schematic sequencer | met |
+| pd_start | at most 40 | 20.15 | 21.59 | 18.19 | uV | signoff run, extracted core, schematic sequencer | met |
+| ready_after_settle | at least 0 | 2.236 | 2.176 | 2.38 | us | signoff run, extracted core, schematic sequencer | met |
+| ready_after_settle_1mhz | at least 0 | 0.2812 | n/s | n/s | us | signoff run, extracted core, schematic sequencer | met |
+| sat_margin | at least 0 | 41.99 | 57.22 | 22.46 | mV | signoff run, extracted core | met |
+| sat_margin_1mhz | at least 0 | 38.81 | n/s | n/s | mV | signoff run, extracted core | met |
+| sat_margin_4mhz | at least 0 | 2.07 | n/s | n/s | mV | signoff run, extracted core | met |
+| stability_1mhz | at least 45 | 65.25 | n/s | n/s | deg | signoff run, extracted core | met |
+| stability_4mhz | at least 45 | 47.2 | n/s | n/s | deg | signoff run, extracted core | met |
+| zin_hot_lowvdd at temp 85, vdd 1.62 | at most 50 | 45.44 | 47.24 | 44.43 | Ohm | signoff run, extracted core | met |
+| ilp_offset | no limit | -0.2922 | -0.6311 | 0.05002 | uA | signoff run, extracted core | stretch, not judged |
+| ilp_offset_mismatch | no limit | -2.318 to 1.074 (20 samples) |  |  | uA | signoff run, extracted core | stretch, not judged |
+| ready_time | at most 5 | 4.271 | 4.271 | 4.271 | us | signoff run, extracted core, schematic sequencer | met |
+| tune_gain_4mhz | -1 to 1 | -0.2294 | n/s | n/s | dB | signoff run, extracted core | met |
+| model_q | no limit | 0.1538 | 0.1103 | 0.2359 | % | signoff run, model | stretch, not judged |
+| model_dc_gain | no limit | 0.1023 | 0.1016 | 0.1058 | dB | signoff run, model | stretch, not judged |
 
 <!-- datasheet-table end -->
 
@@ -146,7 +147,7 @@ The wake plot comes from the same run as the table.
 
 ![THD against input amplitude at 200 kHz, model](datasheet/thd.png)
 
-The last two plots are the real-number model's (records/model_tuning.md and records/model_thd.md, on the parameters that the model bench draws from the extracted core at tt). The model holds Q flat over tuning, where the transistors read 0.751 at 1 MHz and 0.727 at 4 MHz, and its only distortion is a cubic term set at 5 uA, so it folds over near 15.6 uA: above 10 uA the THD plot shows the model's limit, not the circuit's.
+The last two plots are the real-number model's (records/model_tuning.md and records/model_thd.md, on the parameters that the model bench draws from the extracted core at tt). The model holds Q flat over tuning, where the transistors read 0.750 at 1 MHz and 0.726 at 4 MHz, and its only distortion is a cubic term set at 5 uA, so it folds over near 15.6 uA: above 10 uA the THD plot shows the model's limit, not the circuit's.
 
 ## Output offset
 
@@ -161,13 +162,13 @@ The pd_current row is the supply current in power-down with the 16 MHz clock run
 <!-- datasheet-figures begin -->
 <!-- written by scripts/datasheet_table.py; do not edit by hand -->
 
-Core area (cfta.area_um2 of `signoff run signoff/cfta.toml`): 74117 um^2.
+Core area (cfta.area_um2 of `signoff run signoff/cfta.toml`): 73970 um^2.
 
 Not met, from signoff/pending:
 
 | item | figure or reason |
 |---|---|
 | saver_biquad:spec:dr | 43.3 dB at tt, 43.6 at ss_cold, 42.9 at ff_hot against 48 (23 nA rms); thermal and flicker of each standing source in the follower (13 nA) and the gm cells (12.6 nA each); five attempts in doc/design_notes.md |
-| crossing_f0_ss_cold_caplow | f0 2.51 MHz against 1.6 to 2.4 at ss, -20 C, 1.62 V, cap low (make crossings, schematic): weak-inversion gm rises 19% from 27 to -20 C and cap low takes 11% off C; the tuning currents bring f0 back, the nominal currents do not |
+| crossing_f0_ss_cold_caplow | f0 2.51 MHz against 1.6 to 2.4 at ss, -20 C, 1.62 V, cap low (make crossings, extracted core); over the ranges f0 spans 1.62 to 2.51 MHz at fixed tuning currents, a ratio of 1.55 against 1.5: the MIM corner alone gives 1.25 and gm at fixed current at least 1.19 from 85 to -20 C; four attempts in doc/design_notes.md (Crossings), the best 2.436 MHz with the low end then at 1.578 |
 
 <!-- datasheet-figures end -->

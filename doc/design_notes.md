@@ -231,7 +231,31 @@ The core is drawn by layout/cfta.tcl and every models row now runs on its extrac
 
 ## Crossings
 
-`make crossings` (records/crossings.md, schematic with wire loads, before the core was drawn) ran ac, zin, stab, noise and pd at five crossings of the specified ranges. Every block works there, and every row holds except dr (pending) and f0_corners at ss, -20 C, 1.62 V with cap low: 2.51 MHz against 2.4. The pairs run in weak inversion, so gm = I/(n UT) rises 19% from 27 to -20 C at fixed tuning current, and cap low takes 11% off C. The corners that signoff runs pair cold with cap high (1.98 MHz) and hot with cap low (2.10 MHz), where the two cancel. The radio sets f0 by the two tuning currents, which cover 1 to 4 MHz, so the receiver's tuning brings f0 back at that crossing; without it the nominal currents miss the range. The case stands in signoff/pending with its figure. The 1.9 to 2.1 MHz f0 row is specified at typical only, so its misses at the crossings are not findings.
+`make crossings` (records/crossings.md) runs ac, zin, stab, noise and pd on the drawn core at seven crossings of the specified ranges: ss at -20 C and 1.62 V with cap low, ss and ff at 85 C and 1.62 V with cap high, ff at 85 C and 1.62 V, ff at -20 C and 1.98 V with cap high, and tt at -20 C and at 85 C. Every block works at each of them. The first run on the drawn core found two rows missed there; Zin is mended and f0 is not. The 1.9 to 2.1 MHz f0 row is specified at typical only, so its misses at the crossings are not findings.
+
+**Zin 53.5, 55.7 and 52.8 Ohm at 85 C and 1.62 V** (ss with cap high, ff with cap high, ff), where the schematic had given 38.7 Ohm before the core was drawn. The regulation loop's gain at 4 MHz, gm_cg gm_a / (w C_rego), falls as 1/T^2 with both devices in weak inversion, and the drawn core puts 0.18 pF more on rego: 61 fF beside the compensation capacitor, 46 fF to vss and 24 fF to zc3. Fix: the compensation capacitor from 14 to 12 um square, and its zero's diode from w=4 to w=12, which gives back 1.5 degrees of margin at 4 MHz tuning. A narrower diode (higher 1/gm) lost margin instead. All on the extracted core, `signoff sim records/crossings.toml zin stab`:
+
+| capacitor | diode | worst Zin at 85 C, 1.62 V | margin at ff_hot | margin at 4 MHz, tt |
+|---|---|---|---|---|
+| 14 um | w=4 | 55.7 Ohm | 52.9 deg | 48.8 deg |
+| 12 um | w=4 | 48.9 Ohm | 48.7 deg | 45.8 deg |
+| 12 um | w=2.5 | 48.9 Ohm | 47.3 deg | 43.7 deg |
+| 12 um | w=6 | 48.9 Ohm | 49.3 deg | 46.9 deg |
+| 12 um | w=12 | 49.0 Ohm | 49.3 deg | 47.3 deg |
+
+The whole `signoff run` with the last line gives Zin 33.7 to 39.8 Ohm at the corners, phase margin 49.2 degrees at ff_hot and 47.2 at 4 MHz tuning, and every other row as before. The case stays as the row zin_hot_lowvdd (each corner at 85 C and 1.62 V; 47.2 Ohm at ss with cap high). The worst crossing, ff at 85 C and 1.62 V with cap high, gives 48.9 Ohm; no signed-off corner pairs ff with cap high.
+
+**f0 2.51 MHz at ss, -20 C, 1.62 V with cap low**, against 1.6 to 2.4 MHz at nominal tuning currents. The signed-off corners pair cold with cap high (1.99 MHz) and hot with cap low (2.10 MHz), where the two cancel; the crossings add them. Over the ranges f0 spans 1.62 to 2.51 MHz, a ratio of 1.55 against the row's 1.5, so no choice of nominal f0 holds both ends. Two facts set the spread. The MIM corner moves the area capacitance by 11.5% each way, a ratio of 1.25 in f0 from cap high to cap low. An nfet's gm at a fixed 10 uA changes by a ratio of 1.26 from 85 to -20 C at the pair's size (w=13 l=2 nf=2), 1.21 at a quarter of the width and 1.19 at best over fourteen sizes from w=0.42 l=0.15 to w=104 l=2 (one diode-connected device at tt, gm from a 0.2 uA step). Even the best product, 1.49, leaves nothing for process and supply. Attempts, on the extracted core with the 0.39 pF compensation unless marked:
+
+| attempt | change | f0 at ss, -20 C, 1.62 V, cap low | lowest f0 (ss, 85 C, 1.62 V, cap high) | what it cost |
+|---|---|---|---|---|
+| 0 | as built | 2.512 MHz | 1.624 MHz | |
+| 1 | C units 45.5 to 46.2 um square, f0 at tt 1.998 MHz | 2.436 MHz | 1.578 MHz | both ends miss; sat_margin_4mhz -5.9 mV at tt, since 4 MHz tuning needs 3% more current |
+| 2 | nominal tuning currents 10 to 9.63 uA, f0 at tt 2.004 MHz | 2.445 MHz | 1.582 MHz | both ends miss; THD -38.9 dB at ss_cold and -40.4 at tt |
+| 3 | gm pairs at half width, w=6.5, with attempt 1's C (schematic) | 1.982 MHz | 1.314 MHz | ratio still 1.51; f0 at tt 1.64 MHz, pass-band gain -0.8 dB, and 4 MHz tuning reaches only 3.49 MHz at -8 dB |
+| 4 | gm pairs at a quarter width, w=3.25, with attempt 1's C (schematic) | 1.910 MHz | 1.254 MHz | Q 1.06 to 1.10, gain -3 dB, devices out of saturation |
+
+The schematic with attempt 1's C alone gives 2.431 and 1.574 MHz, a ratio of 1.54. Attempts 3 and 4 did not rescale C to the pairs' lower gm, so their f0 is low everywhere; the ratio between the ends is the figure that counts there, and rescaling C would not change it. Every current in the core is a copy of the two tuning currents, with no self-biased block, so the core cannot make its own temperature-tracking bias. f0 holds over the ranges only when the tuning currents track absolute temperature, or when f0 is calibrated, which is planned with the fourth-order filter. The case stands in signoff/pending with its figure.
 
 ## Mismatch
 

@@ -14,4 +14,4 @@ Output noise of ilp with no input, 2 ms at the model's 2.5 ns step, seed 1; Welc
 | 2000 | 11.3 | 11.5 |
 | 4000 | 4.2 | 4.1 |
 
-Integrated from 10 kHz to 2 MHz: 23.6 nA rms (record run in 65.6 s).
+Integrated from 10 kHz to 2 MHz: 23.6 nA rms (record run in 88.1 s).

@@ -6,7 +6,7 @@ The same 100 us record, a 5 uA sine at 200 kHz into the filter, each on one core
 
 | run | wall time (s) |
 |---|---|
-| model, vvp | 1.44 |
-| transistors, ngspice | 138.7 |
+| model, vvp | 2.13 |
+| transistors, ngspice | 181.9 |
 
-Speed ratio: 96.
+Speed ratio: 86.

@@ -1,7 +1,8 @@
 """Tests of the report reader of scripts/flow_seq.sh (--read).
 
-tests/cases/flow_good holds small excerpts of the flow's 6_finish.rpt, 5_2_route.log and
-5_route_drc.rpt with known figures; flow_bad has a garbled 6_finish.rpt and no route log.
+tests/cases/flow_good holds short cases written in the formats of the flow's 6_finish.rpt,
+5_2_route.log and 5_route_drc.rpt (finish_report.txt, route_log.txt, route_drc.txt) with
+made-up figures; flow_bad has a garbled finish report and no route log.
 Other faults are written here from the good set.
 """
 
@@ -15,11 +16,11 @@ ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "scripts" / "flow_seq.sh"
 GOOD = ROOT / "tests" / "cases" / "flow_good"
 BAD = ROOT / "tests" / "cases" / "flow_bad"
-NAMES = ("6_finish.rpt", "5_2_route.log", "5_route_drc.rpt")
+NAMES = ("finish_report.txt", "route_log.txt", "route_drc.txt")
 
 
 def read(folder, finish=None):
-    """Run the reader on folder's reports, or on another 6_finish.rpt."""
+    """Run the reader on folder's reports, or on another finish report."""
     args = [str(Path(folder) / name) for name in NAMES]
     if finish:
         args[0] = str(finish)
@@ -55,7 +56,7 @@ def test_good_set():
 
 def test_swapped_sections_swap_figures(tmp_path):
     d = copy_good(tmp_path)
-    rpt = d / "6_finish.rpt"
+    rpt = d / "finish_report.txt"
     text = rpt.read_text().replace("-path_delay min", "-path_delay TMP")
     text = text.replace("-path_delay max", "-path_delay min").replace("-path_delay TMP", "-path_delay max")
     rpt.write_text(text)
@@ -66,8 +67,8 @@ def test_swapped_sections_swap_figures(tmp_path):
 
 def test_clean_route(tmp_path):
     d = copy_good(tmp_path)
-    (d / "5_route_drc.rpt").write_text("")
-    log = d / "5_2_route.log"
+    (d / "route_drc.txt").write_text("")
+    log = d / "route_log.txt"
     log.write_text(log.read_text().replace("Number of violations = 2.", "Number of violations = 0."))
     assert figures(read(d).stdout)["route_violations"] == 0
 
@@ -83,19 +84,19 @@ def test_missing_report(tmp_path, name):
 
 def test_bad_set():
     assert_fails(read(BAD))
-    assert_fails(read(GOOD, finish=BAD / "6_finish.rpt"))
+    assert_fails(read(GOOD, finish=BAD / "finish_report.txt"))
 
 
 @pytest.mark.parametrize(
     "name, old, new",
     [
-        ("6_finish.rpt", "41.37   slack (MET)", "No paths found."),
-        ("6_finish.rpt", "-0.04   slack (VIOLATED)", "-0.04   slack (VIOLATED)\n   0.11   slack (MET)"),
-        ("6_finish.rpt", "finish report_checks -path_delay min", "finish report_checks"),
-        ("5_2_route.log", "[INFO DRT-0198] Complete detail routing.", "[ERROR DRT-0001] stopped."),
-        ("5_2_route.log", "Number of violations = 2.", "Number of violations = two."),
-        ("5_2_route.log", "Number of violations = 2.", "Number of violations = 1."),
-        ("5_route_drc.rpt", "on Layer met2", "met2"),
+        ("finish_report.txt", "41.37   slack (MET)", "No paths found."),
+        ("finish_report.txt", "-0.04   slack (VIOLATED)", "-0.04   slack (VIOLATED)\n   0.11   slack (MET)"),
+        ("finish_report.txt", "finish report_checks -path_delay min", "finish report_checks"),
+        ("route_log.txt", "[INFO DRT-0198] Complete detail routing.", "[ERROR DRT-0001] stopped."),
+        ("route_log.txt", "Number of violations = 2.", "Number of violations = two."),
+        ("route_log.txt", "Number of violations = 2.", "Number of violations = 1."),
+        ("route_drc.txt", "on Layer met2", "met2"),
     ],
 )
 def test_garbled_report(tmp_path, name, old, new):

@@ -180,20 +180,20 @@ def cells_of(row, found):
         return [f"{fmt(min(nums))} to {fmt(max(nums))} ({len(nums)} samples)", "", ""], marks
     cells = []
     for corner in CORNERS:
-        # a row with 'at' is printed under "CORNER temp=.. vdd=..", once for each combination
-        runs = [v for w, v in found.items() if w.split()[0] == corner and len(w.split()) > 1]
         if row.get("corners") and corner not in row["corners"]:
             cells.append("n/s")
-        elif row.get("at") and runs:
-            nums = [v for v, _ in runs]
-            marks |= {m for _, m in runs}
-            cells.append(fmt(nums[0]) if len(nums) == 1 else f"{fmt(min(nums))} to {fmt(max(nums))}")
-        elif corner in found and not row.get("at"):
-            value, mark = found[corner]
-            cells.append(fmt(value))
-            marks.add(mark)
+            continue
+        if row.get("at"):
+            # printed under "CORNER temp=.. vdd=..", once for each combination
+            runs = [v for w, v in found.items() if w.split()[0] == corner and w != corner]
         else:
+            runs = [found[corner]] if corner in found else []
+        if not runs:
             cells.append("not measured")
+            continue
+        nums = [v for v, _ in runs]
+        marks |= {m for _, m in runs}
+        cells.append(fmt(nums[0]) if len(nums) == 1 else f"{fmt(min(nums))} to {fmt(max(nums))}")
     return cells, marks
 
 
@@ -212,9 +212,9 @@ def table_lines(rows, values, run, verdicts=None):
         bench = row["figure"].split(".")[0]
         made = "; ".join(f"{run}, {view_of(bench, m)}" for m in sorted(marks)) or ""
         label = name
-        if row.get("at"):
-            label += " at " + ", ".join(f"{key} {'/'.join(str(x) for x in (v if isinstance(v, list) else [v]))}"
-                                        for key, v in row["at"].items())
+        for n, (key, given) in enumerate(row.get("at", {}).items()):
+            levels = given if isinstance(given, list) else [given]
+            label += (" at " if n == 0 else ", ") + f"{key} " + "/".join(str(x) for x in levels)
         line = (f"| {label} | {limit_text(row)} | " + " | ".join(cells)
                 + f" | {row.get('unit', '')} | {made} |")
         if verdicts is not None and row.get("stretch"):

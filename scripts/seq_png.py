@@ -9,18 +9,10 @@ import sys
 
 import layout_png
 
-# SKY130 GDS layer, purpose, colour, dither; met4 and met5 carry the power grid
-LAYERS = [
-    ("nwell", 64, 20, 0xDCEDC8, 0),
-    ("diff", 65, 20, 0x43A047, 0),
-    ("poly", 66, 20, 0xE53935, 0),
-    ("li1", 67, 20, 0x8E24AA, 2),
-    ("met1", 68, 20, 0x1E88E5, 5),
-    ("met2", 69, 20, 0xEC407A, 9),
-    ("met3", 70, 20, 0x00ACC1, 5),
-    ("met4", 71, 20, 0xFB8C00, 1),
-    ("met5", 72, 20, 0x6D4C41, 1),
-]
+# The core's layers without tap and capm; met4 hollow and met5 added, since they carry the power grid
+LAYERS = [(name, layer, purpose, colour, 1 if name == "met4" else dither)
+          for name, layer, purpose, colour, dither in layout_png.LAYERS if name not in ("tap", "capm")]
+LAYERS.append(("met5", 72, 20, 0x6D4C41, 1))
 
 if __name__ == "__main__":
     if len(sys.argv) != 3:

@@ -90,7 +90,7 @@ The ports are labelled on metal4 at the top ends of their trunks, in the order o
 
 scripts/flow_seq.sh places and routes the sequencer on the kit's stock OpenROAD flow (ORFS, sky130hd) from the netlist of scripts/synth_seq.tcl, so the layout keeps the and2b_1 clock gate and the drive-1 cells of synthesis; the resizer and the tree builder are held to drive strength 1 as well. The flow's inputs are flow/saver_seq/config.mk and constraint.sdc: 62.5 ns clock, pd untimed (asynchronous, taken by the synchroniser), outputs at 20% of the period, 0.25 ns clock uncertainty and a 5% derate. It times the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners in one session, both outside the macro's ss_cold and ff_hot. Its work folder is the argument or $SIGNOFF_DIR; `make flow` uses build/flow.
 
-The bench flow reads the flow's own reports and prints three figures; the results below are from the CI run (the flow's own routed layout of the sequencer), and the die and cells from the same flow:
+The bench flow reads the flow's own reports and prints three figures; the results below are from the whole `signoff run` of this revision (the flow's own routed layout of the sequencer), and the die and cells from the same flow:
 
 | figure | report | result | limit |
 |---|---|---|---|
@@ -125,10 +125,10 @@ The bench `model` (scripts/model_bench.py, a command bench on cfta) simulates gm
 | model_f0, f0 model against transistors | at most 3 % | 0.40 % | 0.46 | 0.43 |
 | model_q, Q model against transistors | no limit | 0.15 % | 0.11 | 0.24 |
 | model_dc_gain, 10 kHz gain | no limit | 0.10 dB | 0.10 | 0.11 |
-| cut-off, model / transistors | | 2.034 / 2.043 MHz | 1.965 / 1.974 | 2.077 / 2.086 |
+| cut-off, model / transistors | | 2.035 / 2.043 MHz | 1.965 / 1.974 | 2.077 / 2.086 |
 | fault c1_c2_exchanged, model_f0 | caught | 28.3 % | 28.0 | 28.3 |
 
-The cut-offs and errors above are from the CI run; the fault's figures are from `signoff sim` on a patched copy, and CI's fault run catches it.
+The cut-offs and errors above are from the whole `signoff run` of this revision (model against the extracted core); the fault's figures are from `signoff sim` on a patched copy, and CI's fault run catches it.
 
 Each corner takes about 25 s. The records outside CI run the model on the parameters of the bench at tt: `make model-thd`, `make model-spectrum`, `make model-tuning` and `make model-speed` write records/model_*.md.
 

@@ -27,9 +27,10 @@ MIN_SAMPLES_PER_PERIOD = 20
 STEP_SPREAD = 1e-3
 # Largest misfit of the step to the period, relative
 PERIOD_FIT = 1e-6
-# Settled value window, end-of-record settling window
-SETTLED_WINDOW = 0.02
+# End-of-record window that must lie inside the band
 TAIL_WINDOW = 0.10
+# Largest wander of the active reference, as a share of the band
+ACTIVE_SPREAD = 0.1
 
 
 class MeasureError(Exception):
@@ -317,8 +318,14 @@ def _after(t, y, t0):
             np.concatenate(([np.interp(t0, t, y)], y[keep])))
 
 
-def measure_settle(t, y, release, tolerance, ready=None, threshold=None):
-    """t_wake_us after release; with ready, t_ready_us and the margin."""
+def measure_settle(t, y, release, tolerance, active, ready=None, threshold=None):
+    """t_wake_us after release, against the active operating point.
+
+    active is the output of the filter held active with the same input: a
+    reference copy, or the record's own samples before power-down. Its mean is
+    the settled value, so an output that is still drifting when the record
+    ends fails, however flat it looks there.
+    """
     if not 0 < tolerance < 1:
         raise MeasureError("settle: tolerance must lie between 0 and 1")
     if release >= t[-1]:
@@ -327,22 +334,25 @@ def measure_settle(t, y, release, tolerance, ready=None, threshold=None):
     if release < t[0]:
         raise MeasureError(f"settle: record starts at {t[0]:g} s, after"
                            f" the release at {release:g} s")
+    active = np.asarray(active, dtype=float)
+    if active.size < 3:
+        raise MeasureError("settle: fewer than 3 points of the active reference")
 
-    span = t[-1] - t[0]
-    t_settled = t[-1] - SETTLED_WINDOW * span
-    if np.count_nonzero(t >= t_settled) < 3:
-        raise MeasureError("settle: fewer than 3 points in the last"
-                           f" {SETTLED_WINDOW:.0%} of the record")
-    settled = _mean_over(t, y, t_settled, t[-1])
+    settled = float(np.mean(active))
     if settled == 0:
-        raise MeasureError("settle: settled value is zero, relative band"
+        raise MeasureError("settle: active value is zero, relative band"
                            " undefined")
     band = tolerance * abs(settled)
+    if np.max(np.abs(active - settled)) > ACTIVE_SPREAD * band:
+        raise MeasureError("settle: the active reference is not steady"
+                           f" (moves more than {ACTIVE_SPREAD:.0%} of the band)")
 
+    span = t[-1] - t[0]
     tail = t >= t[-1] - TAIL_WINDOW * span
     if np.any(np.abs(y[tail] - settled) > band):
-        raise MeasureError("settle: output outside the band in the last"
-                           f" {TAIL_WINDOW:.0%} of the record (not settled)")
+        raise MeasureError("settle: output outside the band around the active"
+                           f" value in the last {TAIL_WINDOW:.0%} of the record"
+                           " (not settled)")
 
     tt, yy = _after(t, y, release)
     outside = np.flatnonzero(np.abs(yy - settled) > band)
@@ -553,6 +563,10 @@ def _parser():
     k.add_argument("--vector", required=True)
     k.add_argument("--release", type=float, required=True)
     k.add_argument("--tolerance", type=float, required=True)
+    k.add_argument("--active",
+                   help="column of a reference filter's output, held active at the same input")
+    k.add_argument("--active-until", type=float,
+                   help="the output's own samples up to this time, before power-down, as the active value")
     k.add_argument("--ready")
     k.add_argument("--threshold", type=float)
 
@@ -584,10 +598,17 @@ def run(args):
                              args.fmin, args.fmax)
     if args.kind == "settle":
         t, y = table.vector(args.vector, "time")
+        if args.active is not None:
+            active = table.vector(args.active, "time")[1]
+        else:
+            if args.active_until >= args.release:
+                raise MeasureError("settle: --active-until must come before"
+                                   " the release")
+            active = y[t <= args.active_until]
         ready = None
         if args.ready is not None:
             ready = table.vector(args.ready, "time")[1]
-        return measure_settle(t, y, args.release, args.tolerance,
+        return measure_settle(t, y, args.release, args.tolerance, active,
                               ready, args.threshold)
     if args.kind == "zin":
         f, z = table.vector(args.vector, "frequency", True)
@@ -631,6 +652,8 @@ def main(argv=None):
         for name, value in figures.items():
             print(f"{name}{args.suffix} = {value:.8g}")
         return 0
+    if args.kind == "settle" and (args.active is None) == (args.active_until is None):
+        parser.error("settle: give one of --active and --active-until")
     if args.kind == "settle" and (args.ready is None) != (args.threshold is None):
         parser.error("settle: --ready and --threshold go together")
     try:

@@ -390,6 +390,8 @@ def test_noise_fails_outside_sweep():
 # ---------------------------------------------------------------- settle
 
 RELEASE = 2e-6
+# The output is active until here, then powered down until RELEASE
+ACTIVE_END = 0.5e-6
 
 
 def record(step=5e-9, stop=40e-6):
@@ -397,9 +399,15 @@ def record(step=5e-9, stop=40e-6):
 
 
 def wake(t, fn):
-    """Zero before release, fn(time after release) after."""
+    """1 while active, 0 in power-down, fn(time after release) after."""
     x = t - RELEASE
-    return np.where(x > 0, fn(np.maximum(x, 0)), 0.0)
+    before = np.where(t < ACTIVE_END, 1.0, 0.0)
+    return np.where(x > 0, fn(np.maximum(x, 0)), before)
+
+
+def own(t, y):
+    """The record's own active samples."""
+    return y[t <= 0.4e-6]
 
 
 def last_exit(fn, band, stop):
@@ -425,7 +433,8 @@ def last_exit(fn, band, stop):
 ])
 def test_settle_known_answers(scale, fn, expect):
     t = record()
-    fig = measure.measure_settle(t, scale * wake(t, fn), RELEASE, 0.01)
+    y = scale * wake(t, fn)
+    fig = measure.measure_settle(t, y, RELEASE, 0.01, own(t, y))
     assert fig["t_wake_us"] == pytest.approx(expect * 1e6, rel=1e-3)
 
 
@@ -433,7 +442,8 @@ def test_settle_ringing():
     def fn(x):
         return 1 - np.exp(-x / 1e-6) * np.cos(2 * math.pi * 2e6 * x)
     t = record()
-    fig = measure.measure_settle(t, 3e-6 * wake(t, fn), RELEASE, 0.01)
+    y = 3e-6 * wake(t, fn)
+    fig = measure.measure_settle(t, y, RELEASE, 0.01, own(t, y))
     expect = last_exit(fn, 0.01, 10e-6)
     assert fig["t_wake_us"] == pytest.approx(expect * 1e6, rel=1e-3)
 
@@ -455,7 +465,7 @@ def test_settle_takes_last_exit(first, second, tmp_path):
     y = 1e-6 * wake(t, bumps(first, second))
     path = write_wrdata(tmp_path / "settle.txt", "time", t, **{"i(vout)": y})
     fig = cli_ok("settle", path, "--vector", "i(vout)", "--release", RELEASE,
-                 "--tolerance", 0.01)
+                 "--tolerance", 0.01, "--active-until", 0.4e-6)
     expect = 8e-6 + 1e-6 - 1e-6 / math.pi * math.asin(0.01 / second)
     assert fig["t_wake_us"] == pytest.approx(expect * 1e6, rel=1e-3)
 
@@ -469,7 +479,8 @@ def test_settle_ready_margin(ready_at, sign, tmp_path):
     path = write_wrdata(tmp_path / "settle.txt", "time", t,
                         **{"i(vout)": y, "v(ready)": ready})
     fig = cli_ok("settle", path, "--vector", "i(vout)", "--release", RELEASE,
-                 "--tolerance", 0.01, "--ready", "v(ready)", "--threshold", 0.9)
+                 "--tolerance", 0.01, "--active-until", 0.4e-6,
+                 "--ready", "v(ready)", "--threshold", 0.9)
     t_wake = 1e-6 * math.log(100)
     t_ready = ready_at + 50e-9 - RELEASE
     assert fig["t_wake_us"] == pytest.approx(t_wake * 1e6, rel=1e-3)
@@ -486,7 +497,7 @@ def test_settle_ready_first_rise_after_release():
     ready = np.where((t > 0.5e-6) & (t < 1.5e-6), 1.8, 0.0)
     ready = ready + np.clip((t - 6e-6) / 100e-9, 0, 1) * 1.8
     ready = np.where((t > 20e-6) & (t < 20.1e-6), 0.0, ready)
-    fig = measure.measure_settle(t, y, RELEASE, 0.01, ready, 0.9)
+    fig = measure.measure_settle(t, y, RELEASE, 0.01, own(t, y), ready, 0.9)
     assert fig["t_ready_us"] == pytest.approx(4.05, rel=1e-4)
 
 
@@ -496,7 +507,7 @@ def test_settle_ready_time_known_answer():
     # High until 0.5 us after release, low, then a 100 ns rise at 5 us
     ready = np.where(t < RELEASE + 0.5e-6, 1.8, 0.0)
     ready = ready + np.clip((t - 5e-6) / 100e-9, 0, 1) * 1.8
-    fig = measure.measure_settle(t, y, RELEASE, 0.01, ready, 0.45)
+    fig = measure.measure_settle(t, y, RELEASE, 0.01, own(t, y), ready, 0.45)
     # The rising edge, a quarter of the way up; the falling one would give 0.5 us
     assert fig["t_ready_us"] == pytest.approx(3.025, rel=1e-4)
 
@@ -505,7 +516,8 @@ def test_settle_ready_always_high_fails():
     t = record()
     y = 1e-6 * wake(t, lambda x: 1 - np.exp(-x / 1e-6))
     with pytest.raises(measure.MeasureError, match="ready never rises"):
-        measure.measure_settle(t, y, RELEASE, 0.01, np.full(len(t), 1.8), 0.9)
+        measure.measure_settle(t, y, RELEASE, 0.01, own(t, y),
+                               np.full(len(t), 1.8), 0.9)
 
 
 def test_settle_ready_column_missing(tmp_path):
@@ -513,48 +525,109 @@ def test_settle_ready_column_missing(tmp_path):
     y = 1e-6 * wake(t, lambda x: 1 - np.exp(-x / 1e-6))
     path = write_wrdata(tmp_path / "settle.txt", "time", t, **{"i(vout)": y})
     err = cli_fails("settle", path, "--vector", "i(vout)", "--release", RELEASE,
-                    "--tolerance", 0.01, "--ready", "v(ready)", "--threshold", 0.9)
+                    "--tolerance", 0.01, "--active-until", 0.4e-6,
+                    "--ready", "v(ready)", "--threshold", 0.9)
     assert "no column 'v(ready)'" in err
 
 
 def test_settle_ngspice_rc():
+    # Written by tests/cases/ngspice_settle.sp: active at 1 V, down from 0.5 us, released
+    # at 1 us from e^-0.5 of the way, time constant 1 us, ready through 0.9 V at 3.05 us
     fig = cli_ok("settle", CASES / "ngspice_settle.txt", "--vector", "v(out)",
-                 "--release", 1e-6, "--tolerance", 0.01, "--ready", "v(rdy)",
-                 "--threshold", 0.9)
-    # Settled value: mean of 1 - exp(-x) over the last 2 % (x in tau)
-    a, b = 12.0 - 0.24 - 1.0, 12.0 - 1.0
-    settled = 1 - (math.exp(-a) - math.exp(-b)) / (b - a)
-    t_wake = -math.log(1 - 0.99 * settled)
+                 "--release", 1e-6, "--tolerance", 0.01, "--active", "v(ref)",
+                 "--ready", "v(rdy)", "--threshold", 0.9)
+    t_wake = 0.0005 + math.log((1 - math.exp(-0.5)) / 0.01)
     assert fig["t_wake_us"] == pytest.approx(t_wake, rel=1e-3)
     assert fig["t_ready_us"] == pytest.approx(2.05, rel=1e-4)
     assert fig["ready_margin_us"] == pytest.approx(2.05 - t_wake, rel=1e-3)
+
+
+def test_settle_ngspice_own_active_samples():
+    fig = cli_ok("settle", CASES / "ngspice_settle.txt", "--vector", "v(out)",
+                 "--release", 1e-6, "--tolerance", 0.01, "--active-until", 0.45e-6)
+    t_wake = 0.0005 + math.log((1 - math.exp(-0.5)) / 0.01)
+    assert fig["t_wake_us"] == pytest.approx(t_wake, rel=1e-3)
 
 
 def test_settle_fails_when_not_settled():
     t = record()
     y = 1e-6 * wake(t, lambda x: 1 - np.exp(-x / 10e-6))
     with pytest.raises(measure.MeasureError, match="not settled"):
-        measure.measure_settle(t, y, RELEASE, 0.01)
+        measure.measure_settle(t, y, RELEASE, 0.01, own(t, y))
 
 
-def test_settle_fails_on_late_glitch():
+def test_settle_fails_on_slow_decay_that_looks_flat():
+    # A fast rise to 97%, then a 200 us creep: flat at the record's end, 2.5% short of
+    # the active value. Judged against the end of the record it would read 0.35 us.
+    t = record()
+    y = 1e-6 * wake(t, lambda x: 1 - 0.03 * np.exp(-x / 200e-6) - 0.97 * np.exp(-x / 0.1e-6))
+    tail = y[t > 36e-6]
+    assert np.ptp(tail) < 0.001 * 1e-6
+    with pytest.raises(measure.MeasureError, match="not settled"):
+        measure.measure_settle(t, y, RELEASE, 0.01, own(t, y))
+
+
+@pytest.mark.parametrize("offset", [0.02, -0.02])
+def test_settle_fails_off_the_active_value(offset):
+    # Settles cleanly, but 2% away from the active value either way
+    t = record()
+    y = 1e-6 * wake(t, lambda x: 1 + offset - offset * np.exp(-x / 1e-6) - np.exp(-x / 1e-6))
+    with pytest.raises(measure.MeasureError, match="not settled"):
+        measure.measure_settle(t, y, RELEASE, 0.01, own(t, y))
+
+
+@pytest.mark.parametrize("active, expect", [(1.0, 1e-6 * math.log(100)),
+                                            (1.005, 1e-6 * math.log(1 / (0.01005 - 0.005)))])
+def test_settle_band_around_active_value(active, expect):
+    # The band is centred on the active value, not on the end of the record
     t = record()
     y = 1e-6 * wake(t, lambda x: 1 - np.exp(-x / 1e-6))
-    y = np.where((t > 37e-6) & (t < 37.5e-6), 1.05e-6, y)
-    with pytest.raises(measure.MeasureError, match="not settled"):
-        measure.measure_settle(t, y, RELEASE, 0.01)
+    fig = measure.measure_settle(t, y, RELEASE, 0.01, np.full(100, active * 1e-6))
+    assert fig["t_wake_us"] == pytest.approx(expect * 1e6, rel=2e-3)
+
+
+def test_settle_fails_when_active_reference_wanders():
+    t = record()
+    y = 1e-6 * wake(t, lambda x: 1 - np.exp(-x / 1e-6))
+    active = 1e-6 * (1 + 0.005 * np.sin(np.linspace(0, 6, 100)))
+    with pytest.raises(measure.MeasureError, match="not steady"):
+        measure.measure_settle(t, y, RELEASE, 0.01, active)
+
+
+def test_settle_fails_when_active_reference_is_zero():
+    t = record()
+    y = 1e-6 * wake(t, lambda x: 1 - np.exp(-x / 1e-6))
+    with pytest.raises(measure.MeasureError, match="zero"):
+        measure.measure_settle(t, y, RELEASE, 0.01, np.zeros(100))
+
+
+def test_settle_active_column_missing():
+    err = cli_fails("settle", CASES / "ngspice_settle.txt", "--vector", "v(out)",
+                    "--release", 1e-6, "--tolerance", 0.01, "--active", "v(refx)")
+    assert "no column 'v(refx)'" in err
+
+
+@pytest.mark.parametrize("options", [
+    [],
+    ["--active", "v(ref)", "--active-until", 0.45e-6],
+    ["--active-until", 2e-6],
+])
+def test_settle_active_options_misused(options):
+    cli_fails("settle", CASES / "ngspice_settle.txt", "--vector", "v(out)",
+              "--release", 1e-6, "--tolerance", 0.01, *options)
 
 
 def test_settle_fails_when_record_ends_before_release():
     t = record(stop=1.5e-6)
     with pytest.raises(measure.MeasureError, match="before"):
-        measure.measure_settle(t, np.ones(len(t)), RELEASE, 0.01)
+        measure.measure_settle(t, np.ones(len(t)), RELEASE, 0.01, np.ones(10))
 
 
 def test_settle_fails_without_power_down():
     t = record()
     with pytest.raises(measure.MeasureError, match="never outside"):
-        measure.measure_settle(t, np.full(len(t), 1e-6), RELEASE, 0.01)
+        measure.measure_settle(t, np.full(len(t), 1e-6), RELEASE, 0.01,
+                               np.full(10, 1e-6))
 
 
 def test_settle_fails_when_ready_never_rises(tmp_path):
@@ -563,7 +636,8 @@ def test_settle_fails_when_ready_never_rises(tmp_path):
     path = write_wrdata(tmp_path / "settle.txt", "time", t,
                         **{"i(vout)": y, "v(ready)": np.full(len(t), 0.2)})
     err = cli_fails("settle", path, "--vector", "i(vout)", "--release", RELEASE,
-                    "--tolerance", 0.01, "--ready", "v(ready)", "--threshold", 0.9)
+                    "--tolerance", 0.01, "--active-until", 0.4e-6,
+                    "--ready", "v(ready)", "--threshold", 0.9)
     assert "ready never rises" in err
 
 
@@ -698,7 +772,7 @@ FAILING = {
                CASES / "ngspice_ac.txt"] + NOISE_OPTS,
               "noise_garbled.txt", "noise_missing_column.txt"),
     "settle": (["settle", "FILE", "--vector", "i(vout)", "--release", 2e-8,
-                "--tolerance", 0.01],
+                "--tolerance", 0.01, "--active-until", 1e-8],
                "tran_garbled.txt", "tran_missing_column.txt"),
     "zin": (["zin", "FILE", "--vector", "h", "--fmin", 10e3, "--fmax", 4e6],
             "ac_garbled.txt", "ac_missing_column.txt"),
@@ -743,9 +817,9 @@ def test_cli_garbled(kind):
     ["thd", CASES / "ngspice_thd.txt", "--vector", "i(vs)", "--freq", 1e6,
      "--cycles", 5],
     ["settle", CASES / "ngspice_settle.txt", "--vector", "v(out)",
-     "--release", 13e-6, "--tolerance", 0.01],
+     "--release", 13e-6, "--tolerance", 0.01, "--active", "v(ref)"],
     ["settle", CASES / "ngspice_settle.txt", "--vector", "v(out)",
-     "--release", 1e-6, "--tolerance", 0.01, "--ready", "v(rdy)"],
+     "--release", 1e-6, "--tolerance", 0.01, "--active", "v(ref)", "--ready", "v(rdy)"],
     ["zin", CASES / "ngspice_noise.txt", "--vector", "onoise_spectrum",
      "--fmin", 10e3, "--fmax", 4e6],
     ["loop", CASES / "ngspice_ac.txt", "--vector", "zin"],

@@ -19,11 +19,13 @@ xmn1c vbp1 ibias1 sc1 vss sky130_fd_pr__nfet_01v8 w=14 l=4 nf=2 ad=4.06 as=4.06 
 xmn1x sc1 bias_en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmp1u vbp1 bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* vbn1: NMOS diode, 5 uA from a vbp1 copy; sets every current of gm1
-* Two unit fingers for 5 uA: the tails keep their headroom at 4 MHz tuning.
-xmp1n p1n vbp1 vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=2 ad=2.18 as=2.18 pd=15.6 ps=15.6
-xmp1nc vbn1 vbpc p1n vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.5 ad=2.18 as=2.18 pd=15.6 ps=15.6
-xmn1d vbn1 vbn1 vss vss sky130_fd_pr__nfet_01v8 w=14 l=4 nf=2 ad=4.06 as=4.06 pd=29.2 ps=29.2
+* vbn1: NMOS diode, 10 uA from a vbp1 copy; sets every current of gm1
+* Two units of the gm cell's NMOS unit (two fingers w=6 l=8, 5 uA), not of the unit above.
+* Run at 10 uA: the gm cell's l=8 tail and line put 1.7 times the old gate area on vbn,
+* and 10 uA charges it on wake as fast as 5 uA charged the old line.
+xmp1n p1n vbp1 vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=2 nf=2 ad=4.35 as=4.35 pd=31.2 ps=31.2
+xmp1nc vbn1 vbpc p1n vdd sky130_fd_pr__pfet_01v8 w=15 l=0.5 nf=2 ad=4.35 as=4.35 pd=31.2 ps=31.2
+xmn1d vbn1 vbn1 vss vss sky130_fd_pr__nfet_01v8 w=24 l=8 nf=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xmn1u vbn1 bias_en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * vbp2: cascoded PMOS diode, 20 uA from an ibias2 copy
@@ -35,10 +37,11 @@ xmn2c vbp2 ibias2 sc2 vss sky130_fd_pr__nfet_01v8 w=28 l=4 nf=4 ad=8.12 as=8.12 
 xmn2x sc2 bias_en vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=17.16 ps=17.16
 xmp2u vbp2 bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* vbn2: NMOS diode, 5 uA from a vbp2 copy; sets every current of gm2
-xmp2n p2n vbp2 vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=2 ad=2.18 as=2.18 pd=15.6 ps=15.6
-xmp2nc vbn2 vbpc p2n vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.5 ad=2.18 as=2.18 pd=15.6 ps=15.6
-xmn2d vbn2 vbn2 vss vss sky130_fd_pr__nfet_01v8 w=14 l=4 nf=2 ad=4.06 as=4.06 pd=29.2 ps=29.2
+* vbn2: NMOS diode, 10 uA from a vbp2 copy; sets every current of gm2
+* Same units and current as vbn1.
+xmp2n p2n vbp2 vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=2 nf=2 ad=4.35 as=4.35 pd=31.2 ps=31.2
+xmp2nc vbn2 vbpc p2n vdd sky130_fd_pr__pfet_01v8 w=15 l=0.5 nf=2 ad=4.35 as=4.35 pd=31.2 ps=31.2
+xmn2d vbn2 vbn2 vss vss sky130_fd_pr__nfet_01v8 w=24 l=8 nf=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xmn2u vbn2 bias_en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * vbpc: self-cascode PMOS diode, leaves about 0.35 V across the PMOS sources

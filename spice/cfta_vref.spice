@@ -3,9 +3,9 @@
 * vref is a pair device's gate over a stand-in for the tail. The stand-in is 3.5 NMOS units
 * held in triode by 3 units of current, so its drop follows the tail's vdsat as the tuning
 * currents scale, where the first cut's vref-gated stand-in grew with the current itself.
-* NMOS unit: two fingers w=7 l=4, 5 uA, as on vbn1 and vbn2.
-* vref sits near 0.88 V at nominal tuning and 1.12 V at 4 MHz tuning: the tails keep 80 mV
-* above vdsat while the z nodes stay below the fold cascodes' ceiling.
+* NMOS unit: two fingers w=7 l=4, 5 uA.
+* vref sits near 0.89 V at nominal tuning and 1.09 V at 4 MHz tuning: the gm tails keep
+* 38 to 55 mV above vdsat, and at 4 MHz tuning the pair drain at ilp keeps 87 mV.
 .subckt cfta_vref vdd vss vbp vref bias_en_b
 
 * local vbn, 2 units, 10 uA: half the noise density of a 1-unit diode
@@ -21,6 +21,8 @@ xmnr vref vref tr vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 p
 xmnt tr vbnr vss vss sky130_fd_pr__nfet_01v8 w=49 l=4 nf=7 ad=14.21 as=14.21 pd=99.58 ps=99.58
 
 * decoupling, keeps the pair tails from dragging vref
-xcref vref vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+* 6.7 pF: vref's noise reaches ilp mostly near f0, where this capacitor shunts it; at
+* 3.2 pF vref gave about 4 nA of the output noise.
+xcref vref vss sky130_fd_pr__cap_mim_m3_1 w=58 l=58
 xmnru vref bias_en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends cfta_vref

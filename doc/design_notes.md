@@ -264,3 +264,59 @@ The schematic with attempt 1's C alone gives 2.431 and 1.574 MHz, a ratio of 1.5
 ## Output offset
 
 ilp carries -0.29 uA with no input at tt (ac bench; -0.63 at ss_cold, +0.05 at ff_hot), and -1.99 to +0.54 uA over the 20 mismatch samples of `signoff run`. An operating point of the ac bench at tt on the schematic gives gm1's branches: fold sources 19.64 uA each, fold feed 19.63, tail 19.38, sinks 10.04 and 10.02, pair 9.47 (z1 side) and 9.91 (vref side), z1 2.9 mV below vref. Cause: the tail's drain sits at 0.19 V against the fold feed's 0.28 V, so it copies vbn 1.3% low and the cell's outputs together sink 0.16 uA more than they source; the loop settles z1 where xn balances, which leaves the rest on xp, the ilp output. Holding the feed's drain at the tail's (xmfm, now 80 mV off) is the lever; it is not changed yet.
+
+## Third cut: gm cells and vref
+
+Figures from `signoff sim signoff/explore.toml ac tune noise zin stab thd_ss gm_phase --corner tt,ss_cold,ff_hot` on the schematic, with the second cut's follower.
+
+Each gm output is now its pair device's drain, with one PMOS source of half the tail on it and no fold cascode or output sink. The sources copy a local PMOS diode that a 40 uA copy of vbn feeds, so each source runs 1:4 with the line. The tail and the line's feed use an NMOS unit of two fingers w=6 l=8 per 5 uA, twice the old density against thermal noise and twice the length against flicker; the vbn1 and vbn2 diodes use the same unit at 10 uA. The sources and their diode are l=4, the pair l=3 at its old W/L. The tail node's capacitor is 1.2 pF through a 25 kOhm triode device, and vref's decoupling is 6.7 pF.
+
+| figure | second cut, tt | third cut, tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| noise_na | 23.5 | 16.3 | 15.9 | 16.9 |
+| gm1 / gm2 share (nA) | 12.6 / 12.7 | 5.43 / 5.14 | 5.20 / 4.94 | 5.66 / 5.33 |
+| vref share (nA) | 3.86 | 2.92 | 2.93 | 2.89 |
+| f0 (MHz) / Q | 2.048 / 0.721 | 2.071 / 0.708 | 2.021 / 0.713 | 2.109 / 0.712 |
+| q_1mhz / q_4mhz | 0.736 / 0.715 | 0.711 / 0.722 | | |
+| 4 MHz tuning scale, sat_margin_4mhz | 3.00, 1.3 mV | 2.91, 6.4 mV | | |
+| pass-band gain (dB) | -0.28 | -0.38 | -0.33 | -0.45 |
+| ilp offset (uA) | -0.29 | 0.20 | 0.09 | 0.33 |
+| thd_ss (dB) | -41.7 | -42.0 | -41.8 | -41.7 |
+| i(vdd), small-signal fixture | 415.8 uA | 414.7 uA | | |
+
+Output noise by device, 10 kHz to 2 MHz (nA), gm1; gm2's devices read within 0.3 nA of these:
+
+| device | second cut | drain outputs, old sizes | third cut |
+|---|---|---|---|
+| line feed xmff | 8.77 | 4.41 | 2.37 |
+| tail xmt | 4.23 | 4.29 | 3.38 |
+| line diode xmfd | 4.71 | 2.48 | 1.61 |
+| output sinks xmn1, xmn2 | 3.36, 3.68 | | |
+| sources xmp1, xmp2 | 2.45, 2.70 | 1.82, 2.01 | 1.66, 1.86 |
+| pair xm1, xm2 (gm2 under 1) | 1.38, 1.52 | 1.34, 1.53 | 1.21, 1.45 |
+| vref: xmnd, xmnt, xmpr, xmpn | 2.48, 2.04, 1.54, 1.24 | | 1.87, 1.54, 1.16, 0.93 |
+
+The tail is now the largest part of each cell. Its thermal noise falls only with its overdrive, and 4 MHz tuning leaves none to spare: t must stay below ilp (0.56 V, set by the next stage) less the pair's vdsat. Headroom, vds less vdsat (mV), from an operating point of the small-signal fixture:
+
+| device | tt, 4 MHz tuning (2.91x) | ss_cold, nominal |
+|---|---|---|
+| tail xmt / line feed xmff | 52 / 49 | 51 / 49 |
+| feed cascode xmfm | 47 | 102 |
+| pair at ilp (gm1 xm2) | 87 | 333 |
+| pair at f (gm1 xm1, gm2 xm2) | 170 | 360 |
+| pair at z1 (gm2 xm1) | 624 | 633 |
+| source at z1 (gm2 xmp1) / at f and ilp | 484 / 930 or more | 586 / 858 or more |
+
+**Drain outputs: 4 MHz tuning needed 3.14 times the nominal currents.** The pair devices at f and ilp sit at 0.26 to 0.35 V drain to source, against 1.2 V under the old fold, and at three times the current their gm/Id is 3% lower, so gm grows more slowly with the tuning currents. At 3.14 times cfta_bias's vbpc sink (xmncc) was 4.7 mV out of saturation. A plain 0.6 pF tail capacitor at Q 0.72 still needed 3.10 times. Fix: the tail capacitor through 25 kOhm. Its lead fades above 2 MHz, which lifts Q at 4 MHz tuning (0.722 against 0.708 at nominal), and 4 MHz needs 2.91 times. A wider pair also lowers the scale (2.83, 2.69 and 2.57 times at w=19.5, 21 and 22.5, l=3) but raises f0 at nominal currents by 1.5% a step.
+
+**Drain outputs: 0.76 uA at ilp.** The line feed's drain sat 85 mV above the tail's, so the feed copied vbn 1.3% higher and each cell's sources gave 0.3 uA more than its tail. The sources' own drain voltages (1.21 and 1.24 V against their diode's 1.12 V) cost 0.02 uA. Fix: the feed cascode xmfm at the pair's density, so the feed's drain sits within 3 mV of the tail's. Each cell's sources and tail now agree within 0.02 uA at nominal tuning, and what ilp carries is the follower's. At 0.372, 1 and 3.87 times the currents ilp carries 0.08, 0.20 and 0.64 uA (0.36, 0.76 and 2.17 before); at 4 MHz tuning gm2's source at z1 (0.70 V source to drain) gives about 0.17 uA of it.
+
+**Tail and line at l=12: 5.50 and 5.16 nA, not used.** They put 4.2 times the old gate area on vbn, which a 5 uA diode charges on wake. At l=8 with the vbn diodes at 10 uA the line carries 1.7 times the old area from twice the current.
+
+**Pair at w=18 to bring f0 down: THD -41.5 dB at ff_hot,** gain -0.43 dB and 4 MHz at 3.01 times. Not used.
+
+**A larger tail capacitor raises vref's share.** With t held by the capacitor, vref's noise drives xm2 alone instead of the pair: a plain 0.88, 1.2 and 1.6 pF gave vref 3.01, 3.16 and 3.34 nA (pair w=22.5). Through the series resistor vref gives 2.92 nA.
+
+The gm cell's phase at 2 MHz (gm_phase, tt) is -3.52 degrees on xp and +2.01 on xn, against -3.30 and +1.23 before; Q holds at 0.708 to 0.713 over the corners at nominal currents and at 0.711 to 0.722 over the tuning range at tt.
+
+Not yet run on this cut: the whole-circuit benches (wake, wake_1mhz, thd, power, pd), the mismatch samples, the drawn core and the crossings. The wake may move: vref's decoupling rose from 3.2 to 6.7 pF (xmpr charges it at 15 uA, about 0.4 us), and the PMOS line carries 1250 um^2 of gate from 40 uA. f0 at tt rose by 1%, and so will the crossing at ss, -20 C, 1.62 V, cap low (2.51 MHz, pending).

@@ -3,33 +3,34 @@
 * Each copy sources -If, where If is the current into f. vbnc is cfta_bias's vbncf.
 * The d source and the f sink both follow vbpf, the d source directly and the f sink through
 * a 1:1 PMOS feed and NMOS reference, so the noise of vbpf and of everything ahead of it
-* reaches the fold twice with opposite signs and cancels. What is left of the 50 uA path is
+* reaches the fold twice with opposite signs and cancels. What is left of the 40 uA path is
 * the d source, the feed, the f sink and its reference.
 .subckt cfta_follower vdd vss f zc1 zc2 zc3 rego regi vbp vbpf vbpc vbnc bias_en bias_en_b
 
-* common gate, 50 uA in weak inversion: gm 1.1 mS
+* common gate, 40 uA in weak inversion: gm 0.9 mS
 * l=0.15 for the lowest gate voltage and the least gate capacitance on reg; at l=1 the gate
 * took the loop gain at 4 MHz and zin rose to 80 Ohm.
 xmcg d regi f vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=8 ad=14.5 as=14.5 pd=102.9 ps=102.9
 
-* f sink, 50 uA, long for flicker; no cascode, f sits at tens of ohms
-* w=40 for 4x tuning: at w=20 the sink and, through vbnf, the feed cascode left saturation.
-xmb f vbnf vss vss sky130_fd_pr__nfet_01v8 w=40 l=8 nf=4 ad=11.6 as=11.6 pd=81.16 ps=81.16
+* f sink, 40 uA, long for flicker; no cascode, f sits at tens of ohms
+* w=26: as dense as the feed cascode allows, which keeps 56 mV at 4x tuning; at w=18 vbnf
+* rose and left it 74 mV in triode. At w=20 and 50 uA the sink itself left saturation.
+xmb f vbnf vss vss sky130_fd_pr__nfet_01v8 w=26 l=8 nf=4 ad=7.54 as=7.54 pd=53.16 ps=53.16
 * its 1:1 reference
-xmbr vbnf vbnf vss vss sky130_fd_pr__nfet_01v8 w=40 l=8 nf=4 ad=11.6 as=11.6 pd=81.16 ps=81.16
+xmbr vbnf vbnf vss vss sky130_fd_pr__nfet_01v8 w=26 l=8 nf=4 ad=7.54 as=7.54 pd=53.16 ps=53.16
 * reference feed, 1:1 of the d source
-xmpn pn vbpf vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=2 nf=10 ad=9.57 as=9.57 pd=69.19 ps=69.19
-* feed cascode: five fold cascodes at five times the current, so pn sits at d
-xmpnc vbnf vbpc pn vdd sky130_fd_pr__pfet_01v8 w=75 l=0.5 nf=5 ad=13.05 as=13.05 pd=90.87 ps=90.87
+xmpn pn vbpf vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=2 nf=10 ad=7.66 as=7.66 pd=55.4 ps=55.4
+* feed cascode: four fold cascodes at four times the current, so pn sits at d
+xmpnc vbnf vbpc pn vdd sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=5 ad=10.44 as=10.44 pd=72.7 ps=72.7
 xmbu vbnf bias_en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * vbpf diode, 10 uA from cfta_bias; cascoded like the d source
-* The 1:5 ratio costs no noise: the diode's noise cancels in the fold like the line's.
+* The 1:4 ratio costs no noise: the diode's noise cancels in the fold like the line's.
 xmpr pr vbpf vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=2 nf=2 ad=2.61 as=2.61 pd=18.87 ps=18.87
 xmprc vbpf vbpc pr vdd sky130_fd_pr__pfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
 
-* d source, 50 uA, l=2: half the drain area on d of l=4, 0.6 degrees less at 4 MHz
-xmpf d vbpf vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=2 nf=10 ad=9.57 as=9.57 pd=69.19 ps=69.19
+* d source, 40 uA, l=2: half the drain area on d of l=4, 0.6 degrees less at 4 MHz
+xmpf d vbpf vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=2 nf=10 ad=7.66 as=7.66 pd=55.4 ps=55.4
 * fold current, 10 uA
 * Same device and line as the copy sources, so the noise of vbp cancels at each zc.
 xmpq d vbp vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=2 nf=2 ad=4.35 as=4.35 pd=31.16 ps=31.16
@@ -37,21 +38,25 @@ xmpq d vbp vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=2 nf=2 ad=4.35 as=4.35 pd=31.1
 * fold cascode, narrow for the least capacitance on d
 xmpc nd vbpc d vdd sky130_fd_pr__pfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
 * fold diode, cascoded like its copies
-* l=1.25 keeps the follower's phase at 2 MHz at the first cut's 1.6 degrees; at l=2.5 the
-* four gates put the mirror pole near 55 MHz and the phase at 2.9 degrees. w=2.5 for 4x tuning:
-* at w=1 nd rose to 1.26 V and left the fold cascode in triode.
-xmdf sdf nd vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=1.25 ad=0.725 as=0.725 pd=5.58 ps=5.58
+* l=2.5 against flicker: the diode and zc2's copy gave 5.6 nA each at l=1.25, 3.3 at l=2.5.
+* The four gates put the follower's phase at 2 MHz at -3.3 degrees against -1.5, which lifts
+* f0 by 3%; C1 and C2 take it back. w=5 for 4x tuning: at W/L=0.4 nd rose to 1.26 V and left
+* the fold cascode in triode.
+xmdf sdf nd vss vss sky130_fd_pr__nfet_01v8 w=5 l=2.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * cascode, wide for a low vdsat at 4x tuning
 xmdfc nd vbnc sdf vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
 
-* regulation amplifier, 120 um^2 input in weak inversion at 40 uA
+* regulation amplifier, 120 um^2 input in weak inversion at 50 uA
 * Its thermal noise reaches the output through the source's 0.5 mS: 7.9 nA at 20 uA, 6 nA at 40 uA.
+* Its gate loads f, so its area is bounded by the loop: at 1.56 times the area the margin at
+* 4 MHz tuning fell to 45.0 degrees, and at 4 times to 24 degrees.
 xma rego f vss vss sky130_fd_pr__nfet_01v8 w=120 l=1 nf=12 ad=20.3 as=20.3 pd=144.06 ps=144.06
-* load, 8 units, on vbpa: vbp filtered
+* load, 10 units, on vbpa: vbp filtered
 * Any ibias2-derived line carries the 10 uA diode's relative noise, and a load noise current
 * moves f by In/gm(xma) into the source's 0.5 mS; the filter keeps that out of the band.
-xmap rego vbpa vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=2 nf=8 ad=10.875 as=10.875 pd=77.9 ps=77.9
-* vbpa filter: four NMOS in triode, 1.4 MOhm in all, into 5 pF to vdd; corner near 23 kHz
+xmap rego vbpa vdd vdd sky130_fd_pr__pfet_01v8 w=75 l=2 nf=10 ad=13.59 as=13.59 pd=97.4 ps=97.4
+* vbpa filter: twelve NMOS in triode, 4.2 MOhm in all, into 5 pF to vdd; corner near 8 kHz
+* Above its corner the filter's own noise falls as 1/(R C^2): at 1.4 MOhm it gave 4.3 nA.
 * Keep w=0.5: at w=0.42 l=20 the kit's ss model bin has a negative pclm and ngspice stops.
 * The resistors' own noise falls as the capacitor grows, 2.9 nA at 10 pF and 1.6 nA at 20 pF,
 * but vbp must charge it on wake: with vbp2 at 20 uA the output settled 4.6 us after pd fell at
@@ -61,13 +66,21 @@ xmap rego vbpa vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=2 nf=8 ad=10.875 as=10.875
 xmra vbp bias_en vra vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmrb vra bias_en vrb vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmrc vrb bias_en vrc vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmrd vrc bias_en vbpa vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmrd vrc bias_en vrd vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmre vrd bias_en vre vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmrf vre bias_en vrf vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmrg vrf bias_en vrg vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmrh vrg bias_en vrh vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmri vrh bias_en vri vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmrj vri bias_en vrj vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmrk vrj bias_en vrk vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmrl vrk bias_en vbpa vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xca vbpa vdd sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 * Bypass the filter for about 2 us after bias_en rises, so that vbpa settles with vbp.
 * A held error in vbpa moves f, and the DC block returns that step through the source's
 * 2 kOhm for milliseconds: with the bypass on clamp (1 us) vbp could not charge the 20 pF in
 * time and the output settled 7.8 uA off. The timer is byp, precharged in power-down and
-* pulled down by a 0.5 uA copy of the f sink, so it stretches with the tuning currents.
+* pulled down by a 0.65 uA copy of the f sink, so it stretches with the tuning currents.
 * Minimum width: every fF from byp to vbpa steps the load gate as the timer ramps on after
 * the switch is off. At w=2 with the drawn core's wiring the output sat 2.7% low 7 us after wake.
 xmas vbp byp vbpa vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -91,20 +104,20 @@ xmzp cz vbp vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=2 nf=2 ad=4.35 as=4.35 pd=31.
 xmau rego bias_en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * copy 1
-xm1n s1 nd vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=1.25 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm1n s1 nd vss vss sky130_fd_pr__nfet_01v8 w=5 l=2.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xm1c zc1 vbnc s1 vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
 xm1p p1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=2 nf=2 ad=4.35 as=4.35 pd=31.16 ps=31.16
 xm1q zc1 vbpc p1 vdd sky130_fd_pr__pfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
 
 * copy 2
-xm2n s2 nd vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=1.25 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm2n s2 nd vss vss sky130_fd_pr__nfet_01v8 w=5 l=2.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xm2c zc2 vbnc s2 vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
 xm2p p2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=2 nf=2 ad=4.35 as=4.35 pd=31.16 ps=31.16
 * wide: zc2 sits at z2, near vref, 1.3 V at 4x tuning
 xm2q zc2 vbpc p2 vdd sky130_fd_pr__pfet_01v8 w=30 l=0.5 ad=8.7 as=8.7 pd=61.16 ps=61.16
 
 * copy 3
-xm3n s3 nd vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=1.25 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm3n s3 nd vss vss sky130_fd_pr__nfet_01v8 w=5 l=2.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xm3c zc3 vbnc s3 vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
 xm3p p3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=2 nf=2 ad=4.35 as=4.35 pd=31.16 ps=31.16
 xm3q zc3 vbpc p3 vdd sky130_fd_pr__pfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58

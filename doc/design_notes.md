@@ -320,3 +320,62 @@ The tail is now the largest part of each cell. Its thermal noise falls only with
 The gm cell's phase at 2 MHz (gm_phase, tt) is -3.52 degrees on xp and +2.01 on xn, against -3.30 and +1.23 before; Q holds at 0.708 to 0.713 over the corners at nominal currents and at 0.711 to 0.722 over the tuning range at tt.
 
 Not yet run on this cut: the whole-circuit benches (wake, wake_1mhz, thd, power, pd), the mismatch samples, the drawn core and the crossings. The wake may move: vref's decoupling rose from 3.2 to 6.7 pF (xmpr charges it at 15 uA, about 0.4 us), and the PMOS line carries 1250 um^2 of gate from 40 uA. f0 at tt rose by 1%, and so will the crossing at ss, -20 C, 1.62 V, cap low (2.51 MHz, pending).
+
+## Third cut: plan
+
+Written before the follower changed; the gm cells above are the plan's first step. dr needs 48 dB at every corner, and ff_hot reads 0.4 dB under tt, so the plan aims at 48.5 dB at tt: 12.87 nA rms with 5 uA peak. The bench source gives 3.67 nA, which leaves the circuit 12.33 nA.
+
+| block | second cut, tt (nA) | allocation | reached, schematic, tt |
+|---|---|---|---|
+| cfta_follower | 13.3 | 8.0 | 11.15 |
+| gm1 / gm2 | 12.6 / 12.7 | 5.5 each | 5.43 / 5.13 |
+| cfta_vref | 3.8 | 3.0 | 2.96 |
+| cfta_bias | 3.1 | 2.5 | 1.66 |
+| circuit | 22.9 | 12.4 | 13.8 |
+| with the source (dr at 5 uA peak) | 23.2 (43.3 dB) | 12.9 (48.8 dB) | 14.3 (47.5 dB) |
+
+Each device that gave more than 1.5 nA, the change planned for it, and what one-block runs gave (`signoff sim` on the schematic at tt, ac and noise, one change at a time on the cut before; output noise over 10 kHz to 2 MHz):
+
+| device | second cut | change | one-block run | third cut |
+|---|---|---|---|---|
+| gm fold feed xmff | 9.1, 8.8 | outputs at the pair drains; line 1:4 at 40 uA on the l=8 unit | 4.4 (drain outputs alone) | 2.36, 2.41 |
+| gm tail xmt | 4.4, 4.2 | twice the density, l=8, as far as 4 MHz tuning allows | 4.3 | 3.36, 3.45 |
+| gm fold diode xmfd | 4.9, 4.7 | plain diode, l=4 | 2.5 | 1.61, 1.65 |
+| gm output sinks | 3.4 to 3.7 | removed | 0 | 0 |
+| gm fold sources | 2.5 to 2.7 | PMOS sources on the pair drains, l=4 | 1.8 to 2.0 | 1.68 to 1.92 |
+| regulation amplifier xma | 5.7 | more current or more area | 4.19 at four times the area; 5.11 at 60 uA | 5.25 at 50 uA |
+| fold diode xmdf, zc2 copy xm2n | 5.2 each | l=2.5 at the same W/L | 3.33 | 3.30 each |
+| f sink xmb and reference xmbr | 4.9 each | 40 uA, denser | 4.36 at 40 uA | 4.12, 4.14 |
+| d source xmpf, reference feed xmpn | 3.5, 3.4 | 40 uA | 3.10 | 3.08, 3.02 |
+| vbpa filter, four devices | 2.2 each, 4.34 together | three times the resistance | 3.21 together | 3.20 together |
+| vref diode xmnd | 2.5 | decoupling 6.7 pF | | 2.03 |
+
+The follower's allocation of 8 nA needed its amplifier near 3.5 nA and the f sink, its reference, the d source and its feed near 2.5 nA each. The headroom and the loop set how far each could go.
+
+Headroom, vds less vdsat in mV, from operating points of the ac bench at ss_cold and of the tune bench at 4 MHz tuning at tt (2.91 times the nominal currents), third cut, schematic:
+
+| node, device | tt, 4 MHz tuning | ss_cold, nominal | what bounds it |
+|---|---|---|---|
+| cfta_bias vbpc sink xmncc | 7.4 | 98 | the scale 4 MHz needs; it falls with every lag that lifts f0 |
+| gm tail xmt, line feed xmff | 50 to 52, 49 | 50, 49 | t below ilp (0.56 V, the next stage's f) less the pair's vdsat |
+| gm feed cascode xmfm | 49 | 102 | the feed's drain held at the tail's |
+| follower f-sink feed cascode xmpnc | 56 | 379 | vbnf rises with the sink's overdrive: at sink w=18 it was 74 mV in triode |
+| zc2 copy cascode xm2q | 54 | 334 | zc2 at z2, 1.3 V at 4 MHz tuning |
+| fold diode and copies xmdf, xm1n to xm3n | 86 to 91 | 70 to 72 | nd below the fold cascode's floor |
+| regulation load xmap | 127 | 55 | rego |
+| d source xmpf, feed xmpn | 155, 151 | 85, 84 | d and pn, one cascode under the vbpf diode |
+| f sink xmb | 193 | 406 | its feed cascode, above |
+
+The thermal noise of a standing source falls only with its overdrive, and the table leaves none at the gm tails and lines, nor at the f sink once its feed cascode is counted. The regulation amplifier's flicker falls with its area, but its gate is on f, and the loop sets that bound (below).
+
+## Third cut: attempts
+
+Attempts 6 to 8 of dr, after the five of the first and second cuts. Figures from `signoff sim` on the schematic with ac, noise, zin, stab, tune and power; wake and the extracted core where marked.
+
+| attempt | change | noise, dr at tt | what it cost |
+|---|---|---|---|
+| 6 | gm cells: outputs at the pair drains, line 1:4 at 40 uA, l=8 units; vref decoupling 6.7 pF (section above) | 16.3 nA, 46.3 dB | 4 MHz tuning at 2.91 times the currents, f0 up 1% |
+| 7 | follower: fold mirror l=2.5; d source, f sink and references at 40 uA, sink w=26; amplifier at 50 uA; vbpa filter 4.2 MOhm; C1 and C2 units 46.2 um | 14.32 nA, 47.47 dB | Q 0.708 to 0.725, the follower's phase at 2 MHz -3.3 degrees against -1.5; power 0.775 mW |
+| 8 | what-ifs on attempt 7 or its last step, not taken: amplifier at 1.56 times the area; at 60 uA; sink w=18; ideal filters on the f sink's and the d source's gates together | 14.29, 14.26, 14.14 and 13.41 nA (48.04 dB) | margin 45.0 degrees at 4 MHz tuning (four times the area on attempt 6 gave 24 degrees); 0.793 mW; the sink's feed cascode 74 mV in triode at 4 MHz tuning; about 20 pF and a wake bypass for each filter |
+
+Even with the two references filtered ideally, at no cost in wake, resistor noise or area, tt reads 48.04 dB and ff_hot sits about 0.4 dB under it. What is left at tt, by device (attempt 7): the regulation amplifier 5.25 nA, the f sink and its reference 4.1 each, the gm tails 3.4 each, the fold diode and zc2 copy 3.3 each, the d source and its feed 3.1 and 3.0, the gm lines 2.4 each, the vbpa filter 3.2 and vref's diode 2.0. Each of these is bounded by a row: the tails, lines and the f path by the headroom of 4 MHz tuning at a 0.56 V f node, the amplifier by the loop's phase margin, every current by the power row (0.8 mW, 0.775 mW now).

@@ -46,17 +46,21 @@ xmdf sdf nd vss vss sky130_fd_pr__nfet_01v8 w=5 l=2.5 ad=1.45 as=1.45 pd=10.58 p
 * cascode, wide for a low vdsat at 4x tuning
 xmdfc nd vbnc sdf vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
 
-* regulation amplifier, 120 um^2 input in weak inversion at 50 uA
+* regulation amplifier, 120 um^2 input in weak inversion at 40 uA
 * Its thermal noise reaches the output through the source's 0.5 mS: 7.9 nA at 20 uA, 6 nA at 40 uA.
 * Its gate loads f, so its area is bounded by the loop: at 1.56 times the area the margin at
-* 4 MHz tuning fell to 45.0 degrees, and at 4 times to 24 degrees.
+* 4 MHz tuning fell to 45.0 degrees, and at 4 times to 24 degrees. 50 uA gained 0.07 dB of dr
+* for 18 uW.
 xma rego f vss vss sky130_fd_pr__nfet_01v8 w=120 l=1 nf=12 ad=20.3 as=20.3 pd=144.06 ps=144.06
-* load, 10 units, on vbpa: vbp filtered
+* load, 8 units, on vbpa: vbp filtered
 * Any ibias2-derived line carries the 10 uA diode's relative noise, and a load noise current
 * moves f by In/gm(xma) into the source's 0.5 mS; the filter keeps that out of the band.
-xmap rego vbpa vdd vdd sky130_fd_pr__pfet_01v8 w=75 l=2 nf=10 ad=13.59 as=13.59 pd=97.4 ps=97.4
-* vbpa filter: twelve NMOS in triode, 4.2 MOhm in all, into 5 pF to vdd; corner near 8 kHz
-* Above its corner the filter's own noise falls as 1/(R C^2): at 1.4 MOhm it gave 4.3 nA.
+xmap rego vbpa vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=2 nf=8 ad=10.875 as=10.875 pd=77.9 ps=77.9
+* vbpa filter: eight NMOS in triode, 2.8 MOhm in all, into 5 pF to vdd; corner near 11 kHz
+* Above its corner the filter's own noise falls as 1/(R C^2): 4.3 nA at 1.4 MOhm.
+* Not more: a held error in vbpa after the bypass decays through R C, and at 4.2 MOhm the
+* DC block took 37 uV from it at 1 MHz tuning, which held the output 0.9% off and put ready
+* 0.6 us before the output settled, with the bypass at 2 or 4 us alike.
 * Keep w=0.5: at w=0.42 l=20 the kit's ss model bin has a negative pclm and ngspice stops.
 * The resistors' own noise falls as the capacitor grows, 2.9 nA at 10 pF and 1.6 nA at 20 pF,
 * but vbp must charge it on wake: with vbp2 at 20 uA the output settled 4.6 us after pd fell at
@@ -70,11 +74,7 @@ xmrd vrc bias_en vrd vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd
 xmre vrd bias_en vre vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmrf vre bias_en vrf vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmrg vrf bias_en vrg vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmrh vrg bias_en vrh vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmri vrh bias_en vri vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmrj vri bias_en vrj vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmrk vrj bias_en vrk vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmrl vrk bias_en vbpa vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmrh vrg bias_en vbpa vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xca vbpa vdd sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 * Bypass the filter for about 2 us after bias_en rises, so that vbpa settles with vbp.
 * A held error in vbpa moves f, and the DC block returns that step through the source's

@@ -323,16 +323,16 @@ Not yet run on this cut: the whole-circuit benches (wake, wake_1mhz, thd, power,
 
 ## Third cut: plan
 
-Written before the follower changed; the gm cells above are the plan's first step. dr needs 48 dB at every corner, and ff_hot reads 0.4 dB under tt, so the plan aims at 48.5 dB at tt: 12.87 nA rms with 5 uA peak. The bench source gives 3.67 nA, which leaves the circuit 12.33 nA.
+Written before the follower changed; the gm cells above are the plan's first step. Block figures are root sums of squares; dr figures include the pass-band gain (-0.38 dB at tt), so 12.4 nA reads 48.7 dB and not the 48.8 dB the noise alone gives. dr needs 48 dB at every corner, and ff_hot reads 0.4 dB under tt, so the plan aims at 48.5 dB at tt: 12.87 nA rms with 5 uA peak. The bench source gives 3.67 nA, which leaves the circuit 12.33 nA.
 
 | block | second cut, tt (nA) | allocation | reached, schematic, tt |
 |---|---|---|---|
-| cfta_follower | 13.3 | 8.0 | 11.15 |
+| cfta_follower | 13.3 | 8.0 | 11.42 |
 | gm1 / gm2 | 12.6 / 12.7 | 5.5 each | 5.43 / 5.13 |
 | cfta_vref | 3.8 | 3.0 | 2.96 |
-| cfta_bias | 3.1 | 2.5 | 1.66 |
-| circuit | 22.9 | 12.4 | 13.8 |
-| with the source (dr at 5 uA peak) | 23.2 (43.3 dB) | 12.9 (48.8 dB) | 14.3 (47.5 dB) |
+| cfta_bias | 3.1 | 2.5 | 1.82 |
+| circuit | 22.9 | 11.8 | 14.1 |
+| with the source (dr at 5 uA peak) | 23.2 (43.3 dB) | 12.4 (48.7 dB) | 14.55 (47.33 dB) |
 
 Each device that gave more than 1.5 nA, the change planned for it, and what one-block runs gave (`signoff sim` on the schematic at tt, ac and noise, one change at a time on the cut before; output noise over 10 kHz to 2 MHz):
 
@@ -343,11 +343,11 @@ Each device that gave more than 1.5 nA, the change planned for it, and what one-
 | gm fold diode xmfd | 4.9, 4.7 | plain diode, l=4 | 2.5 | 1.61, 1.65 |
 | gm output sinks | 3.4 to 3.7 | removed | 0 | 0 |
 | gm fold sources | 2.5 to 2.7 | PMOS sources on the pair drains, l=4 | 1.8 to 2.0 | 1.68 to 1.92 |
-| regulation amplifier xma | 5.7 | more current or more area | 4.19 at four times the area; 5.11 at 60 uA | 5.25 at 50 uA |
+| regulation amplifier xma | 5.7 | more current or more area | 4.19 at four times the area; 5.11 at 60 uA | 5.47 at 40 uA |
 | fold diode xmdf, zc2 copy xm2n | 5.2 each | l=2.5 at the same W/L | 3.33 | 3.30 each |
 | f sink xmb and reference xmbr | 4.9 each | 40 uA, denser | 4.36 at 40 uA | 4.12, 4.14 |
 | d source xmpf, reference feed xmpn | 3.5, 3.4 | 40 uA | 3.10 | 3.08, 3.02 |
-| vbpa filter, four devices | 2.2 each, 4.34 together | three times the resistance | 3.21 together | 3.20 together |
+| vbpa filter, four devices | 2.2 each, 4.34 together | three times the resistance | 3.21 together | 3.64 together, at twice the resistance |
 | vref diode xmnd | 2.5 | decoupling 6.7 pF | | 2.03 |
 
 The follower's allocation of 8 nA needed its amplifier near 3.5 nA and the f sink, its reference, the d source and its feed near 2.5 nA each. The headroom and the loop set how far each could go.
@@ -375,7 +375,17 @@ Attempts 6 to 8 of dr, after the five of the first and second cuts. Figures from
 | attempt | change | noise, dr at tt | what it cost |
 |---|---|---|---|
 | 6 | gm cells: outputs at the pair drains, line 1:4 at 40 uA, l=8 units; vref decoupling 6.7 pF (section above) | 16.3 nA, 46.3 dB | 4 MHz tuning at 2.91 times the currents, f0 up 1% |
-| 7 | follower: fold mirror l=2.5; d source, f sink and references at 40 uA, sink w=26; amplifier at 50 uA; vbpa filter 4.2 MOhm; C1 and C2 units 46.2 um | 14.32 nA, 47.47 dB | Q 0.708 to 0.725, the follower's phase at 2 MHz -3.3 degrees against -1.5; power 0.775 mW |
-| 8 | what-ifs on attempt 7 or its last step, not taken: amplifier at 1.56 times the area; at 60 uA; sink w=18; ideal filters on the f sink's and the d source's gates together | 14.29, 14.26, 14.14 and 13.41 nA (48.04 dB) | margin 45.0 degrees at 4 MHz tuning (four times the area on attempt 6 gave 24 degrees); 0.793 mW; the sink's feed cascode 74 mV in triode at 4 MHz tuning; about 20 pF and a wake bypass for each filter |
+| 7 | follower: fold mirror l=2.5; d source, f sink and references at 40 uA, sink w=26; vbpa filter 2.8 MOhm; C1 and C2 units 46.2 um | 14.55 nA, 47.33 dB | Q 0.708 to 0.726, the follower's phase at 2 MHz -3.3 degrees against -1.5; 4 MHz tuning margin 7.1 mV (xmncc); power 0.756 mW |
+| 8 | what-ifs on attempt 7 or its last step, not taken: amplifier at 1.56 times the area; at 50 and 60 uA; sink w=18; vbpa filter at 4.2 MOhm; ideal filters on the f sink's and the d source's gates together | 14.29, 14.32 and 14.26, 14.14, 14.41, and 13.41 nA (48.04 dB) | margin 45.0 degrees at 4 MHz tuning (four times the area on attempt 6 gave 24 degrees); 0.775 and 0.793 mW; the sink's feed cascode 74 mV in triode at 4 MHz tuning; ready 0.6 us before the output settled at 1 MHz tuning; about 20 pF and a wake bypass for each filter |
 
-Even with the two references filtered ideally, at no cost in wake, resistor noise or area, tt reads 48.04 dB and ff_hot sits about 0.4 dB under it. What is left at tt, by device (attempt 7): the regulation amplifier 5.25 nA, the f sink and its reference 4.1 each, the gm tails 3.4 each, the fold diode and zc2 copy 3.3 each, the d source and its feed 3.1 and 3.0, the gm lines 2.4 each, the vbpa filter 3.2 and vref's diode 2.0. Each of these is bounded by a row: the tails, lines and the f path by the headroom of 4 MHz tuning at a 0.56 V f node, the amplifier by the loop's phase margin, every current by the power row (0.8 mW, 0.775 mW now).
+Even with the two references filtered ideally, at no cost in wake, resistor noise or area, tt reads 48.04 dB and ff_hot sits about 0.4 dB under it. What is left at tt, by device (attempt 7): the regulation amplifier 5.47 nA, the f sink and its reference 4.1 each, the gm tails 3.4 each, the fold diode and zc2 copy 3.3 each, the d source and its feed 3.1 and 3.0, the gm lines 2.4 each, the vbpa filter 3.6 and vref's diode 2.0. Each of these is bounded by a row: the tails, lines and the f path by the headroom of 4 MHz tuning at a 0.56 V f node, the amplifier by the loop's phase margin, every current by the power row (0.8 mW, 0.756 mW now, tuning currents included). Raising the f and ilp level, which would give the tails, lines and f sink more overdrive, changes the follower's regulation and every stage that follows; it is not tried in this cut.
+
+## Third cut: failures met
+
+**The longer fold mirror lifted f0 to 2.133 MHz at tt,** over the row's 2.1. Cause: at l=2.5 the mirror's four gates put the follower's phase at 2 MHz at -3.3 degrees against -1.5. Fix: C1 and C2 units from 45.5 to 46.2 um, f0 2.068 MHz; 4 MHz tuning still at 2.91 times the currents with 7.1 mV in xmncc (schematic, tt).
+
+**At 4.2 MOhm the vbpa filter held the output 0.9% off after a wake at 1 MHz tuning,** and ready rose 0.6 us before the output settled within 1% of its active value (wake_1mhz, schematic, tt; the wake bench now judges against the output before power-down). Cause: a held vbpa error after the bypass decays through R C and moves f meanwhile, and the DC block took 37 uV from it, against 18 uV at 1.4 MOhm. A bypass twice as long gave the same. Fix: 2.8 MOhm, 25 uV and 0.97 us of margin.
+
+**The f sink at w=18 left its feed cascode 74 mV in triode at 4 MHz tuning.** vbnf rises with the sink's overdrive, and xmpnc's drain with it. Fix: w=26, 56 mV.
+
+**The regulation amplifier at four times the area left 24 degrees of loop margin at 4 MHz tuning;** at 1.56 times, 45.0 degrees. Its gate loads f. Kept at 120 um^2.

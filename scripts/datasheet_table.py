@@ -27,8 +27,8 @@ FILTER_VIEWS = {"configured": "extracted core"}
 WHOLE_VIEWS = {"schematic": "extracted core, schematic sequencer"}
 VIEWS = {
     "ac": FILTER_VIEWS, "tune": FILTER_VIEWS, "noise": FILTER_VIEWS,
-    "zin": FILTER_VIEWS, "stab": FILTER_VIEWS,
-    "thd": WHOLE_VIEWS, "wake": WHOLE_VIEWS, "wake_1mhz": WHOLE_VIEWS,
+    "zin": FILTER_VIEWS, "stab": FILTER_VIEWS, "thd_ss": FILTER_VIEWS,
+    "thd": WHOLE_VIEWS, "wake": WHOLE_VIEWS, "wake_1mhz": WHOLE_VIEWS, "wake_long": WHOLE_VIEWS,
     "pd": WHOLE_VIEWS, "power": WHOLE_VIEWS,
     "seq": {"configured": "sequencer RTL and gates (Icarus)"},
     "flow": {"configured": "sequencer layout (ORFS)"},

@@ -59,39 +59,35 @@ proc pat {pattern map} {
     return $r
 }
 
-# gm cell: folded NMOS pair, K = 1 or 2
+# gm cell: NMOS pair, outputs at the pair drains, K = 1 or 2
 proc gm {K z xp xn vbn} {
     set p g$K/
-    # vbn sources, nf=2 units of 5 uA: tail T, fold feed F, sinks P N, cascode bias B
+    # NMOS unit on vbn, two fingers w=6 l=8 per 5 uA: tail T (4 units), line feed F (8 units).
+    # Dummies here and in the PMOS row are one finger wide: these two rows set the core's width.
     set map [dict create \
-        D [list 7 4 2 vss vss vss] \
-        T [list 7 4 2 ${p}t $vbn vss] \
-        F [list 7 4 2 ${p}tf $vbn vss] \
-        P [list 7 4 2 $xn $vbn vss] \
-        N [list 7 4 2 $xp $vbn vss] \
-        B [list 7 4 2 ${p}vbpl $vbn vss]]
-    row n "gm$K vbn sources" [pat DTFPTFNBNFTPFTD $map]
-    # pair ABBA, fold feed cascode
+        D [list 6 8 1 vss vss vss] \
+        T [list 6 8 2 ${p}t $vbn vss] \
+        F [list 6 8 2 ${p}tf $vbn vss]]
+    row n "gm$K tail, line feed" [pat DFTFFTFFTFFTFD $map]
+    # pair ABBA, clamp of this cell's z node, tail lead, feed cascode
     set map [dict create \
-        D [list 6.5 2 1 vss vss vss] \
-        A [list 6.5 2 1 ${p}d1 $z ${p}t] \
-        B [list 6.5 2 1 ${p}d2 vref ${p}t]]
-    # clamp device of this cell's z node beside the pair
+        D [list 9.75 3 1 vss vss vss] \
+        A [list 9.75 3 1 $xn $z ${p}t] \
+        B [list 9.75 3 1 $xp vref ${p}t]]
     row n "gm$K pair" [concat [pat DABBAD $map] \
-        [rep 4 [list 6.5 2 8 ${p}vbpf vref ${p}tf]] \
-        [list [list 0.42 4 1 vdd clamp $z]]]
-    # PMOS sources on the local fold line: diode F, fold sources 1 2
+        [list [list 0.42 4 1 vdd clamp $z] \
+              [list 0.5 2.5 1 ${p}t vdd ${p}ct] \
+              [list 9.75 3 8 ${p}vbpf vref ${p}tf]]]
+    # PMOS on the local line, 4 fingers w=6.5 l=4 per 5 uA: diode F (8 units), sources 1 2
+    # Keep a source unit first, so that the channel runs vbpf between the xn and xp tracks.
+    # Side by side they put 20 fF between the cell's outputs, in gm2 from z1 into f.
     set map [dict create \
-        D [list 5 2 2 vdd vdd vdd] \
-        F [list 5 2 2 ${p}pf ${p}vbpf vdd] \
-        1 [list 5 2 2 ${p}d1 ${p}vbpf vdd] \
-        2 [list 5 2 2 ${p}d2 ${p}vbpf vdd]]
-    row p "gm$K fold sources" [concat [pat D1F22F11F22F11F22F11F22F1D $map] \
-        [list [list 7.5 0.5 8 ${p}vbpf ${p}vbpl ${p}pf] \
-              [list 7.5 0.5 4 $xn ${p}vbpl ${p}d1] \
-              [list 7.5 0.5 4 $xp ${p}vbpl ${p}d2] \
-              [list 4 2 1 ${p}vbpl ${p}vbpl vdd]]]
-    cap 21 21 ${p}t vss
+        D [list 6.5 4 1 vdd vdd vdd] \
+        F [list 6.5 4 4 ${p}vbpf ${p}vbpf vdd] \
+        1 [list 6.5 4 4 $xn ${p}vbpf vdd] \
+        2 [list 6.5 4 4 $xp ${p}vbpf vdd]]
+    row p "gm$K sources" [pat D1FF2FFFF2FF1D $map]
+    cap 24.5 24.5 ${p}ct vss
 }
 
 gm 1 z1 x1p x1n vbn1
@@ -155,14 +151,16 @@ row n "bias mirrors, switches" [list \
     {4 0.15 1 b/si1 vdd vss} \
     {7 4 2 vbp1 ibias1 b/sc1} \
     {4 0.15 1 b/sc1 bias_en vss} \
-    {7 4 2 vbn1 vbn1 vss} \
+    {6 8 2 vbn1 vbn1 vss} \
+    {6 8 2 vbn1 vbn1 vss} \
     {0.42 0.15 1 vbn1 bias_en_b vss} \
     {7 4 2 ibias2 ibias2 b/si2} \
     {4 0.15 1 b/si2 vdd vss} \
     {7 4 2 vbp2 ibias2 b/sc2} \
     {7 4 2 vbp2 ibias2 b/sc2} \
     {8 0.15 1 b/sc2 bias_en vss} \
-    {7 4 2 vbn2 vbn2 vss} \
+    {6 8 2 vbn2 vbn2 vss} \
+    {6 8 2 vbn2 vbn2 vss} \
     {0.42 0.15 1 vbn2 bias_en_b vss} \
     {7 4 2 vbpf ibias2 b/sf} \
     {4 0.15 1 b/sf bias_en vss}]
@@ -191,13 +189,13 @@ row p "bias diodes, vref sources" [list \
     {7.5 2 2 b/p1d vbp1 vdd} \
     {7.5 0.5 2 vbp1 vbpc b/p1d} \
     {0.42 0.15 1 vbp1 bias_en vdd} \
-    {7.5 2 1 b/p1n vbp1 vdd} \
-    {7.5 0.5 1 vbn1 vbpc b/p1n} \
+    {7.5 2 2 b/p1n vbp1 vdd} \
+    {7.5 0.5 2 vbn1 vbpc b/p1n} \
     {7.5 2 4 b/p2d vbp2 vdd} \
     {7.5 0.5 4 vbp2 vbpc b/p2d} \
     {0.42 0.15 1 vbp2 bias_en vdd} \
-    {7.5 2 1 b/p2n vbp2 vdd} \
-    {7.5 0.5 1 vbn2 vbpc b/p2n} \
+    {7.5 2 2 b/p2n vbp2 vdd} \
+    {7.5 0.5 2 vbn2 vbpc b/p2n} \
     {1 1.5 1 b/pca vbpc vdd} \
     {7.5 0.5 4 vbpc vbpc b/pca} \
     {0.42 0.15 1 vbpc bias_en vdd} \
@@ -207,7 +205,7 @@ row p "bias diodes, vref sources" [list \
     {0.42 0.15 1 vbpf bias_en vdd} \
     {7.5 2 2 v/vbnr vbp2 vdd} \
     {7.5 2 3 vref vbp2 vdd}]
-cap 40 40 vref vss
+cap 58 58 vref vss
 
 # ports of .subckt cfta, in order
 set ports {vdd vss f zc1 zc2 zc3 z1 z2 x1p x1n x2p x2n rego regi ibias1 ibias2 bias_en bias_en_b clamp}

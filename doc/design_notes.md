@@ -229,6 +229,17 @@ The core is drawn by layout/cfta.tcl and every models row now runs on its extrac
 
 **Loop phase margin fell from 61 to 51 degrees at tt.** The extracted rego node carries 179 fF, and the compensation node 148 fF. The stability rows still hold (50 to 55 degrees at the corners, 45.2 degrees at 4 MHz tuning at tt, thin).
 
+**Third cut drawn.** The gm cells are redrawn for the drain-output cell, and the bias and vref rows for its lines. Each cell keeps three rows. The tail and the line feed stand in one row of twelve NMOS units (two fingers w=6 l=8), interdigitated FTFFTFFTFFTF; the pair is ABBA of w=9.75 l=3 fingers, with the clamp, the tail lead xmct and the feed cascode xmfm (eight fingers w=9.75 l=3) beside it; the PMOS diode and the two sources stand in one row of twelve units (four fingers w=6.5 l=4), 1FF2FFFF2FF1. Each of the three arrays has one-finger dummies at its ends. The output sinks, fold cascodes and vbpl are gone. The vbn1 and vbn2 diodes are two l=8 units each, their PMOS feeds and cascodes two fingers, and the band holds the two 24.5 um tail capacitors and the 58 um vref capacitor. The l=8 and l=4 rows, 234 um each, now set the width: the core grew from 236.9 x 312.3 um (73970 um^2) to 280.9 x 313.2 um (87971 um^2).
+
+**The gm outputs took 20 fF from each other in the PMOS row.** In the first drawing the row began with a diode unit, so its channel ran the vbpf, xn and xp tracks in that order, and xn and xp lay side by side over 234 um (19.9 fF; in gm2 that is z1 against f). Fix: a source unit at each end of the row, so that vbpf runs between xn and xp; each output now has 26 to 32 fF to vbpf and under 4 fF to the other. The core_ac bench, from `signoff sim signoff/cfta.toml core_ac --corner tt,ss_cold,ff_hot` (with --schematic for the schematic) and, for the first drawing, from its `signoff run signoff/cfta.toml`:
+
+| figure | schematic (--schematic) | first drawing, extracted | as drawn, extracted |
+|---|---|---|---|
+| core_q, tt / ss_cold / ff_hot | 0.7085 / 0.7135 / 0.7116 | 0.7175 / 0.7220 / 0.7213 | 0.7157 / 0.7203 / 0.7192 |
+| f0 (MHz), tt / ss_cold / ff_hot | 2.071 / 2.021 / 2.109 | 2.080 / 2.028 / 2.121 | 2.073 / 2.022 / 2.113 |
+
+The whole `signoff run signoff/cfta.toml` passes DRC, LVS (114 devices, 19 ports) and the fault layout_pair_strap, with 5105 fF of wiring. On the extracted core at tt, `signoff sim signoff/saver_biquad.toml ac noise --corner tt --samples 0` gives f0 2.073 MHz, Q 0.716, noise_na 16.22 (dr 46.4 dB; 16.33 on the schematic) and sat_margin 42.0 mV (xfol.xm1n). The whole-circuit benches, zin, stab, tune and the crossings have not run on this drawing yet.
+
 ## Crossings
 
 `make crossings` (records/crossings.md) runs ac, zin, stab, noise and pd on the drawn core at seven crossings of the specified ranges: ss at -20 C and 1.62 V with cap low, ss and ff at 85 C and 1.62 V with cap high, ff at 85 C and 1.62 V, ff at -20 C and 1.98 V with cap high, and tt at -20 C and at 85 C. Every block works at each of them. The first run on the drawn core found two rows missed there; Zin is mended and f0 is not. The 1.9 to 2.1 MHz f0 row is specified at typical only, so its misses at the crossings are not findings.
@@ -319,4 +330,4 @@ The tail is now the largest part of each cell. Its thermal noise falls only with
 
 The gm cell's phase at 2 MHz (gm_phase, tt) is -3.52 degrees on xp and +2.01 on xn, against -3.30 and +1.23 before; Q holds at 0.708 to 0.713 over the corners at nominal currents and at 0.711 to 0.722 over the tuning range at tt.
 
-Not yet run on this cut: the whole-circuit benches (wake, wake_1mhz, thd, power, pd), the mismatch samples, the drawn core and the crossings. The wake may move: vref's decoupling rose from 3.2 to 6.7 pF (xmpr charges it at 15 uA, about 0.4 us), and the PMOS line carries 1250 um^2 of gate from 40 uA. f0 at tt rose by 1%, and so will the crossing at ss, -20 C, 1.62 V, cap low (2.51 MHz, pending).
+Not yet run on this cut: the whole-circuit benches (wake, wake_1mhz, thd, power, pd), the mismatch samples and the crossings; on the drawn core only ac, noise and core_ac have run (Drawn core). The wake may move: vref's decoupling rose from 3.2 to 6.7 pF (xmpr charges it at 15 uA, about 0.4 us), and the PMOS line carries 1250 um^2 of gate from 40 uA. f0 at tt rose by 1%, and so will the crossing at ss, -20 C, 1.62 V, cap low (2.51 MHz, pending).

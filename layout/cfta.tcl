@@ -94,12 +94,19 @@ gm 1 z1 x1p x1n vbn1
 gm 2 z2 x2p x2n vbn2
 
 # follower; its vbp is vbp2 and its vbnc is vbncf
+# fold diode F and its copies 1 2 3, two units each
 set map [dict create \
-    D [list 1.25 1.25 1 vss vss vss] \
-    F [list 1.25 1.25 1 f/sdf f/nd vss] \
-    1 [list 1.25 1.25 1 f/s1 f/nd vss] \
-    2 [list 1.25 1.25 1 f/s2 f/nd vss] \
-    3 [list 1.25 1.25 1 f/s3 f/nd vss]]
+    D [list 2.5 2.5 1 vss vss vss] \
+    F [list 2.5 2.5 1 f/sdf f/nd vss] \
+    1 [list 2.5 2.5 1 f/s1 f/nd vss] \
+    2 [list 2.5 2.5 1 f/s2 f/nd vss] \
+    3 [list 2.5 2.5 1 f/s3 f/nd vss]]
+# f sink B and its reference R, ABBA of two-finger units
+# The units list vss first, so that the drain is the middle stripe: two stripes on f, not four.
+set mapb [dict create \
+    D [list 6.5 8 1 vss vss vss] \
+    B [list 6.5 8 2 vss f/vbnf f] \
+    R [list 6.5 8 2 vss f/vbnf f/vbnf]]
 row n "follower input, mirrors" [concat \
     [rep 8 {10 0.15 1 f/d regi f}] \
     [pat D123FF321D $map] \
@@ -107,28 +114,40 @@ row n "follower input, mirrors" [concat \
           {10 0.5 2 zc1 vbncf f/s1} \
           {10 0.5 2 zc2 vbncf f/s2} \
           {10 0.5 2 zc3 vbncf f/s3} \
-          {10 1 12 rego f vss} \
-          {10 8 4 f f/vbnf vss} \
-          {10 8 4 f/vbnf f/vbnf vss}]]
+          {10 1 12 rego f vss}] \
+    [pat DBRRBD $mapb]]
 # The bypass switch is drawn with vbpa on its far stripe, away from the gate stub: every fF
 # from byp to vbpa shifts the load gate as the timer ramps down after the switch is off.
+# The rego and compensation units stand first, so that their tracks end before the filter.
 row n "follower filter, timer" [list \
+    {6 0.5 2 f/cz f/cz vss} \
+    {0.42 0.15 1 rego bias_en_b vss} \
     {0.5 20 1 vbp2 bias_en f/vra} \
     {0.5 20 1 f/vra bias_en f/vrb} \
     {0.5 20 1 f/vrb bias_en f/vrc} \
-    {0.5 20 1 f/vrc bias_en f/vbpa} \
+    {0.5 20 1 f/vrc bias_en f/vrd} \
+    {0.5 20 1 f/vrd bias_en f/vre} \
+    {0.5 20 1 f/vre bias_en f/vrf} \
+    {0.5 20 1 f/vrf bias_en f/vrg} \
+    {0.5 20 1 f/vrg bias_en f/vbpa} \
     {0.42 0.15 1 f/vbpa f/byp vbp2} \
     {0.42 8 1 f/byp f/vbnf f/bs} \
     {0.42 0.5 1 f/bs f/bs vss} \
-    {6 0.5 2 f/cz f/cz vss} \
-    {0.42 0.15 1 f/vbnf bias_en_b vss} \
-    {0.42 0.15 1 rego bias_en_b vss}]
-row p "follower sources" [list \
-    {6 2 10 f/d vbpf vdd} \
+    {0.42 0.15 1 f/vbnf bias_en_b vss}]
+# d source A and reference feed B, five two-finger units each
+# Drain on the middle stripe, as in the f sink: five stripes on the fold node d, not ten.
+# Five units a side cannot share a centroid in one row: the pattern is mirrored but for its
+# middle pair, and the two centroids lie 0.2 of a unit pitch apart.
+set map [dict create \
+    D [list 4.8 2 1 vdd vdd vdd] \
+    A [list 4.8 2 2 vdd vbpf f/d] \
+    B [list 4.8 2 2 vdd vbpf f/pn]]
+# fold source and cascode ahead of the array: the nd track ends there
+row p "follower sources" [concat [list \
     {7.5 2 2 f/d vbp2 vdd} \
-    {7.5 0.5 2 f/nd vbpc f/d} \
-    {6 2 10 f/pn vbpf vdd} \
-    {7.5 0.5 10 f/vbnf vbpc f/pn} \
+    {7.5 0.5 2 f/nd vbpc f/d}] \
+    [pat DABBABAABBAD $map] [list \
+    {7.5 0.5 8 f/vbnf vbpc f/pn} \
     {6 2 2 f/pr vbpf vdd} \
     {7.5 0.5 2 vbpf vbpc f/pr} \
     {7.5 2 2 f/p1 vbp2 vdd} \
@@ -140,7 +159,7 @@ row p "follower sources" [list \
     {7.5 2 8 rego f/vbpa vdd} \
     {7.5 2 2 f/cz vbp2 vdd} \
     {0.42 0.5 1 f/byp bias_en vdd} \
-    {0.42 4 1 f/vbpa bias_en vdd}]
+    {0.42 4 1 f/vbpa bias_en vdd}]]
 cap 50 50 f/vbpa vdd
 cap 24 24 f/byp vss
 cap 12 12 rego f/cz

@@ -53,22 +53,22 @@ Every figure below comes from one whole `signoff run signoff/saver_biquad.toml` 
 | sequencer routing violations | 0 | 0 | | | flow |
 | model cut-off against transistors | at most 3% | 0.40% | 0.46 | 0.43 | model |
 
-The core alone (`signoff run signoff/cfta.toml`, extracted, on the third cut's gm cells) passes DRC and LVS and gives core_q 0.716 to 0.720 at the three corners. doc/design_notes.md keeps the noise and phase budgets by block, and records/ the mismatch (200 samples) and crossing runs. At the crossings of the specified ranges (records/crossings.md, drawn core) every row holds except dr and f0 at ss, -20 C, 1.62 V with cap low, 2.51 MHz against 2.4 at nominal tuning currents. That case stands in signoff/pending; doc/design_notes.md (Crossings) shows why fixed tuning currents cannot hold f0 over the ranges, with four attempts.
+The core alone (`signoff run signoff/cfta.toml`, extracted, on the third cut's gm cells and follower) passes DRC and LVS and gives core_q 0.734 to 0.742 at the three corners. doc/design_notes.md keeps the noise and phase budgets by block, and records/ the mismatch (200 samples) and crossing runs. At the crossings of the specified ranges (records/crossings.md, drawn core) every row holds except dr and f0 at ss, -20 C, 1.62 V with cap low, 2.51 MHz against 2.4 at nominal tuning currents. That case stands in signoff/pending; doc/design_notes.md (Crossings) shows why fixed tuning currents cannot hold f0 over the ranges, with four attempts.
 
 ## Core layout
 
-layout/cfta.tcl draws the core in Magic from the kit's device generators (`make layout` writes build/layout/cfta.gds). The shared nets run on vertical metal4 trunks at the left edge; the devices stand in twelve rows of NMOS or PMOS units, each with a channel of metal3 tracks above it, one per net of the row, which every terminal reaches on its own metal2 stub. The bias rows are at the bottom and the gm rows at the top, under the band of the six MIM capacitors. The follower's filtered load gate, its wake timer, the f sink's gate and the sequencer's control lines run between shield tracks and trunks on the supplies (doc/design_notes.md, Drawn core). Each gm pair is common-centroid (ABBA of 9.75 um fingers); each gm cell's tail and line feed, its PMOS line diode and sources, and the follower's signal mirrors are interdigitated unit by unit; every such array has dummies at its ends. The blocks' wire loads are gone from the schematic: the core is judged on its extracted netlist.
+layout/cfta.tcl draws the core in Magic from the kit's device generators (`make layout` writes build/layout/cfta.gds). The shared nets run on vertical metal4 trunks at the left edge; the devices stand in twelve rows of NMOS or PMOS units, each with a channel of metal3 tracks above it, one per net of the row, which every terminal reaches on its own metal2 stub. The bias rows are at the bottom and the gm rows at the top, under the band of the six MIM capacitors. The follower's filtered load gate, its wake timer, the f sink's gate and the sequencer's control lines run between shield tracks and trunks on the supplies (doc/design_notes.md, Drawn core). Each gm pair and the follower's f sink with its reference are common-centroid (ABBA); each gm cell's tail and line feed, its PMOS line diode and sources, the follower's signal mirrors, and its d source with the reference feed are interdigitated unit by unit; every such array has dummies at its ends. The blocks' wire loads are gone from the schematic: the core is judged on its extracted netlist.
 
 `signoff run signoff/cfta.toml` (kind analog) checks DRC, LVS and extraction and runs core_ac, the core with its capacitors as bench parts, at three corners:
 
 | item | result |
 |---|---|
-| size | 280.9 x 313.2 um (cfta.area_um2 87971) |
-| instances | 188: 182 MOS units, 14 of them dummies, and 6 MIM capacitors |
+| size | 280.9 x 316.4 um (cfta.area_um2 88870) |
+| instances | 206: 200 MOS units, 18 of them dummies, and 6 MIM capacitors |
 | drc | no violation (the kit's KLayout deck and Magic's full rules) |
-| lvs | 114 devices and 19 ports match |
-| pex | 5105 fF of wiring (capacitance only) |
-| core_q, 0.64 to 0.78 | 0.7157 at tt, 0.7203 at ss_cold, 0.7192 at ff_hot |
+| lvs | 118 devices and 19 ports match |
+| pex | 5314 fF of wiring (capacitance only) |
+| core_q, 0.64 to 0.78 | 0.7344 at tt, 0.7362 at ss_cold, 0.7416 at ff_hot |
 | fault layout_pair_strap | caught by lvs |
 
 The ports are labelled on metal4 at the top ends of their trunks, in the order of the .subckt line:

@@ -240,6 +240,44 @@ The core is drawn by layout/cfta.tcl and every models row now runs on its extrac
 
 The whole `signoff run signoff/cfta.toml` passes DRC, LVS (114 devices, 19 ports) and the fault layout_pair_strap, with 5105 fF of wiring. On the extracted core at tt, `signoff sim signoff/saver_biquad.toml ac noise --corner tt --samples 0` gives f0 2.073 MHz, Q 0.716, noise_na 16.22 (dr 46.4 dB; 16.33 on the schematic) and sat_margin 42.0 mV (xfol.xm1n). The whole-circuit benches, zin, stab, tune and the crossings have not run on this drawing yet.
 
+**Follower rows redrawn for the 40 uA follower.** The fold diode and its copies keep their common-centroid row D123FF321D at w=2.5 l=2.5 a unit. The f sink and its reference are ABBA of two-finger w=6.5 l=8 units, and the d source and the reference feed stand in one row of five two-finger w=4.8 l=2 units each, DABBABAABBAD: five units a side cannot share a centroid in one row, so the pattern is mirrored but for its middle pair and the centroids lie 0.2 of a unit pitch apart. Both arrays have one-finger dummies at their ends and the drain on each unit's middle stripe, which leaves two drain stripes on f and five on d. The feed cascode is eight fingers of 7.5 um, so the PMOS row keeps its height. The vbpa filter is eight w=0.5 l=20 units; the bypass switch keeps vbpa on its far stripe, and byp, vbnf and vbpa keep their shield tracks. The core grew from 280.9 x 313.2 um to 280.9 x 316.4 um (88870 um^2).
+
+**The first drawing of this pass lengthened the rego, compensation and nd tracks.** The filter row grew from 107 to 193 um with rego's and the compensation node's units still at its far end, and the new source array stood between the trunks and the fold cascode. rego rose from 178 to 197 fF (55.7 to 65.2 fF of it to the compensation node) and nd from 74 to 89 fF, and core_q stood 0.010 above the schematic's, where the previous drawing stood 0.007 above its own. Fix: the compensation diode and rego's switch stand first in the filter row, and the fold source and cascode ahead of the source array. core_q now stands 0.009 above the schematic's. Wiring capacitance in the extracted netlists of `make all` (fF; the previous drawing re-extracted from the script of 8c65a03):
+
+| net or pair | previous drawing | first drawing | as drawn |
+|---|---|---|---|
+| f, in all | 90.4 | 92.1 | 91.6 |
+| rego, in all | 178.0 | 197.4 | 168.5 |
+| compensation node cz, in all | 127.7 | 143.5 | 118.2 |
+| nd, in all | 73.7 | 88.9 | 75.6 |
+| vbpa, in all (355.6 of it to the supplies) | 352.5 | 373.9 | 375.0 |
+| z1 / z2, in all | 25.2 / 24.9 | 25.2 / 24.9 | 25.2 / 24.9 |
+| rego to cz | 55.7 | 65.2 | 48.7 |
+| rego to vbpa | 6.34 | 6.34 | 6.38 |
+| byp to vbpa | 0.40 | 0.40 | 0.40 |
+| vbnf to f | 5.93 | 3.45 | 3.45 |
+
+core_ac from `signoff run signoff/cfta.toml` (extracted) and `signoff sim signoff/cfta.toml core_ac --corner tt,ss_cold,ff_hot --schematic`. The bench keeps its own 45.5 um capacitors, so its f0 sits about 3% above the filter's with 46.2 um units.
+
+| figure | schematic (--schematic) | first drawing, extracted | as drawn, extracted |
+|---|---|---|---|
+| core_q, tt / ss_cold / ff_hot | 0.7256 / 0.7277 / 0.7324 | 0.7358 / 0.7375 / 0.7432 | 0.7344 / 0.7362 / 0.7416 |
+| f0 (MHz), tt / ss_cold / ff_hot | 2.134 / 2.073 / 2.185 | 2.147 / 2.084 / 2.202 | 2.141 / 2.079 / 2.195 |
+
+The whole `signoff run signoff/cfta.toml` passes DRC, LVS (118 devices, 19 ports) and the fault layout_pair_strap, with 5314 fF of wiring. On the extracted core at tt, `signoff sim signoff/saver_biquad.toml ac noise tune --corner tt --samples 0` gives:
+
+| figure | extracted | schematic |
+|---|---|---|
+| f0 (MHz) | 2.075 | 2.068 |
+| Q | 0.734 | 0.726 |
+| noise_na (dr) | 14.43 (47.4 dB) | 14.55 (47.3 dB) |
+| sat_margin (mV) | 44.0, xgm2.xmt | 44.0, xgm2.xmt |
+| sat_margin_1mhz (mV) | 45.8, xfol.xm1n | 46.0, xfol.xm1n |
+| sat_margin_4mhz (mV) | 9.1, xbias.xmncc | 7.1, xbias.xmncc |
+| q_1mhz / q_4mhz | 0.732 / 0.751 | |
+
+The schematic's noise is `signoff sim ... noise --schematic`; its ac and tune figures come from the same decks run on the schematic with probes on its own devices, since build/saturation.inc names drawn units only. The thin margin at 4 MHz tuning is the vbpc line's sink in the bias block, thin on the schematic too. zin, stab, the wake benches, thd, the mismatch samples and the crossings have not run on this drawing.
+
 ## Crossings
 
 `make crossings` (records/crossings.md) runs ac, zin, stab, noise and pd on the drawn core at seven crossings of the specified ranges: ss at -20 C and 1.62 V with cap low, ss and ff at 85 C and 1.62 V with cap high, ff at 85 C and 1.62 V, ff at -20 C and 1.98 V with cap high, and tt at -20 C and at 85 C. Every block works at each of them. The first run on the drawn core found two rows missed there; Zin is mended and f0 is not. The 1.9 to 2.1 MHz f0 row is specified at typical only, so its misses at the crossings are not findings.

@@ -59,51 +59,54 @@ proc pat {pattern map} {
     return $r
 }
 
-# gm cell: folded NMOS pair, K = 1 or 2
+# gm cell: NMOS pair, outputs at the pair drains, K = 1 or 2
 proc gm {K z xp xn vbn} {
     set p g$K/
-    # vbn sources, nf=2 units of 5 uA: tail T, fold feed F, sinks P N, cascode bias B
+    # NMOS unit on vbn, two fingers w=6 l=8 per 5 uA: tail T (4 units), line feed F (8 units).
+    # Dummies here and in the PMOS row are one finger wide: these two rows set the core's width.
     set map [dict create \
-        D [list 7 4 2 vss vss vss] \
-        T [list 7 4 2 ${p}t $vbn vss] \
-        F [list 7 4 2 ${p}tf $vbn vss] \
-        P [list 7 4 2 $xn $vbn vss] \
-        N [list 7 4 2 $xp $vbn vss] \
-        B [list 7 4 2 ${p}vbpl $vbn vss]]
-    row n "gm$K vbn sources" [pat DTFPTFNBNFTPFTD $map]
-    # pair ABBA, fold feed cascode
+        D [list 6 8 1 vss vss vss] \
+        T [list 6 8 2 ${p}t $vbn vss] \
+        F [list 6 8 2 ${p}tf $vbn vss]]
+    row n "gm$K tail, line feed" [pat DFTFFTFFTFFTFD $map]
+    # pair ABBA, clamp of this cell's z node, tail lead, feed cascode
     set map [dict create \
-        D [list 6.5 2 1 vss vss vss] \
-        A [list 6.5 2 1 ${p}d1 $z ${p}t] \
-        B [list 6.5 2 1 ${p}d2 vref ${p}t]]
-    # clamp device of this cell's z node beside the pair
+        D [list 9.75 3 1 vss vss vss] \
+        A [list 9.75 3 1 $xn $z ${p}t] \
+        B [list 9.75 3 1 $xp vref ${p}t]]
     row n "gm$K pair" [concat [pat DABBAD $map] \
-        [rep 4 [list 6.5 2 8 ${p}vbpf vref ${p}tf]] \
-        [list [list 0.42 4 1 vdd clamp $z]]]
-    # PMOS sources on the local fold line: diode F, fold sources 1 2
+        [list [list 0.42 4 1 vdd clamp $z] \
+              [list 0.5 2.5 1 ${p}t vdd ${p}ct] \
+              [list 9.75 3 8 ${p}vbpf vref ${p}tf]]]
+    # PMOS on the local line, 4 fingers w=6.5 l=4 per 5 uA: diode F (8 units), sources 1 2
+    # Keep a source unit first, so that the channel runs vbpf between the xn and xp tracks.
+    # Side by side they put 20 fF between the cell's outputs, in gm2 from z1 into f.
     set map [dict create \
-        D [list 5 2 2 vdd vdd vdd] \
-        F [list 5 2 2 ${p}pf ${p}vbpf vdd] \
-        1 [list 5 2 2 ${p}d1 ${p}vbpf vdd] \
-        2 [list 5 2 2 ${p}d2 ${p}vbpf vdd]]
-    row p "gm$K fold sources" [concat [pat D1F22F11F22F11F22F11F22F1D $map] \
-        [list [list 7.5 0.5 8 ${p}vbpf ${p}vbpl ${p}pf] \
-              [list 7.5 0.5 4 $xn ${p}vbpl ${p}d1] \
-              [list 7.5 0.5 4 $xp ${p}vbpl ${p}d2] \
-              [list 4 2 1 ${p}vbpl ${p}vbpl vdd]]]
-    cap 21 21 ${p}t vss
+        D [list 6.5 4 1 vdd vdd vdd] \
+        F [list 6.5 4 4 ${p}vbpf ${p}vbpf vdd] \
+        1 [list 6.5 4 4 $xn ${p}vbpf vdd] \
+        2 [list 6.5 4 4 $xp ${p}vbpf vdd]]
+    row p "gm$K sources" [pat D1FF2FFFF2FF1D $map]
+    cap 24.5 24.5 ${p}ct vss
 }
 
 gm 1 z1 x1p x1n vbn1
 gm 2 z2 x2p x2n vbn2
 
 # follower; its vbp is vbp2 and its vbnc is vbncf
+# fold diode F and its copies 1 2 3, two units each
 set map [dict create \
-    D [list 1.25 1.25 1 vss vss vss] \
-    F [list 1.25 1.25 1 f/sdf f/nd vss] \
-    1 [list 1.25 1.25 1 f/s1 f/nd vss] \
-    2 [list 1.25 1.25 1 f/s2 f/nd vss] \
-    3 [list 1.25 1.25 1 f/s3 f/nd vss]]
+    D [list 2.5 2.5 1 vss vss vss] \
+    F [list 2.5 2.5 1 f/sdf f/nd vss] \
+    1 [list 2.5 2.5 1 f/s1 f/nd vss] \
+    2 [list 2.5 2.5 1 f/s2 f/nd vss] \
+    3 [list 2.5 2.5 1 f/s3 f/nd vss]]
+# f sink B and its reference R, ABBA of two-finger units
+# The units list vss first, so that the drain is the middle stripe: two stripes on f, not four.
+set mapb [dict create \
+    D [list 6.5 8 1 vss vss vss] \
+    B [list 6.5 8 2 vss f/vbnf f] \
+    R [list 6.5 8 2 vss f/vbnf f/vbnf]]
 row n "follower input, mirrors" [concat \
     [rep 8 {10 0.15 1 f/d regi f}] \
     [pat D123FF321D $map] \
@@ -111,28 +114,40 @@ row n "follower input, mirrors" [concat \
           {10 0.5 2 zc1 vbncf f/s1} \
           {10 0.5 2 zc2 vbncf f/s2} \
           {10 0.5 2 zc3 vbncf f/s3} \
-          {10 1 12 rego f vss} \
-          {10 8 4 f f/vbnf vss} \
-          {10 8 4 f/vbnf f/vbnf vss}]]
+          {10 1 12 rego f vss}] \
+    [pat DBRRBD $mapb]]
 # The bypass switch is drawn with vbpa on its far stripe, away from the gate stub: every fF
 # from byp to vbpa shifts the load gate as the timer ramps down after the switch is off.
+# The rego and compensation units stand first, so that their tracks end before the filter.
 row n "follower filter, timer" [list \
+    {6 0.5 2 f/cz f/cz vss} \
+    {0.42 0.15 1 rego bias_en_b vss} \
     {0.5 20 1 vbp2 bias_en f/vra} \
     {0.5 20 1 f/vra bias_en f/vrb} \
     {0.5 20 1 f/vrb bias_en f/vrc} \
-    {0.5 20 1 f/vrc bias_en f/vbpa} \
+    {0.5 20 1 f/vrc bias_en f/vrd} \
+    {0.5 20 1 f/vrd bias_en f/vre} \
+    {0.5 20 1 f/vre bias_en f/vrf} \
+    {0.5 20 1 f/vrf bias_en f/vrg} \
+    {0.5 20 1 f/vrg bias_en f/vbpa} \
     {0.42 0.15 1 f/vbpa f/byp vbp2} \
     {0.42 8 1 f/byp f/vbnf f/bs} \
     {0.42 0.5 1 f/bs f/bs vss} \
-    {6 0.5 2 f/cz f/cz vss} \
-    {0.42 0.15 1 f/vbnf bias_en_b vss} \
-    {0.42 0.15 1 rego bias_en_b vss}]
-row p "follower sources" [list \
-    {6 2 10 f/d vbpf vdd} \
+    {0.42 0.15 1 f/vbnf bias_en_b vss}]
+# d source A and reference feed B, five two-finger units each
+# Drain on the middle stripe, as in the f sink: five stripes on the fold node d, not ten.
+# Five units a side cannot share a centroid in one row: the pattern is mirrored but for its
+# middle pair, and the two centroids lie 0.2 of a unit pitch apart.
+set map [dict create \
+    D [list 4.8 2 1 vdd vdd vdd] \
+    A [list 4.8 2 2 vdd vbpf f/d] \
+    B [list 4.8 2 2 vdd vbpf f/pn]]
+# fold source and cascode ahead of the array: the nd track ends there
+row p "follower sources" [concat [list \
     {7.5 2 2 f/d vbp2 vdd} \
-    {7.5 0.5 2 f/nd vbpc f/d} \
-    {6 2 10 f/pn vbpf vdd} \
-    {7.5 0.5 10 f/vbnf vbpc f/pn} \
+    {7.5 0.5 2 f/nd vbpc f/d}] \
+    [pat DABBABAABBAD $map] [list \
+    {7.5 0.5 8 f/vbnf vbpc f/pn} \
     {6 2 2 f/pr vbpf vdd} \
     {7.5 0.5 2 vbpf vbpc f/pr} \
     {7.5 2 2 f/p1 vbp2 vdd} \
@@ -144,7 +159,7 @@ row p "follower sources" [list \
     {7.5 2 8 rego f/vbpa vdd} \
     {7.5 2 2 f/cz vbp2 vdd} \
     {0.42 0.5 1 f/byp bias_en vdd} \
-    {0.42 4 1 f/vbpa bias_en vdd}]
+    {0.42 4 1 f/vbpa bias_en vdd}]]
 cap 50 50 f/vbpa vdd
 cap 24 24 f/byp vss
 cap 12 12 rego f/cz
@@ -155,14 +170,16 @@ row n "bias mirrors, switches" [list \
     {4 0.15 1 b/si1 vdd vss} \
     {7 4 2 vbp1 ibias1 b/sc1} \
     {4 0.15 1 b/sc1 bias_en vss} \
-    {7 4 2 vbn1 vbn1 vss} \
+    {6 8 2 vbn1 vbn1 vss} \
+    {6 8 2 vbn1 vbn1 vss} \
     {0.42 0.15 1 vbn1 bias_en_b vss} \
     {7 4 2 ibias2 ibias2 b/si2} \
     {4 0.15 1 b/si2 vdd vss} \
     {7 4 2 vbp2 ibias2 b/sc2} \
     {7 4 2 vbp2 ibias2 b/sc2} \
     {8 0.15 1 b/sc2 bias_en vss} \
-    {7 4 2 vbn2 vbn2 vss} \
+    {6 8 2 vbn2 vbn2 vss} \
+    {6 8 2 vbn2 vbn2 vss} \
     {0.42 0.15 1 vbn2 bias_en_b vss} \
     {7 4 2 vbpf ibias2 b/sf} \
     {4 0.15 1 b/sf bias_en vss}]
@@ -191,13 +208,13 @@ row p "bias diodes, vref sources" [list \
     {7.5 2 2 b/p1d vbp1 vdd} \
     {7.5 0.5 2 vbp1 vbpc b/p1d} \
     {0.42 0.15 1 vbp1 bias_en vdd} \
-    {7.5 2 1 b/p1n vbp1 vdd} \
-    {7.5 0.5 1 vbn1 vbpc b/p1n} \
+    {7.5 2 2 b/p1n vbp1 vdd} \
+    {7.5 0.5 2 vbn1 vbpc b/p1n} \
     {7.5 2 4 b/p2d vbp2 vdd} \
     {7.5 0.5 4 vbp2 vbpc b/p2d} \
     {0.42 0.15 1 vbp2 bias_en vdd} \
-    {7.5 2 1 b/p2n vbp2 vdd} \
-    {7.5 0.5 1 vbn2 vbpc b/p2n} \
+    {7.5 2 2 b/p2n vbp2 vdd} \
+    {7.5 0.5 2 vbn2 vbpc b/p2n} \
     {1 1.5 1 b/pca vbpc vdd} \
     {7.5 0.5 4 vbpc vbpc b/pca} \
     {0.42 0.15 1 vbpc bias_en vdd} \
@@ -207,7 +224,7 @@ row p "bias diodes, vref sources" [list \
     {0.42 0.15 1 vbpf bias_en vdd} \
     {7.5 2 2 v/vbnr vbp2 vdd} \
     {7.5 2 3 vref vbp2 vdd}]
-cap 40 40 vref vss
+cap 58 58 vref vss
 
 # ports of .subckt cfta, in order
 set ports {vdd vss f zc1 zc2 zc3 z1 z2 x1p x1n x2p x2n rego regi ibias1 ibias2 bias_en bias_en_b clamp}

@@ -25,7 +25,7 @@ vs1 z1s z1d 0
 vs2 z2s z2d 0
 
 * one capacitor unit, for the loss angle at this corner
-xcu cu 0 sky130_fd_pr__cap_mim_m3_1 w=45.5 l=45.5
+xcu cu 0 sky130_fd_pr__cap_mim_m3_1 w=46.2 l=46.2
 vcu cu 0 dc 0 ac 1
 
 .control

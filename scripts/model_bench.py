@@ -115,9 +115,9 @@ vsx2p x2pp iin 0
 vsx2n x2np z1 0
 
 * C1 and C2 of the model's count, with their plate loads; saver_filter's loads on f and rego
-xc2 z2 0 sky130_fd_pr__cap_mim_m3_1 w=45.5 l=45.5
-xc1a z1 0 sky130_fd_pr__cap_mim_m3_1 w=45.5 l=45.5
-xc1b z1 0 sky130_fd_pr__cap_mim_m3_1 w=45.5 l=45.5
+xc2 z2 0 sky130_fd_pr__cap_mim_m3_1 w=46.2 l=46.2
+xc1a z1 0 sky130_fd_pr__cap_mim_m3_1 w=46.2 l=46.2
+xc1b z1 0 sky130_fd_pr__cap_mim_m3_1 w=46.2 l=46.2
 cw1 z1 0 60f
 cw2 z2 0 30f
 cw3 iin 0 150f
@@ -133,7 +133,7 @@ ez2 z2b 0 z2f 0 1
 vz2 z2d z2b dc 0 ac 0
 
 * one MIM unit
-xcu cu 0 sky130_fd_pr__cap_mim_m3_1 w=45.5 l=45.5
+xcu cu 0 sky130_fd_pr__cap_mim_m3_1 w=46.2 l=46.2
 vcu cu 0 dc 0 ac 1
 
 .control

@@ -257,7 +257,7 @@ The whole `signoff run signoff/cfta.toml` passes DRC, LVS (114 devices, 19 ports
 | byp to vbpa | 0.40 | 0.40 | 0.40 |
 | vbnf to f | 5.93 | 3.45 | 3.45 |
 
-core_ac from `signoff run signoff/cfta.toml` (extracted) and `signoff sim signoff/cfta.toml core_ac --corner tt,ss_cold,ff_hot --schematic`. The bench keeps its own 45.5 um capacitors, so its f0 sits about 3% above the filter's with 46.2 um units.
+core_ac from `signoff run signoff/cfta.toml` (extracted) and `signoff sim signoff/cfta.toml core_ac --corner tt,ss_cold,ff_hot --schematic`. The bench holds the same 46.2 um units as the filter.
 
 | figure | schematic (--schematic) | first drawing, extracted | as drawn, extracted |
 |---|---|---|---|

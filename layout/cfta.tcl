@@ -156,7 +156,7 @@ row p "follower sources" [concat [list \
     {7.5 0.5 4 zc2 vbpc f/p2} \
     {7.5 2 2 f/p3 vbp2 vdd} \
     {7.5 0.5 2 zc3 vbpc f/p3} \
-    {7.5 2 8 rego f/vbpa vdd} \
+    {7.5 2 10 rego f/vbpa vdd} \
     {7.5 2 2 f/cz vbp2 vdd} \
     {0.42 0.5 1 f/byp bias_en vdd} \
     {0.42 4 1 f/vbpa bias_en vdd}]]

@@ -33,11 +33,12 @@ def _at(f, v, fx):
                    np.interp(math.log10(fx), lf, np.imag(v)))
 
 
-def section(g, f0):
+def section(g, f0, low=None):
     """Signed low-frequency gain, zero and pole (Hz, 0 for none) for a path worth g at f0.
 
-    A lag is one pole; a lead is a zero with its pole LEAD_RATIO times higher. The gain is
-    set so that the path's magnitude at f0 is |g|.
+    A lag is one pole; a lead is a zero with its pole LEAD_RATIO times higher. With low,
+    the path's magnitude at low frequency, the gain is |low|; without it, the gain is set
+    so that the path's magnitude at f0 is |g|.
     """
     if g.real == 0:
         raise FitError("path with no in-phase part")
@@ -45,11 +46,13 @@ def section(g, f0):
     phase = math.degrees(math.atan2(g.imag * sign, g.real * sign))
     if abs(phase) > MAX_PHASE:
         raise FitError(f"excess phase {phase:.1f} deg, more than {MAX_PHASE:g}")
+    if low is not None and not low > 0:
+        raise FitError("low-frequency magnitude not positive")
     if phase < 0:
         fp = f0 / math.tan(math.radians(-phase))
-        return sign * abs(g) * math.hypot(1.0, f0 / fp), 0.0, fp
+        return sign * (low if low is not None else abs(g) * math.hypot(1.0, f0 / fp)), 0.0, fp
     if phase == 0:
-        return sign * abs(g), 0.0, 0.0
+        return sign * (low if low is not None else abs(g)), 0.0, 0.0
     # atan(x) - atan(x / r) rises from 0 up to x = sqrt(r)
     target = math.radians(phase)
     lo, hi = 0.0, math.sqrt(LEAD_RATIO)
@@ -64,7 +67,7 @@ def section(g, f0):
     x = 0.5 * (lo + hi)
     fz = f0 / x
     mag = math.hypot(1.0, x) / math.hypot(1.0, x / LEAD_RATIO)
-    return sign * abs(g) / mag, fz, LEAD_RATIO * fz
+    return sign * (low if low is not None else abs(g) / mag), fz, LEAD_RATIO * fz
 
 
 def fit(blocks, c1_units, c2_units, plate):
@@ -99,12 +102,16 @@ def fit(blocks, c1_units, c2_units, plate):
     if not f0 > 0:
         raise FitError("no transconductance")
 
-    # Port capacitances at f0, where they count
+    # Port capacitances at f0, where they count. Each path keeps its gain at F_LOW and
+    # takes a section for its phase at f0: a section fitted to the magnitude at f0 put the
+    # third cut's f0 3.4% and its pass-band gain 0.23 dB off, since the lags there barely
+    # lower the magnitude.
     c1 = c1_units * (cap(blocks["ycu"], f0) + plate) + cap(blocks["y1"], f0)
     c2 = c2_units * (cap(blocks["ycu"], f0) + plate) + cap(blocks["y2"], f0)
     par = {"c1": c1, "c2": c2, "c_unit": cap(blocks["ycu"], f0), "f0_blocks": f0}
     for path, name in PATHS:
-        gain, fz, fp = section(_at(f, blocks[name], f0), f0)
+        low = abs(_at(f, blocks[name], F_LOW))
+        gain, fz, fp = section(_at(f, blocks[name], f0), f0, low)
         par["a_f" if path == "f" else name] = gain
         par[f"fz_{path}"] = fz
         par[f"fp_{path}"] = fp

@@ -46,16 +46,17 @@ xmdf sdf nd vss vss sky130_fd_pr__nfet_01v8 w=5 l=2.5 ad=1.45 as=1.45 pd=10.58 p
 * cascode, wide for a low vdsat at 4x tuning
 xmdfc nd vbnc sdf vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
 
-* regulation amplifier, 120 um^2 input in weak inversion at 40 uA
+* regulation amplifier, 120 um^2 input in weak inversion at 50 uA
 * Its thermal noise reaches the output through the source's 0.5 mS: 7.9 nA at 20 uA, 6 nA at 40 uA.
 * Its gate loads f, so its area is bounded by the loop: at 1.56 times the area the margin at
-* 4 MHz tuning fell to 45.0 degrees, and at 4 times to 24 degrees. 50 uA gained 0.07 dB of dr
-* for 18 uW.
+* 4 MHz tuning fell to 45.0 degrees, and at 4 times to 24 degrees.
+* 50 uA for Zin at 85 C and 1.62 V: with the source path at 40 uA and the amplifier at 40 uA
+* the drawn core read 52.5 to 54.2 Ohm there.
 xma rego f vss vss sky130_fd_pr__nfet_01v8 w=120 l=1 nf=12 ad=20.3 as=20.3 pd=144.06 ps=144.06
-* load, 8 units, on vbpa: vbp filtered
+* load, 10 units, on vbpa: vbp filtered
 * Any ibias2-derived line carries the 10 uA diode's relative noise, and a load noise current
 * moves f by In/gm(xma) into the source's 0.5 mS; the filter keeps that out of the band.
-xmap rego vbpa vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=2 nf=8 ad=10.875 as=10.875 pd=77.9 ps=77.9
+xmap rego vbpa vdd vdd sky130_fd_pr__pfet_01v8 w=75 l=2 nf=10 ad=13.59 as=13.59 pd=97.4 ps=97.4
 * vbpa filter: eight NMOS in triode, 2.8 MOhm in all, into 5 pF to vdd; corner near 11 kHz
 * Above its corner the filter's own noise falls as 1/(R C^2): 4.3 nA at 1.4 MOhm.
 * Not more: a held error in vbpa after the bypass decays through R C, and at 4.2 MOhm the

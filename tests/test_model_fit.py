@@ -48,6 +48,23 @@ def test_section_keeps_the_sign():
     assert mag == pytest.approx(75e-6, rel=1e-9)
 
 
+def test_section_takes_the_low_frequency_gain():
+    g = -75e-6 * complex(math.cos(math.radians(-3.3)), math.sin(math.radians(-3.3)))
+    gain, fz, fp = model_fit.section(g, F0, 80e-6)
+    assert gain == pytest.approx(-80e-6, rel=1e-12)
+    assert fz == 0
+    assert fp == pytest.approx(F0 / math.tan(math.radians(3.3)), rel=1e-9)
+    lead = 75e-6 * complex(math.cos(math.radians(1.2)), math.sin(math.radians(1.2)))
+    gain, fz, fp = model_fit.section(lead, F0, 70e-6)
+    assert gain == pytest.approx(70e-6, rel=1e-12)
+    assert 0 < fz < fp
+
+
+def test_section_refuses_a_zero_low_gain():
+    with pytest.raises(model_fit.FitError):
+        model_fit.section(complex(75e-6, -1e-6), F0, 0.0)
+
+
 def test_section_refuses_a_large_phase():
     with pytest.raises(model_fit.FitError):
         model_fit.section(complex(1e-6, 2e-6), F0)
@@ -85,6 +102,8 @@ def test_fit_places_the_pole_of_a_lag():
     f0 = par["f0_blocks"]
     phase = -3.0 * f0 / F0
     assert par["fp_2p"] == pytest.approx(f0 / math.tan(math.radians(-phase)), rel=1e-3)
+    # the lag turns the phase only; the gain stays the low-frequency one
+    assert par["g2p"] == pytest.approx(74e-6, rel=1e-6)
 
 
 def test_fit_needs_every_block():

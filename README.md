@@ -20,7 +20,7 @@ saver-biquad is a hard macro for the baseband of a low-power receiver on SKY130.
    feedback into f:  -gm1 (z1), +gm2 (z2)   +--> ilp
 ```
 
-The follower holds f near 0.55 V and copies the current into f to its three cascoded outputs; its standing current at f is 50 uA, and its low input impedance comes from the regulation loop. gm1 and gm2 are the same folded NMOS-pair cell at equal tuning currents, and C1 is two instances of the C2 unit, so Q = sqrt(gm1 C2 / (gm2 C1)) = 0.707 rests on a unit count and two matched transconductors, and f0 = gm / (2 pi sqrt(2) C2) tunes with the two currents scaled together.
+The follower holds f near 0.55 V and copies the current into f to its three cascoded outputs; its standing current at f is 40 uA, and its low input impedance comes from the regulation loop. gm1 and gm2 are the same NMOS-pair cell at equal tuning currents. Each output of a gm cell is a pair device's drain with one PMOS source of half the tail on it, so the signal passes through no mirror and no fold inside the cell; the follower's three outputs are still mirror copies of its fold current. C1 is two instances of the C2 unit, so Q = sqrt(gm1 C2 / (gm2 C1)) = 0.707 rests on a unit count and two matched transconductors, and f0 = gm / (2 pi sqrt(2) C2) tunes with the two currents scaled together.
 
 ## Results
 

@@ -55,6 +55,10 @@ The largest contributors at 1 MHz are now the f sink's own diode and copy (13.5 
 
 **READY before the output settled at 1 MHz tuning.** With the tuning currents at 0.372 of nominal the output settles about 8 us after release, while ready rose 4.9 us after release. Fix: N_SETTLE = 112 (from 44), taken from the wake_1mhz bench; the row ready_after_settle_1mhz now guards it.
 
+**A power-down leaves the source's DC block off, and the output carries it until the block recovers.** The bench source keeps its 2 uA flowing through a 5 us power-down, and f moves while the follower is off and again as it wakes, so the 1 uF block takes 14 to 44 uV (schematic, third cut: 14 uV at ss_cold and 28 uV at ff_hot at nominal tuning; 25 uV at tt and 44 uV at ff_hot at 1 MHz tuning). Through the 2 kOhm that is 0.3% to 1.03% of a 2 uA output, held for the block's 2 ms. The wake benches judge settling against the output before power-down, so this counts against them; at ff_hot and 1 MHz tuning, a case the specification does not tune at, the output stays 1.03% off. The datasheet gives the figure.
+
+**Power-down entry puts a step of current on ilp.** As pd rises, each gm cell's tail stops at once while its PMOS sources run on: their local line floats up only as fast as its own diode charges 10 pF of gate. ilp peaks at 8.5 uA against 2.1 uA active about 13 ns after pd, is back near 2.7 uA after 50 ns and under 0.1 uA after 0.5 us (wake bench at tt, schematic, third cut). A PMOS pull-up on each cell's line, gated by bias_en, cut the peak to 5.5 uA and its tail to 50 ns, but vbpf then starts each wake from vdd, and wake_1mhz's margin fell from 0.97 to 0.65 us. Not used; the datasheet gives the step.
+
 ## Plan after the first cut
 
 This section is the plan for the second cut. It changes the follower, the gm cells, the bias structure and the clamp scheme, so it was written before any of those blocks changed.

@@ -6,7 +6,9 @@ below has its failing case in short, its severity, the fix, the run that covers 
 status. A second review of the plan added S1 and S2. V1 to V7 come from a review of the first
 cut (its CI run and a per-device .noise at tt), and P1 to P5 from a review of the plan for the
 second cut (doc/design_notes.md), which worked cases at the corners on single devices and small
-circuits. Statuses give the figures of the last ``signoff run`` on the extracted core unless stated.
+circuits. W1 to W9 come from a review of the second cut's CI run and its per-device noise
+(the numbering has no W7), and T1 to T5 from a review of the third cut's plan that read only
+the requirements and the plan. Statuses give the figures of the last ``signoff run`` on the extracted core unless stated.
 
 .. list-table::
    :header-rows: 1
@@ -186,3 +188,81 @@ circuits. Statuses give the figures of the last ``signoff run`` on the extracted
      - amplifier at 40 uA
      - zin and stab at every corner and both tuning ends
      - fixed: Zin 38 Ohm at ff_hot and 44 Ohm at ff, 85 C, 1.62 V (extracted core)
+   * - W1
+     - dr 43.3 dB at tt on the second cut (23.4 nA); each gm cell's fold line, tail and fold diode reach ilp twice, and the follower's standing sources run near weak inversion
+     - serious
+     - gm outputs at the pair drains with one PMOS source each, line 1:4 at 40 uA on l=8 units; follower fold mirror at l=2.5, source path at 40 uA, vbpa filter 2.8 MOhm (doc/design_notes.md, Third cut)
+     - noise at every corner; budget lines by block and device
+     - open: dr 47.5 dB at tt, 47.9 at ss_cold, 47.0 at ff_hot (14.3 nA at tt against 23.4); pending with eight attempts
+   * - W2
+     - THD -40.006 dB at ss_cold with no margin; ilp offset up to 46% of the peak under mismatch; THD never run under mismatch
+     - serious
+     - thd_margin row at -41 dB at every corner; thd_ss on the small-signal fixture at 5 mismatch samples; the feed cascode at the pair's density removes the offset's systematic part
+     - thd, thd_ss, ac ilp_offset and ilp_offset_mismatch
+     - met: thd_margin -41.7, -41.4, -41.5 dB; thd_ss over 5 mismatch samples -42.3 to -39.5 dB (one sample beyond -40, no row); ilp offset 0.07 to 0.32 uA at the corners, -0.27 to 1.11 uA over 20 samples
+   * - W3
+     - power 0.789 mW at tt, 1.4% under the row, about twice the specification's 220 uA
+     - minor
+     - no output sinks or fold cascodes in the gm cells; follower source path at 40 uA
+     - power
+     - met: 0.775 mW at tt (3% margin), about 430 uA with the tuning currents; the specification's 220 uA budget is not met
+   * - W4
+     - no row for the wake after a long power-down, where z1 and z2 creep to 1.26 to 1.41 V
+     - serious
+     - wake_long starts from the operating point in power-down and judges settling against a reference filter held active at the same input; rows ready_after_settle_long (every corner) and wake_long
+     - wake_long
+     - met: z1 and z2 start at 1.07 to 1.52 V; ready 2.02 to 2.22 us after the output settles; wake 2.05 to 2.25 us
+   * - W5
+     - records/mismatch.md made on the schematic before the core was drawn
+     - minor
+     - make mismatch (200 samples) and make crossings rerun on the drawn third cut
+     - records/mismatch.md, records/crossings.md
+     - done: 200 samples, dr 47.36 to 47.57 dB, Q 0.710 to 0.757; crossings every row but dr and f0 at ss_cold with cap low (2.55 MHz, pending)
+   * - W6
+     - ilp steps to +15 uA as pd rises (wake record, tt)
+     - minor
+     - cause: each gm cell's tail stops at once while its PMOS sources run on until their floating line charges; a pull-up on the line cut the step but took 0.3 us of wake_1mhz's margin, so the step is given in the datasheet
+     - wake record at tt
+     - open in the datasheet: peak 8.5 uA 17 ns after pd rises against 2.1 uA active, 1.1 uA after 100 ns, under 0.1 uA after 0.65 us (wake, tt)
+   * - W8
+     - 4 MHz tuning: saturation margin 2.1 mV, loop margin 47.2 degrees
+     - minor
+     - tail capacitor through 25 kOhm and the feed cascode at the pair's density: 4 MHz at 2.91 times the currents
+     - tune, stab at 4 MHz tuning
+     - met, thin: 9.3 mV in xmncc and 46.1 degrees at 4 MHz tuning (2.87 times the currents)
+   * - W9
+     - measure.py settle took the settled value from the end of the record, so a decay slower than the record read as settled
+     - serious
+     - settle judged against the active operating point: the output before power-down (--active-until) or a reference filter (--active); the end of the record must lie within the band around it
+     - tests/test_measure.py; wake, wake_1mhz, wake_long
+     - done: tests pass; it caught the 4.2 MOhm vbpa filter (doc/design_notes.md, Third cut: failures met)
+   * - T1
+     - dr at ff_hot about 47.1 dB on attempt 7; the plan's allocation added to 11.8 nA, not 12.4, and left out the pass-band gain; headroom is bounded by the project's own 0.56 V f level, not by a row
+     - serious
+     - allocation and dr arithmetic corrected in the notes; dr run at the three corners; raising the f level is named as the next lever, not tried
+     - noise at every corner
+     - open: 47.0 dB at ff_hot; analysis in doc/design_notes.md (Third cut: attempts)
+   * - T2
+     - xmncc keeps 6 to 7 mV at 4 MHz tuning; 2 to 3% of f0 lost to extraction would put it in triode
+     - serious
+     - checked on the extracted core; not resized
+     - tune, sat_margin_4mhz
+     - met, thin: 9.3 mV at tt on the extracted core
+   * - T3
+     - power margin 3% and 431 uA against the specification's 220 uA; whether the row counts the tuning currents
+     - minor
+     - the power row counts them (i(vdd) plus the tuning sources); the f path at 40 uA
+     - power
+     - met: 0.775 mW (3% margin) with the amplifier at 50 uA for Zin at 85 C; 220 uA not met
+   * - T4
+     - the wake budget leaves out the vbpa filter: a slower filter settles in series with the wake
+     - serious
+     - wake_1mhz found it at 4.2 MOhm (ready 0.6 us early); filter at 2.8 MOhm; wake benches at every corner
+     - wake, wake_1mhz, wake_long
+     - met: ready after settle 2.16 to 2.52 us, 0.89 us at 1 MHz tuning, 2.02 to 2.22 us after a long power-down
+   * - T5
+     - loop stability of the adopted follower not shown at the corners or tuning ends
+     - minor
+     - stab at the three corners and at 1 and 4 MHz tuning on the extracted core
+     - stab
+     - met: 47.0 to 52.8 degrees at the corners, 62.0 and 46.1 at 1 and 4 MHz tuning (thin at 4 MHz)

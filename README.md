@@ -28,32 +28,35 @@ Every figure below comes from one whole `signoff run signoff/saver_biquad.toml` 
 
 | row | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
-| LP cut-off f0 | 1.90 to 2.10 MHz (tt), 1.6 to 2.4 | 2.055 MHz | 1.986 | 2.101 | ac |
-| Q | 0.64 to 0.78 | 0.734 | 0.739 | 0.735 | ac |
-| Q over 20 mismatch samples | 0.64 to 0.78 | 0.717 to 0.743 | | | ac |
-| Q, f0 tuned to 1 MHz | 0.64 to 0.78 | 0.750 | | | tune |
-| Q, f0 tuned to 4 MHz | 0.64 to 0.78 | 0.727, gain -0.23 dB | | | tune |
-| THD, 5 uA peak at 200 kHz | at most -40 dB | -41.5 dB | -40.0 (thin) | -42.1 | thd |
-| dynamic range, 10 kHz to 2 MHz | at least 48 dB | 43.3 dB (missed) | 43.6 (missed) | 42.9 (missed) | noise |
-| input impedance, 10 kHz to 4 MHz | at most 50 Ohm | 34 Ohm | 40 | 38 | zin |
-| same, at 85 C and 1.62 V | at most 50 Ohm | 45 Ohm | 47 | 44 | zin |
-| follower loop phase margin | at least 45 deg | 51 deg | 54 | 49 | stab |
-| same, f0 tuned to 1 and 4 MHz | at least 45 deg | 65, 47 deg | | | stab |
-| wake, 2 uA DC input | at most 5 us | 2.03 us | 2.10 | 1.89 | wake |
+| LP cut-off f0 | 1.90 to 2.10 MHz (tt), 1.6 to 2.4 | 2.073 MHz | 2.014 | 2.126 | ac |
+| Q | 0.64 to 0.78 | 0.734 | 0.736 | 0.741 | ac |
+| Q over 20 mismatch samples | 0.64 to 0.78 | 0.719 to 0.744 | | | ac |
+| Q, f0 tuned to 1 MHz | 0.64 to 0.78 | 0.731 | | | tune |
+| Q, f0 tuned to 4 MHz | 0.64 to 0.78 | 0.751, gain -0.36 dB | | | tune |
+| THD, 5 uA peak at 200 kHz | at most -40 dB (own row -41) | -41.7 dB | -41.4 | -41.5 | thd |
+| THD, 5 mismatch samples, small-signal fixture | no limit | -42.3 to -39.5 dB | | | thd_ss |
+| dynamic range, 10 kHz to 2 MHz | at least 48 dB | 47.5 dB (missed) | 47.9 (missed) | 47.0 (missed) | noise |
+| input impedance, 10 kHz to 4 MHz | at most 50 Ohm | 34 Ohm | 46 | 39 | zin |
+| same, at 85 C and 1.62 V | at most 50 Ohm | 45 Ohm | 47 | 45 | zin |
+| follower loop phase margin | at least 45 deg | 48 deg | 53 | 47 | stab |
+| same, f0 tuned to 1 and 4 MHz | at least 45 deg | 62, 46 deg (thin) | | | stab |
+| wake, 2 uA DC input | at most 5 us | 1.94 us | 2.11 | 1.75 | wake |
+| wake after a long power-down | no limit | 2.15 us | 2.25 | 2.05 | wake_long |
 | pd falling to ready | at most 5 us | 4.27 us | 4.27 | 4.27 | wake |
-| ready after the output settles, nominal and 1 MHz | at least 0 | 2.24, 0.28 us | 2.18 | 2.38 | wake, wake_1mhz |
-| power-down supply current | at most 1 uA | 0.12 uA | 0.05 | 0.15 | pd |
-| active power, tuning currents included | at most 0.8 mW | 0.789 mW (thin) | | | power |
-| smallest saturation margin in the core | at least 0 | 42 mV | 57 | 22 | ac |
-| same, f0 tuned to 1 and 4 MHz | at least 0 | 39, 2 mV (thin) | | | tune |
-| output offset on ilp, no input | no limit | -0.29 uA | -0.63 | 0.05 | ac |
-| same, 20 mismatch samples | no limit | -2.32 to 1.07 uA | | | ac |
+| ready after the output settles, nominal and 1 MHz | at least 0 | 2.33, 0.89 us | 2.16 | 2.52 | wake, wake_1mhz |
+| same, after a long power-down | at least 0 | 2.12 us | 2.03 | 2.22 | wake_long |
+| power-down supply current | at most 1 uA | 0.12 uA | 0.04 | 0.15 | pd |
+| active power, tuning currents included | at most 0.8 mW | 0.775 mW | | | power |
+| smallest saturation margin in the core | at least 0 | 44 mV | 49 | 26 | ac |
+| same, f0 tuned to 1 and 4 MHz | at least 0 | 46, 9 mV (thin) | | | tune |
+| output offset on ilp, no input | no limit | 0.18 uA | 0.07 | 0.32 | ac |
+| same, 20 mismatch samples | no limit | -0.27 to 1.11 uA | | | ac |
 | sequencer benches (Icarus) | 0 failures | 0 | | | seq |
 | sequencer setup and hold slack, 5% derate | at least 0 | 46.0, 0.22 ns | | | flow |
 | sequencer routing violations | 0 | 0 | | | flow |
-| model cut-off against transistors | at most 3% | 0.40% | 0.46 | 0.43 | model |
+| model cut-off against transistors | at most 3% | 0.13% | 0.20 | 0.28 | model |
 
-The core alone (`signoff run signoff/cfta.toml`, extracted, on the third cut's gm cells and follower) passes DRC and LVS and gives core_q 0.734 to 0.742 at the three corners. doc/design_notes.md keeps the noise and phase budgets by block, and records/ the mismatch (200 samples) and crossing runs. At the crossings of the specified ranges (records/crossings.md, drawn core) every row holds except dr and f0 at ss, -20 C, 1.62 V with cap low, 2.51 MHz against 2.4 at nominal tuning currents. That case stands in signoff/pending; doc/design_notes.md (Crossings) shows why fixed tuning currents cannot hold f0 over the ranges, with four attempts.
+The core alone (`signoff run signoff/cfta.toml`, extracted, on the third cut's gm cells and follower) passes DRC and LVS and gives core_q 0.734 to 0.741 at the three corners. doc/design_notes.md keeps the noise and phase budgets by block and the third cut's plan, headroom and attempts, and records/ the mismatch (200 samples: dr 47.36 to 47.57 dB, Q 0.710 to 0.757) and crossing runs, both on the drawn third cut. At the crossings of the specified ranges (records/crossings.md) every row holds except dr and f0 at ss, -20 C, 1.62 V with cap low, 2.55 MHz against 2.4 at nominal tuning currents. That case stands in signoff/pending; doc/design_notes.md (Crossings) shows why fixed tuning currents cannot hold f0 over the ranges, with four attempts. dr misses by 0.1 to 1.0 dB after eight attempts; doc/design_notes.md (Third cut: attempts) gives what bounds each remaining source.
 
 ## Core layout
 
@@ -67,8 +70,8 @@ layout/cfta.tcl draws the core in Magic from the kit's device generators (`make 
 | instances | 206: 200 MOS units, 18 of them dummies, and 6 MIM capacitors |
 | drc | no violation (the kit's KLayout deck and Magic's full rules) |
 | lvs | 118 devices and 19 ports match |
-| pex | 5314 fF of wiring (capacitance only) |
-| core_q, 0.64 to 0.78 | 0.7344 at tt, 0.7362 at ss_cold, 0.7416 at ff_hot |
+| pex | 5329 fF of wiring (capacitance only) |
+| core_q, 0.64 to 0.78 | 0.7336 at tt, 0.7361 at ss_cold, 0.7405 at ff_hot |
 | fault layout_pair_strap | caught by lvs |
 
 The ports are labelled on metal4 at the top ends of their trunks, in the order of the .subckt line:
@@ -108,7 +111,7 @@ The layout holds cells that the transistor-level benches do not simulate: the cl
 
 ## Real-number model
 
-model/saver_biquad.sv is a real-number SystemVerilog model of the macro for system simulation in Icarus (`iverilog -g2012 model/saver_biquad.sv rtl/saver_seq.sv`). It carries the core's equations: two bilinear integrators on C1 and C2, the follower's copies and the four gm outputs, each path with one first-order section for its excess phase at f0, gm scaled by ibias1 and ibias2 over 10 uA, a cubic term at the input from the THD figure and a seeded input noise, white with a 1/f corner, fitted to the .noise density. Power-down and wake run through rtl/saver_seq.sv itself: the outputs are 0 while bias_en is low, the bias ramps once it rises, and v1 and v2 stay at rest while clamp is high. The step is 2.5 ns. Its parameters come from a file named by `+saver_par=FILE`.
+model/saver_biquad.sv is a real-number SystemVerilog model of the macro for system simulation in Icarus (`iverilog -g2012 model/saver_biquad.sv rtl/saver_seq.sv`). It carries the core's equations: two bilinear integrators on C1 and C2, the follower's copies and the four gm outputs, each path with its low-frequency gain and one first-order section for its excess phase at f0, gm scaled by ibias1 and ibias2 over 10 uA, a cubic term at the input from the THD figure and a seeded input noise, white with a 1/f corner, fitted to the .noise density. Power-down and wake run through rtl/saver_seq.sv itself: the outputs are 0 while bias_en is low, the bias ramps once it rises, and v1 and v2 stay at rest while clamp is high. The step is 2.5 ns. Its parameters come from a file named by `+saver_par=FILE`.
 
 | pin | type | description |
 |---|---|---|
@@ -122,13 +125,13 @@ The bench `model` (scripts/model_bench.py, a command bench on cfta) simulates gm
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| model_f0, f0 model against transistors | at most 3 % | 0.40 % | 0.46 | 0.43 |
-| model_q, Q model against transistors | no limit | 0.15 % | 0.11 | 0.24 |
-| model_dc_gain, 10 kHz gain | no limit | 0.10 dB | 0.10 | 0.11 |
-| cut-off, model / transistors | | 2.035 / 2.043 MHz | 1.965 / 1.974 | 2.077 / 2.086 |
-| fault c1_c2_exchanged, model_f0 | caught | 28.3 % | 28.0 | 28.3 |
+| model_f0, f0 model against transistors | at most 3 % | 0.13 % | 0.20 | 0.28 |
+| model_q, Q model against transistors | no limit | 1.8 % | 1.7 | 2.0 |
+| model_dc_gain, 10 kHz gain | no limit | 0.007 dB | 0.008 | 0.006 |
+| cut-off, model / transistors | | 2.062 / 2.059 MHz | 1.998 / 2.001 | 2.116 / 2.110 |
+| fault c1_c2_exchanged, model_f0 | caught | 26.8 to 27.6 % over the corners | | |
 
-The cut-offs and errors above are from the whole `signoff run` of this revision (model against the extracted core); the fault's figures are from `signoff sim` on a patched copy, and CI's fault run catches it.
+The cut-offs, errors and the fault's figures above are from the whole `signoff run` of this revision (model against the extracted core), whose fault run catches c1_c2_exchanged.
 
 Each corner takes about 25 s. The records outside CI run the model on the parameters of the bench at tt: `make model-thd`, `make model-spectrum`, `make model-tuning` and `make model-speed` write records/model_*.md.
 

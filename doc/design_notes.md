@@ -261,7 +261,7 @@ The whole `signoff run signoff/cfta.toml` passes DRC, LVS (114 devices, 19 ports
 | byp to vbpa | 0.40 | 0.40 | 0.40 |
 | vbnf to f | 5.93 | 3.45 | 3.45 |
 
-core_ac from `signoff run signoff/cfta.toml` (extracted) and `signoff sim signoff/cfta.toml core_ac --corner tt,ss_cold,ff_hot --schematic`. The bench holds the same 46.2 um units as the filter.
+core_ac from `signoff run signoff/cfta.toml` (extracted) and `signoff sim signoff/cfta.toml core_ac --corner tt,ss_cold,ff_hot --schematic`. These core_ac figures were taken with the bench's earlier 45.5 um capacitors, which put its f0 about 3% above the filter's. The bench now holds the filter's 46.2 um units, and the last `signoff run signoff/cfta.toml`, with the amplifier at 50 uA, gives core_q 0.7336 / 0.7361 / 0.7405 and 5329 fF of wiring.
 
 | figure | schematic (--schematic) | first drawing, extracted | as drawn, extracted |
 |---|---|---|---|
@@ -280,7 +280,7 @@ The whole `signoff run signoff/cfta.toml` passes DRC, LVS (118 devices, 19 ports
 | sat_margin_4mhz (mV) | 9.1, xbias.xmncc | 7.1, xbias.xmncc |
 | q_1mhz / q_4mhz | 0.732 / 0.751 | |
 
-The schematic's noise is `signoff sim ... noise --schematic`; its ac and tune figures come from the same decks run on the schematic with probes on its own devices, since build/saturation.inc names drawn units only. The thin margin at 4 MHz tuning is the vbpc line's sink in the bias block, thin on the schematic too. zin, stab, the wake benches, thd, the mismatch samples and the crossings have not run on this drawing.
+The schematic's noise is `signoff sim ... noise --schematic`; its ac and tune figures come from the same decks run on the schematic with probes on its own devices, since build/saturation.inc names drawn units only. The thin margin at 4 MHz tuning is the vbpc line's sink in the bias block, thin on the schematic too. The other benches, the mismatch samples and the crossings ran later, with the amplifier at 50 uA (Third cut: drawn core results).
 
 ## Crossings
 
@@ -428,10 +428,10 @@ Attempts 6 to 8 of dr, after the five of the first and second cuts. Figures from
 | attempt | change | noise, dr at tt | what it cost |
 |---|---|---|---|
 | 6 | gm cells: outputs at the pair drains, line 1:4 at 40 uA, l=8 units; vref decoupling 6.7 pF (section above) | 16.3 nA, 46.3 dB | 4 MHz tuning at 2.91 times the currents, f0 up 1% |
-| 7 | follower: fold mirror l=2.5; d source, f sink and references at 40 uA, sink w=26; vbpa filter 2.8 MOhm; C1 and C2 units 46.2 um | 14.55 nA, 47.33 dB | Q 0.708 to 0.726, the follower's phase at 2 MHz -3.3 degrees against -1.5; 4 MHz tuning margin 7.1 mV (xmncc); power 0.756 mW |
+| 7 | follower: fold mirror l=2.5; d source, f sink and references at 40 uA, sink w=26; vbpa filter 2.8 MOhm; C1 and C2 units 46.2 um; on the drawn core the amplifier at 50 uA (below) | 14.55 nA, 47.33 dB (schematic); 14.34 nA, 47.46 dB (extracted) | Q 0.708 to 0.726, the follower's phase at 2 MHz -3.3 degrees against -1.5; 4 MHz tuning margin 7.1 mV (xmncc); power 0.756 mW, 0.775 mW with the amplifier at 50 uA |
 | 8 | what-ifs on attempt 7 or its last step, not taken: amplifier at 1.56 times the area; at 50 and 60 uA; sink w=18; vbpa filter at 4.2 MOhm; ideal filters on the f sink's and the d source's gates together | 14.29, 14.32 and 14.26, 14.14, 14.41, and 13.41 nA (48.04 dB) | margin 45.0 degrees at 4 MHz tuning (four times the area on attempt 6 gave 24 degrees); 0.775 and 0.793 mW; the sink's feed cascode 74 mV in triode at 4 MHz tuning; ready 0.6 us before the output settled at 1 MHz tuning; about 20 pF and a wake bypass for each filter |
 
-Even with the two references filtered ideally, at no cost in wake, resistor noise or area, tt reads 48.04 dB and ff_hot sits about 0.4 dB under it. What is left at tt, by device (attempt 7): the regulation amplifier 5.47 nA, the f sink and its reference 4.1 each, the gm tails 3.4 each, the fold diode and zc2 copy 3.3 each, the d source and its feed 3.1 and 3.0, the gm lines 2.4 each, the vbpa filter 3.6 and vref's diode 2.0. Each of these is bounded by a row: the tails, lines and the f path by the headroom of 4 MHz tuning at a 0.56 V f node, the amplifier by the loop's phase margin, every current by the power row (0.8 mW, 0.756 mW now, tuning currents included). Raising the f and ilp level, which would give the tails, lines and f sink more overdrive, changes the follower's regulation and every stage that follows; it is not tried in this cut.
+Even with the two references filtered ideally, at no cost in wake, resistor noise or area, tt reads 48.04 dB and ff_hot sits about 0.4 dB under it. What is left at tt, by device (attempt 7): the regulation amplifier 5.47 nA, the f sink and its reference 4.1 each, the gm tails 3.4 each, the fold diode and zc2 copy 3.3 each, the d source and its feed 3.1 and 3.0, the gm lines 2.4 each, the vbpa filter 3.6 and vref's diode 2.0. Each of these is bounded by a row: the tails, lines and the f path by the headroom of 4 MHz tuning at a 0.56 V f node, the amplifier by the loop's phase margin, every current by the power row (0.8 mW, 0.775 mW now, tuning currents included). Raising the f and ilp level, which would give the tails, lines and f sink more overdrive, changes the follower's regulation and every stage that follows; it is not tried in this cut.
 
 ## Third cut: failures met
 
@@ -442,3 +442,23 @@ Even with the two references filtered ideally, at no cost in wake, resistor nois
 **The f sink at w=18 left its feed cascode 74 mV in triode at 4 MHz tuning.** vbnf rises with the sink's overdrive, and xmpnc's drain with it. Fix: w=26, 56 mV.
 
 **The regulation amplifier at four times the area left 24 degrees of loop margin at 4 MHz tuning;** at 1.56 times, 45.0 degrees. Its gate loads f. Kept at 120 um^2.
+
+## Third cut: drawn core results
+
+From `signoff run signoff/saver_biquad.toml` on the redrawn core (extracted, capacitance only), after one more change found there:
+
+**Zin at 85 C and 1.62 V read 52.5 to 54.2 Ohm on the drawn core** with the amplifier at 40 uA (schematic 38 to 40 Ohm). The f path's 40 uA lowered the common gate's gm, and the drawn rego adds capacitance. Fix: the amplifier at 50 uA, 44.8 to 46.5 Ohm, at 18 uW and 2.4 degrees of loop margin.
+
+**The model's cut-off read 3.44% above the transistors** (model_f0, at most 3%). Each model section took its gain from the path's magnitude at f0, but the follower's larger lag barely lowers its magnitude, so the model's low-frequency gains came out high (pass-band gain 0.23 dB off, Q 4.4%). Fix: scripts/model_fit.py keeps each path's gain at 100 kHz and fits the section to its phase at f0 alone: 0.13 to 0.28%, Q 1.7 to 2.0%, gain within 0.01 dB.
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| noise (nA), dr (dB) | 14.34, 47.46 | 13.78, 47.86 | 14.96, 47.03 |
+| follower / gm1 / gm2 / vref / bias (nA) | 11.18 / 5.43 / 5.11 / 2.88 / 1.81 | 10.78 / 5.19 / 4.91 / 2.90 / 1.71 | 11.66 / 5.66 / 5.31 / 2.84 / 1.89 |
+| f0 (MHz), Q | 2.073, 0.734 | 2.014, 0.736 | 2.126, 0.741 |
+| THD (dB) | -41.73 | -41.44 | -41.47 |
+| Zin, and at 85 C and 1.62 V (Ohm) | 33.9, 45.0 | 45.8, 46.5 | 38.8, 44.8 |
+| loop margin (degrees) | 48.4 | 52.8 | 47.0 |
+| wake, wake after a long power-down (us) | 1.94, 2.15 | 2.11, 2.25 | 1.75, 2.05 |
+
+At tt: 4 MHz tuning at 2.87 times the currents with 9.3 mV in xmncc and 46.1 degrees; 1 MHz at 0.388 times, ready 0.89 us after the output settles; power 0.775 mW; thd_ss over five mismatch samples -42.3 to -39.5 dB. dr over 200 mismatch samples 47.36 to 47.57 dB (records/mismatch.md).

@@ -6,7 +6,7 @@ The same 100 us record, a 5 uA sine at 200 kHz into the filter, each on one core
 
 | run | wall time (s) |
 |---|---|
-| model, vvp | 2.13 |
-| transistors, ngspice | 181.9 |
+| model, vvp | 1.20 |
+| transistors, ngspice | 158.9 |
 
-Speed ratio: 86.
+Speed ratio: 132.

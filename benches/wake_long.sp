@@ -11,10 +11,9 @@ saver_biquad wake_long: the wake after a long power-down, 2 uA DC input
 * alone would follow the DUT's f into power-down.
 
 .include ../spice/saver_biquad.spice
-.include load.spice
+.include tuning_loads.spice
 .param vdd=1.8
 .param tpd=1u
-.param is1=10u is2=10u
 * as in the whole-circuit fixture: the counter mis-latched at 1e-3
 .option reltol=1e-4
 
@@ -33,21 +32,8 @@ rs src blk 2k
 cs src 0 2p
 vblk blk 0 dc 0
 
-* tuning currents and loads as in source.spice
-vtune vtune 0 {vdd}
-ib1 vtune ibias1 {is1}
-rb1 vtune ibias1 10meg
-ib2 vtune ibias2 {is2}
-rb2 vtune ibias2 10meg
-vddl vddl 0 {vdd}
-vslp ilp lpl 0
-xllp lpl vddl bench_load
-vshp ihp hpl 0
-xlhp hpl vddl bench_load
-vscal ical call 0
-xlcal call vddl bench_load
-
-* reference filter, active, on its own supply; its DC block is the usual 2 kOhm into 1 uF
+* reference filter, active, on its own supply, with the source, tuning and loads of
+* source.spice; its DC block is the usual 2 kOhm into 1 uF
 vddr vddr 0 {vdd}
 xref vddr 0 iinr ilpr ihpr icalr ibias1r ibias2r regr regr vddr 0 0 saver_filter
 isigr 0 srcr dc 2u

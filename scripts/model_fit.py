@@ -33,12 +33,12 @@ def _at(f, v, fx):
                    np.interp(math.log10(fx), lf, np.imag(v)))
 
 
-def section(g, f0, low=None):
-    """Signed low-frequency gain, zero and pole (Hz, 0 for none) for a path worth g at f0.
+def section(g, f0, low):
+    """Signed gain, zero and pole (Hz, 0 for none) for a path worth g at f0 and low below.
 
-    A lag is one pole; a lead is a zero with its pole LEAD_RATIO times higher. With low,
-    the path's magnitude at low frequency, the gain is |low|; without it, the gain is set
-    so that the path's magnitude at f0 is |g|.
+    A lag is one pole; a lead is a zero with its pole LEAD_RATIO times higher. The gain is
+    low, the path's magnitude at low frequency, with the sign of g; the section sets only
+    the phase at f0.
     """
     if g.real == 0:
         raise FitError("path with no in-phase part")
@@ -46,13 +46,13 @@ def section(g, f0, low=None):
     phase = math.degrees(math.atan2(g.imag * sign, g.real * sign))
     if abs(phase) > MAX_PHASE:
         raise FitError(f"excess phase {phase:.1f} deg, more than {MAX_PHASE:g}")
-    if low is not None and not low > 0:
+    if not low > 0:
         raise FitError("low-frequency magnitude not positive")
     if phase < 0:
         fp = f0 / math.tan(math.radians(-phase))
-        return sign * (low if low is not None else abs(g) * math.hypot(1.0, f0 / fp)), 0.0, fp
+        return sign * low, 0.0, fp
     if phase == 0:
-        return sign * (low if low is not None else abs(g)), 0.0, 0.0
+        return sign * low, 0.0, 0.0
     # atan(x) - atan(x / r) rises from 0 up to x = sqrt(r)
     target = math.radians(phase)
     lo, hi = 0.0, math.sqrt(LEAD_RATIO)
@@ -66,8 +66,7 @@ def section(g, f0, low=None):
             hi = mid
     x = 0.5 * (lo + hi)
     fz = f0 / x
-    mag = math.hypot(1.0, x) / math.hypot(1.0, x / LEAD_RATIO)
-    return sign * (low if low is not None else abs(g) / mag), fz, LEAD_RATIO * fz
+    return sign * low, fz, LEAD_RATIO * fz
 
 
 def fit(blocks, c1_units, c2_units, plate):
@@ -90,7 +89,7 @@ def fit(blocks, c1_units, c2_units, plate):
         # capacitance interpolated, not the admittance, which rises with f
         return _at(f, np.imag(y) / (2 * math.pi * f), fx).real
 
-    low = {name: abs(_at(f, blocks[name], F_LOW)) for name in ("g1n", "g2n", "a_f")}
+    low = {name: abs(_at(f, blocks[name], F_LOW)) for _, name in PATHS}
     c_unit = cap(blocks["ycu"], F_LOW)
     if c_unit <= 0:
         raise FitError(f"MIM unit capacitance {c_unit:g} F, not positive")
@@ -110,8 +109,7 @@ def fit(blocks, c1_units, c2_units, plate):
     c2 = c2_units * (cap(blocks["ycu"], f0) + plate) + cap(blocks["y2"], f0)
     par = {"c1": c1, "c2": c2, "c_unit": cap(blocks["ycu"], f0), "f0_blocks": f0}
     for path, name in PATHS:
-        low = abs(_at(f, blocks[name], F_LOW))
-        gain, fz, fp = section(_at(f, blocks[name], f0), f0, low)
+        gain, fz, fp = section(_at(f, blocks[name], f0), f0, low[name])
         par["a_f" if path == "f" else name] = gain
         par[f"fz_{path}"] = fz
         par[f"fp_{path}"] = fp

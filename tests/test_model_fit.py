@@ -28,36 +28,21 @@ F0 = 2e6
 
 def test_section_lag_is_one_pole():
     g = 75e-6 * complex(math.cos(math.radians(-3.3)), math.sin(math.radians(-3.3)))
-    gain, fz, fp = model_fit.section(g, F0)
+    gain, fz, fp = model_fit.section(g, F0, 80e-6)
     assert fz == 0
     assert fp == pytest.approx(F0 / math.tan(math.radians(3.3)), rel=1e-9)
-    # magnitude at f0 is the measured one
-    assert abs(gain) / math.hypot(1, F0 / fp) == pytest.approx(75e-6, rel=1e-9)
-    assert gain > 0
+    # the gain is the low-frequency one, not the magnitude at f0
+    assert gain == pytest.approx(80e-6, rel=1e-12)
 
 
 def test_section_keeps_the_sign():
     g = -75e-6 * complex(math.cos(math.radians(1.2)), math.sin(math.radians(1.2)))
-    gain, fz, fp = model_fit.section(g, F0)
-    assert gain < 0
+    gain, fz, fp = model_fit.section(g, F0, 70e-6)
+    assert gain == pytest.approx(-70e-6, rel=1e-12)
     # a lead: zero below its pole, phase +1.2 deg at f0
     assert 0 < fz < fp
     phase = math.degrees(math.atan(F0 / fz) - math.atan(F0 / fp))
     assert phase == pytest.approx(1.2, abs=1e-6)
-    mag = abs(gain) * math.hypot(1, F0 / fz) / math.hypot(1, F0 / fp)
-    assert mag == pytest.approx(75e-6, rel=1e-9)
-
-
-def test_section_takes_the_low_frequency_gain():
-    g = -75e-6 * complex(math.cos(math.radians(-3.3)), math.sin(math.radians(-3.3)))
-    gain, fz, fp = model_fit.section(g, F0, 80e-6)
-    assert gain == pytest.approx(-80e-6, rel=1e-12)
-    assert fz == 0
-    assert fp == pytest.approx(F0 / math.tan(math.radians(3.3)), rel=1e-9)
-    lead = 75e-6 * complex(math.cos(math.radians(1.2)), math.sin(math.radians(1.2)))
-    gain, fz, fp = model_fit.section(lead, F0, 70e-6)
-    assert gain == pytest.approx(70e-6, rel=1e-12)
-    assert 0 < fz < fp
 
 
 def test_section_refuses_a_zero_low_gain():
@@ -67,7 +52,7 @@ def test_section_refuses_a_zero_low_gain():
 
 def test_section_refuses_a_large_phase():
     with pytest.raises(model_fit.FitError):
-        model_fit.section(complex(1e-6, 2e-6), F0)
+        model_fit.section(complex(1e-6, 2e-6), F0, 2e-6)
 
 
 # ---------------------------------------------------------------- fit

@@ -217,7 +217,7 @@ From the block benches follower_phase, gm_phase and znode at tt (schematic), nom
 | z1 loss against C1 | | -0.05 | |
 | z2 loss against C2 | | +0.05 | |
 
-xp's lag moves only f0. Q follows the loop through xn and the follower, where the tail capacitor's lead on xn takes back most of the follower's lag, so Q sits at 0.72 to 0.74 over the corners and the tuning range with C1 at two units of C2.
+xp's lag moves only f0. Q follows the loop through xn and the follower, where the tail capacitor's lead at xn cancels most of the follower's excess phase, so Q sits at 0.72 to 0.74 over the corners and the tuning range with C1 at two units of C2.
 
 ## Drawn core
 

@@ -75,13 +75,24 @@ def subckt_text(path, name):
     raise BenchError(f"{path}: no complete .subckt {name}")
 
 
+def inlined(path):
+    """A bench file with its includes from the same folder inlined, so that the deck runs
+    from any folder."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as err:
+        raise BenchError(f"{path}: {err.strerror}") from None
+    return re.sub(r"^\.include ([\w.]+)[ \t]*$",
+                  lambda m: inlined(path.parent / m.group(1)).rstrip("\n"), text, flags=re.M)
+
+
 def source_text():
-    """benches/source.spice with its load inlined, so that the deck runs from any folder."""
-    src = (ROOT / "benches/source.spice").read_text()
-    load = (ROOT / "benches/load.spice").read_text()
-    if ".include load.spice" not in src:
-        raise BenchError("benches/source.spice: no '.include load.spice' line")
-    return src.replace(".include load.spice", load)
+    """benches/source.spice inlined, with the loads it must bring."""
+    text = inlined(ROOT / "benches/source.spice")
+    if ".subckt bench_load" not in text:
+        raise BenchError("benches/source.spice: no bench_load among its includes")
+    return text
 
 
 def head(title, header, netlist, isig_ac):

@@ -220,6 +220,27 @@ def test_subckt_text_refuses_an_open_subckt(tmp_path):
         model_bench.subckt_text(net, "saver_filter")
 
 
+def test_inlined_takes_nested_includes(tmp_path):
+    (tmp_path / "a.spice").write_text("* a\n.include b.spice\nva a 0 1\n")
+    (tmp_path / "b.spice").write_text("* b\n.include c.spice\nvb b 0 2\n")
+    (tmp_path / "c.spice").write_text(".subckt c p\n.ends c\n")
+    text = model_bench.inlined(tmp_path / "a.spice")
+    assert text.splitlines() == ["* a", "* b", ".subckt c p", ".ends c", "vb b 0 2",
+                                 "va a 0 1"]
+
+
+def test_inlined_refuses_a_missing_include(tmp_path):
+    (tmp_path / "a.spice").write_text(".include gone.spice\n")
+    with pytest.raises(model_bench.BenchError):
+        model_bench.inlined(tmp_path / "a.spice")
+
+
+def test_source_text_brings_the_loads():
+    text = model_bench.source_text()
+    assert ".include" not in text
+    assert ".subckt bench_load" in text and "vtune vtune 0" in text and "cblk blk 0" in text
+
+
 def test_printed_reads_one_value():
     assert model_bench.printed("x\nidd_ua = 4.1e+02\n", "idd_ua", "t") == pytest.approx(410)
 

@@ -27,7 +27,7 @@ build/saturation.inc: build/extracted/cfta.spice scripts/saturation_list.py scri
 # cfta core layout, drawn by Magic's device generators
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: build/layout/cfta.gds
+layout: build/layout/cfta.gds build/layout/saver_filter.gds
 
 build/layout/cfta.gds: layout/cfta.tcl
 	mkdir -p build/layout
@@ -35,6 +35,14 @@ build/layout/cfta.gds: layout/cfta.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/cfta.tcl < /dev/null > build/layout/magic.log 2>&1
 	@grep '^cfta:' build/layout/magic.log
 	@test -s $@ || { echo "layout: $@ not written, see build/layout/magic.log" >&2; exit 1; }
+
+# The filter: the core's GDS with C1, C2 and the filter's wiring; cfta.tcl also writes the
+# trunk places that saver_filter.tcl reads
+build/layout/saver_filter.gds: layout/saver_filter.tcl build/layout/cfta.gds
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/saver_filter.tcl < /dev/null > build/layout/saver_filter.log 2>&1
+	@grep '^saver_filter:' build/layout/saver_filter.log
+	@test -s $@ || { echo "layout: $@ not written, see build/layout/saver_filter.log" >&2; exit 1; }
 
 # Picture for the documents; needs klayout in $(PYTHON_EXE)
 layout-png: build/layout/cfta.gds scripts/layout_png.py

@@ -9,9 +9,4 @@ xc2 z2 vss sky130_fd_pr__cap_mim_m3_1 w=46.2 l=46.2
 xc1a z1 vss sky130_fd_pr__cap_mim_m3_1 w=46.2 l=46.2
 xc1b z1 vss sky130_fd_pr__cap_mim_m3_1 w=46.2 l=46.2
 
-* wire loads, MIM bottom plates lie on vss
-cw1 z1 vss 60f
-cw2 z2 vss 30f
-cw3 iin vss 150f
-cw4 rego vss 20f
 .ends saver_filter

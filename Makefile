@@ -6,22 +6,28 @@ include Makefile.flow
 SIGNOFF := signoff/saver_biquad.toml
 CELLS   := $(wildcard spice/*.spice)
 
-.PHONY: all signoff test sim mismatch crossings layout layout-png datasheet clean \
+.PHONY: all signoff test sim mismatch crossings layout layout-png macro-png datasheet clean \
 	model-par model-thd model-spectrum model-tuning model-speed
 
-all: $(SEQ_SPICE) build/seq_ready.spice build/layout/cfta.gds build/saturation.inc build/core_map.txt
+all: $(SEQ_SPICE) build/seq_ready.spice build/layout/cfta.gds build/extracted/cfta.spice \
+	build/saturation.inc build/core_map.txt \
+	$(SEQ_FINAL) build/layout/saver_biquad.gds
 
 build/seq_ready.spice: $(SEQ_SPICE) scripts/seq_ready.py
 	python3 scripts/seq_ready.py $(SEQ_SPICE) $@ xdut.xseq
 
-# The drawn core as the benches simulate it, its device names and its saturation probes
+# The drawn core alone, for the decks that break its ports apart (model blocks, znode)
 build/extracted/cfta.spice: build/layout/cfta.gds $(CELLS) signoff/cfta.toml
 	signoff extract signoff/cfta.toml cfta
 
-build/core_map.txt: build/extracted/cfta.spice scripts/core_map.py
+# The drawn filter as the benches simulate it, its device names and its saturation probes
+build/extracted/saver_filter.spice: build/layout/saver_filter.gds $(CELLS) signoff/saver_filter.toml
+	signoff extract signoff/saver_filter.toml saver_filter
+
+build/core_map.txt: build/extracted/saver_filter.spice scripts/core_map.py
 	python3 scripts/core_map.py $< $@
 
-build/saturation.inc: build/extracted/cfta.spice scripts/saturation_list.py scripts/core_map.py
+build/saturation.inc: build/extracted/saver_filter.spice scripts/saturation_list.py scripts/core_map.py
 	python3 scripts/saturation_list.py $< $@
 
 # cfta core layout, drawn by Magic's device generators
@@ -44,13 +50,31 @@ build/layout/saver_filter.gds: layout/saver_filter.tcl build/layout/cfta.gds
 	@grep '^saver_filter:' build/layout/saver_filter.log
 	@test -s $@ || { echo "layout: $@ not written, see build/layout/saver_filter.log" >&2; exit 1; }
 
+# The macro: the routed sequencer beside the drawn filter, and its LEF abstract. Its LVS
+# schematic, spice/saver_macro.spice, reads $(SEQ_FINAL) (signoff/saver_macro.toml).
+MACRO_GDS := build/layout/saver_biquad.gds
+MACRO_LEF := build/layout/saver_biquad.lef
+
+$(MACRO_GDS) $(MACRO_LEF) &: layout/saver_biquad.tcl build/layout/saver_filter.gds $(FLOW_GDS)
+	mkdir -p build/layout
+	rm -f $(MACRO_GDS) $(MACRO_LEF)
+	FLOW_GDS=$(FLOW_GDS) magic -dnull -noconsole -rcfile $(MAGICRC) layout/saver_biquad.tcl < /dev/null > build/layout/saver_biquad.log 2>&1
+	@grep '^saver_biquad:' build/layout/saver_biquad.log
+	@test -s $(MACRO_GDS) && test -s $(MACRO_LEF) || \
+		{ echo "layout: $(MACRO_GDS) or $(MACRO_LEF) not written, see build/layout/saver_biquad.log" >&2; exit 1; }
+
+macro-png: $(MACRO_GDS) scripts/layout_png.py
+	$(or $(PYTHON_EXE),python3) scripts/layout_png.py $(MACRO_GDS) doc/saver_biquad_layout.png
+
 # Picture for the documents; needs klayout in $(PYTHON_EXE)
 layout-png: build/layout/cfta.gds scripts/layout_png.py
 	$(or $(PYTHON_EXE),python3) scripts/layout_png.py build/layout/cfta.gds doc/cfta_layout.png
 
 signoff: all
 	signoff run signoff/cfta.toml
+	signoff run signoff/saver_filter.toml
 	signoff run $(SIGNOFF)
+	signoff run signoff/saver_macro.toml
 
 # One bench at one corner while designing, e.g. make sim BENCH=ac CORNER=tt
 sim: all
@@ -75,7 +99,8 @@ crossings: all
 # Datasheet plots and table from a finished signoff run; the model records are CSV files
 DS_SPEC    := build/signoff/saver_biquad/spec
 DS_REPORT  := build/signoff/saver_biquad/report.json
-DS_AREA    := build/signoff/cfta/report.json
+DS_AREA    := build/signoff/cfta/report.json build/signoff/saver_filter/report.json \
+	build/signoff/saver_macro/report.json
 DS_RUN     := signoff run
 DS_TUNING  := build/model/tuning.csv
 DS_THD     := build/model/thd.csv
@@ -95,7 +120,7 @@ datasheet: build/model/tuning.csv build/model/thd.csv
 		$(if $(DS_WAKE_SPEC),--wake-spec $(DS_WAKE_SPEC) --wake-run "$(DS_WAKE_RUN)") \
 		--tuning $(DS_TUNING) --thd $(DS_THD) --out doc/datasheet
 	python3 scripts/datasheet_table.py --config $(SIGNOFF) --values $(DS_SPEC)/values.csv \
-		--report $(DS_REPORT) --run "$(DS_RUN)" --area $(DS_AREA) --pending signoff/pending \
+		--report $(DS_REPORT) --run "$(DS_RUN)" $(addprefix --area ,$(DS_AREA)) --pending signoff/pending \
 		--doc doc/datasheet.md
 
 # Records of the real-number model outside CI, on the parameters of the model bench at tt

@@ -24,12 +24,12 @@ let t = -v(rego)/v(regi)
 wrdata loop.txt t
 
 * tuning ends: the scales that put f0 at 1 MHz and 4 MHz at tt, from the tune bench
-alterparam scale = 0.387
+alterparam scale = 0.409
 reset
 ac dec 40 10k 1g
 let t = -v(rego)/v(regi)
 wrdata loop_1mhz.txt t
-alterparam scale = 2.98
+alterparam scale = 3.13
 reset
 ac dec 40 10k 1g
 let t = -v(rego)/v(regi)

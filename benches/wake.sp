@@ -1,6 +1,9 @@
 saver_biquad wake: power-down release to the output within 1% of settled, 2 uA DC input
 
 .include fixture.spice
+* Gear integration: under the trapezoidal rule ilp rang from point to point (+-0.18%) after
+* the clock edge one period before ready, and a single point of that ringing set the wake time.
+.option method=gear
 .param vdd=1.8
 .param tpd=1u tpdlen=5u
 isig 0 src dc 2u

@@ -1,10 +1,13 @@
 saver_biquad wake_1mhz: the wake with f0 tuned to 1 MHz, where the bias and the slew are slowest
 
 .include fixture.spice
+* Gear integration: under the trapezoidal rule ilp rang from point to point (+-0.18%) after
+* the clock edge one period before ready, and a single point of that ringing set the wake time.
+.option method=gear
 .param vdd=1.8
 .param tpd=1u tpdlen=5u
 * tuning scale that puts f0 at 1 MHz at tt, from the tune bench
-.param scale=0.387
+.param scale=0.409
 isig 0 src dc 2u
 
 .control

@@ -16,6 +16,9 @@ saver_biquad wake_long: the wake after a long power-down, 2 uA DC input
 .param tpd=1u
 * as in the whole-circuit fixture: the counter mis-latched at 1e-3
 .option reltol=1e-4
+* Gear integration: under the trapezoidal rule ilp rang from point to point (+-0.18%) after
+* the clock edge one period before ready, and a single point of that ringing set the wake time.
+.option method=gear
 
 xdut vdd 0 iin ilp ihp ical ibias1 ibias2 clk pd ready saver_biquad
 vdd vdd 0 {vdd}

@@ -1,6 +1,10 @@
 saver_biquad znode: conductance and parasitic capacitance that the core puts on z1 and z2
 
-.include ../spice/cfta.spice
+* The drawn core alone, as make all extracts it: the filter's netlist joins z1 and z2 to C1
+* and C2, and the configuration lists only the filter. The blocks serve the bench loads.
+.include ../build/extracted/cfta.spice
+.include ../spice/cfta_bias.spice
+.include ../spice/cfta_follower.spice
 .include source.spice
 .param vdd=1.8
 

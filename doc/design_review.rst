@@ -8,7 +8,9 @@ cut (its CI run and a per-device .noise at tt), and P1 to P5 from a review of th
 second cut (doc/design_notes.md), which worked cases at the corners on single devices and small
 circuits. W1 to W9 come from a review of the second cut's CI run and its per-device noise
 (the numbering has no W7), and T1 to T5 from a review of the third cut's plan that read only
-the requirements and the plan. Statuses give the figures of the last ``signoff run`` on the extracted core unless stated.
+the requirements and the plan. U1 to U8 are the failures that the drawn filter and the macro met in
+their own runs (doc/design_notes.md, Drawn filter and Macro). Statuses give the figures of the last
+``signoff run`` on the extracted filter unless stated.
 
 .. list-table::
    :header-rows: 1
@@ -266,3 +268,52 @@ the requirements and the plan. Statuses give the figures of the last ``signoff r
      - stab at the three corners and at 1 and 4 MHz tuning on the extracted core
      - stab
      - met: 47.0 to 52.8 degrees at the corners, 62.0 and 46.1 at 1 and 4 MHz tuning (thin at 4 MHz)
+   * - U1
+     - the metal4 over each MIM unit's top plate extracts 0.185 pF to its bottom plate, on top of the model's 4.27 pF; z1 and z2 carry 0.435 and 0.245 pF more than the schematic's loads, and f0 falls 4.2%
+     - minor
+     - units kept at 46.2 um, so that f0 stays inside 1.9 to 2.1 MHz whether the plate capacitance is on silicon or not
+     - ac, filter_ac, model
+     - met: f0 1.985 MHz at tt, 1.935 to 2.022 over the corners
+   * - U2
+     - 4 MHz tuning needs 3.13 times the nominal currents on the drawn filter; vbpc falls to 59 mV and its sink xmncc leaves saturation by 4.1 mV
+     - serious
+     - the vbpc self-cascode's upper device xmpct from w=1 to w=1.2
+     - tune, sat_margin_4mhz; ac at the corners
+     - met: 20.0 mV at 4 MHz tuning (3.13 times the currents), Q 0.740 at tt
+   * - U3
+     - under the trapezoidal rule ilp rings from point to point after a clock edge, and one point sets the wake time (4.21 us at tt)
+     - minor
+     - the wake benches integrate with Gear
+     - wake, wake_1mhz, wake_long
+     - met: wake 1.95 us at tt, ready 2.32 us after the output settles
+   * - U4
+     - the sequencer's clamp output glitches by 4 mV for 0.3 ns at clock edges and, through 1 fF to each gm tail and z node, puts 0.7% spikes on ilp; ready_after_settle -0.06 ns at ff_hot
+     - serious
+     - a 1 pF PMOS capacitor from clamp to vdd in cfta_clamp
+     - wake, ready_after_settle at every corner
+     - met: ready 2.16 to 2.45 us after the output settles, wake 1.82 us at ff_hot
+   * - U5
+     - Magic's rewrite of the sequencer's GDS regenerates implants that fail the kit's deck between abutting cells (hvtp.1, hvtp.2, npc.2)
+     - minor
+     - both blocks read with ``gds readonly true`` in the macro script
+     - saver_macro drc
+     - met: no violation
+   * - U6
+     - the fixture's .ic lines name flip-flop nodes that an extracted sequencer renames, so a deck on the extracted macro stops
+     - minor
+     - the macro's power-down bench starts with pd high and needs no start state
+     - saver_macro pd_current
+     - met
+   * - U7
+     - the routed sequencer's 17 hold delay cells leak 0.64 uA at ss_cold in power-down, which saver_biquad's benches on the synthesised netlist do not see
+     - minor
+     - none; the macro's own pd_current row holds it
+     - saver_macro pd_current
+     - met, thin: 0.64 uA at ss_cold against 1 uA (signoff/saver_macro.toml)
+   * - U8
+     - with f0 4.2% lower the crossings' low end misses too: 1.5998 MHz at ss, 85 C, 1.62 V, cap high
+     - serious
+     - none in this revision; the ratio of 1.51 between the ends leaves no nominal f0 that holds both
+     - make crossings
+     - open: 1.5998 and 2.423 MHz against 1.6 to 2.4 (records/crossings.md)
+

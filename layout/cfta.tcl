@@ -215,7 +215,7 @@ row p "bias diodes, vref sources" [list \
     {0.42 0.15 1 vbp2 bias_en vdd} \
     {7.5 2 2 b/p2n vbp2 vdd} \
     {7.5 0.5 2 vbn2 vbpc b/p2n} \
-    {1 1.5 1 b/pca vbpc vdd} \
+    {1.2 1.5 1 b/pca vbpc vdd} \
     {7.5 0.5 4 vbpc vbpc b/pca} \
     {0.42 0.15 1 vbpc bias_en vdd} \
     {7.5 2 1 b/vbnw vbp2 vdd} \
@@ -223,7 +223,8 @@ row p "bias diodes, vref sources" [list \
     {7.5 2 1 vbncf vbp2 vdd} \
     {0.42 0.15 1 vbpf bias_en vdd} \
     {7.5 2 2 v/vbnr vbp2 vdd} \
-    {7.5 2 3 vref vbp2 vdd}]
+    {7.5 2 3 vref vbp2 vdd} \
+    {6 10 2 vdd clamp vdd}]
 cap 58 58 vref vss
 
 # ports of .subckt cfta, in order

@@ -1,12 +1,15 @@
 #!/usr/bin/env python3
-"""Names the devices of the extracted cfta after the schematic's.
+"""Names the devices of an extracted drawn cell after the schematic's.
 
-Magic numbers the devices of the drawn core X0, X1, ... and keeps the schematic's net
-names, flattened (xgm1/d1 becomes xgm1_d1). A drawn unit is matched to the schematic
-device with the same model, the same gate net and the same pair of drain and source nets;
-a unit with every terminal on one net is a dummy.
+The cell is saver_filter (the core with C1 and C2; schematic paths xcore.xgm1.xmt, xc1a,
+...) or cfta (the core alone; xgm1.xmt, ...). Magic numbers the drawn devices X0, X1, ...
+and keeps the schematic's net names, flattened (xcore/xgm1/t becomes xcore_xgm1_t). A drawn
+MOS unit is matched to the schematic device with the same model, the same gate net, the
+same pair of drain and source nets and the same length. A drawn MIM takes one schematic
+capacitor with the same plates and size, and each capacitor is taken once, so C1's two units
+need two drawn ones. A device with every terminal on one net is a dummy.
 
-    core_map.py EXTRACTED.spice OUTPUT    writes 'X17 xgm1.xmt' lines, one per drawn device
+    core_map.py EXTRACTED.spice OUTPUT    writes 'X17 xcore.xgm1.xmt' lines, one per drawn device
 """
 
 import re
@@ -16,6 +19,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 MOS = re.compile(r"sky130_fd_pr__[np]fet_01v8")
 MIM = "sky130_fd_pr__cap_mim_m3_1"
+# Drawn cells, the enclosing one first: a netlist that holds both is judged as the filter
+DRAWN_CELLS = ("saver_filter", "cfta")
 
 
 class MapError(Exception):
@@ -32,55 +37,68 @@ def subckts(text):
 
 
 def schematic_cells():
-    text = "\n".join(p.read_text() for p in sorted((ROOT / "spice").glob("cfta*.spice")))
-    return subckts(text)
+    paths = sorted((ROOT / "spice").glob("cfta*.spice")) + [ROOT / "spice/saver_filter.spice"]
+    return subckts("\n".join(p.read_text() for p in paths))
 
 
 def params(words):
     return {k.lower(): v for k, v in (w.split("=", 1) for w in words if "=" in w)}
 
 
-def schematic_devices(cells):
-    """Flattened schematic devices of cfta: [(path, model, d, g, s, l)] and MIMs [(path, top, bottom)]."""
-    if "cfta" not in cells:
-        raise MapError("no .subckt cfta in spice/")
+def schematic_devices(cells, top="cfta"):
+    """Flattened schematic devices of top: [(path, model, d, g, s, l)] and MIMs
+    [(path, top plate, bottom plate, w, l)]."""
+    if top not in cells:
+        raise MapError(f"no .subckt {top} in spice/")
     mos, mim = [], []
-    for words in cells["cfta"][1]:
-        inst, cell = words[0].lower(), words[-1].lower()
-        if cell not in cells:
-            raise MapError(f"cfta: {inst} is a {cell}, which spice/ does not hold")
-        ports, body = cells[cell]
-        nets = dict(zip(ports, words[1:-1]))
 
+    def walk(cell, nets, path, inner):
         def net(n):
-            return nets.get(n, f"{inst}_{n}")
+            return nets.get(n, f"{inner}{n}")
 
-        for dev in body:
+        for dev in cells[cell][1]:
             name = dev[0].lower()
             if len(dev) > 5 and MOS.fullmatch(dev[5]):
-                mos.append((f"{inst}.{name}", dev[5], net(dev[1]), net(dev[2]), net(dev[3]),
+                mos.append((path + name, dev[5], net(dev[1]), net(dev[2]), net(dev[3]),
                             params(dev[6:]).get("l")))
             elif len(dev) > 3 and dev[3] == MIM:
-                mim.append((f"{inst}.{name}", net(dev[1]), net(dev[2])))
+                size = params(dev[4:])
+                mim.append((path + name, net(dev[1]), net(dev[2]), size.get("w"), size.get("l")))
+            elif name[0] == "x":
+                words = [w for w in dev[1:] if "=" not in w]
+                sub = words[-1].lower()
+                if sub not in cells:
+                    raise MapError(f"{top}: {path}{name} is a {sub}, which spice/ does not hold")
+                ports = cells[sub][0]
+                if len(ports) != len(words) - 1:
+                    raise MapError(f"{top}: {path}{name} has {len(words) - 1} nets, {sub} {len(ports)} ports")
+                walk(sub, dict(zip(ports, (net(n) for n in words[:-1]))), f"{path}{name}.",
+                     f"{inner}{name}_")
+
+    walk(top, {p: p for p in cells[top][0]}, "", "")
     return mos, mim
 
 
 def extracted_devices(text):
-    """Devices of the extracted cfta: [(name, model, d, g, s, l)] and MIMs [(name, top, bottom)]."""
+    """The drawn cell of an extracted netlist and its devices: (cell, [(name, model, d, g, s, l)],
+    [(name, top plate, bottom plate, w, l)])."""
     cells = subckts(text)
-    if "cfta" not in cells:
-        raise MapError("the extracted netlist has no .subckt cfta")
+    found = [c for c in DRAWN_CELLS if c in cells]
+    if not found:
+        raise MapError(f"the extracted netlist has no .subckt {' or '.join(DRAWN_CELLS)}")
+    cell = found[0]
     mos, mim = [], []
-    for dev in cells["cfta"][1]:
+    for dev in cells[cell][1]:
         if len(dev) > 5 and MOS.fullmatch(dev[5]):
             mos.append((dev[0], dev[5], dev[1], dev[2], dev[3], params(dev[6:]).get("l")))
         elif len(dev) > 3 and dev[3] == MIM:
-            mim.append((dev[0], dev[1], dev[2]))
+            size = params(dev[4:])
+            mim.append((dev[0], dev[1], dev[2], size.get("w"), size.get("l")))
         elif dev[0][0] in "xX":
             raise MapError(f"extracted device {dev[0]} is neither a MOS nor a MIM")
     if not mos:
-        raise MapError("the extracted cfta has no MOS device")
-    return mos, mim
+        raise MapError(f"the extracted {cell} has no MOS device")
+    return cell, mos, mim
 
 
 def same_l(a, b):
@@ -90,10 +108,15 @@ def same_l(a, b):
         return False
 
 
+def same_size(a, b):
+    """Two (w, l) pairs of a MIM, either way round."""
+    return (same_l(a[0], b[0]) and same_l(a[1], b[1])) or (same_l(a[0], b[1]) and same_l(a[1], b[0]))
+
+
 def core_map(extracted_text, cells=None):
     """{extracted name: schematic path, or 'dummy'}; every schematic device must be drawn."""
-    sch_mos, sch_mim = schematic_devices(cells or schematic_cells())
-    ext_mos, ext_mim = extracted_devices(extracted_text)
+    cell, ext_mos, ext_mim = extracted_devices(extracted_text)
+    sch_mos, sch_mim = schematic_devices(cells or schematic_cells(), cell)
     mapping, drawn = {}, set()
     for name, model, d, g, s, l in ext_mos:
         if d == g == s:
@@ -106,13 +129,18 @@ def core_map(extracted_text, cells=None):
         # parallel schematic devices share one operating point; the first name stands for all
         mapping[name] = hits[0]
         drawn.update(hits)
-    for name, top, bottom in ext_mim:
-        hits = [p for p, st, sb in sch_mim if (st, sb) == (top, bottom)]
+    free = list(sch_mim)
+    for name, top, bottom, w, l in ext_mim:
+        if top == bottom:
+            mapping[name] = "dummy"
+            continue
+        hits = [i for i, (p, st, sb, sw, sl) in enumerate(free)
+                if (st, sb) == (top, bottom) and same_size((w, l), (sw, sl))]
         if not hits:
-            raise MapError(f"extracted MIM {name} ({top}, {bottom}) has no schematic capacitor")
-        mapping[name] = hits[0]
-        drawn.update(hits)
-    missing = [p for p, *_ in sch_mos if p not in drawn] + [p for p, *_ in sch_mim if p not in drawn]
+            raise MapError(f"extracted MIM {name} ({top}, {bottom}, w={w} l={l}) has no schematic"
+                           " capacitor left")
+        mapping[name] = free.pop(hits[0])[0]
+    missing = [p for p, *_ in sch_mos if p not in drawn] + [p for p, *_ in free]
     if missing:
         raise MapError(f"schematic devices not drawn: {', '.join(missing[:5])}")
     return mapping

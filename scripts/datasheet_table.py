@@ -21,10 +21,10 @@ CORNERS = ("tt", "ss_cold", "ff_hot")
 # What each bench simulates, by the netlist mark that signoff writes in values.csv.
 # "schematic" there means the bench holds a cell with no layout: in saver_biquad that is
 # the sequencer, whose transistors come from synthesis, so those benches read
-# "extracted core, schematic sequencer". Any other mark stops the script rather than
+# "extracted filter, schematic sequencer". Any other mark stops the script rather than
 # naming a view it cannot vouch for.
-FILTER_VIEWS = {"configured": "extracted core"}
-WHOLE_VIEWS = {"schematic": "extracted core, schematic sequencer"}
+FILTER_VIEWS = {"configured": "extracted filter"}
+WHOLE_VIEWS = {"schematic": "extracted filter, schematic sequencer"}
 VIEWS = {
     "ac": FILTER_VIEWS, "tune": FILTER_VIEWS, "noise": FILTER_VIEWS,
     "zin": FILTER_VIEWS, "stab": FILTER_VIEWS, "thd_ss": FILTER_VIEWS,
@@ -117,17 +117,21 @@ def read_verdicts(path):
 
 
 def read_area(path):
-    """cfta.area_um2 from the cfta run's report.json."""
+    """[(CELL.area_um2, value)] of a drawn cell's run, from its report.json."""
     try:
         with open(path) as fh:
-            area = json.load(fh)["figures"]["cfta.area_um2"]
+            figures = json.load(fh)["figures"]
+        found = [(k, v) for k, v in figures.items() if k.endswith(".area_um2")]
     except OSError as err:
         raise TableError(f"{path}: {err.strerror}") from None
-    except (ValueError, KeyError, TypeError):
-        raise TableError(f"{path}: no figure cfta.area_um2") from None
-    if not isinstance(area, (int, float)) or not area > 0:
-        raise TableError(f"{path}: cfta.area_um2 is {area!r}")
-    return float(area)
+    except (ValueError, KeyError, TypeError, AttributeError):
+        raise TableError(f"{path}: no figures") from None
+    if not found:
+        raise TableError(f"{path}: no area figure")
+    for name, area in found:
+        if not isinstance(area, (int, float)) or not area > 0:
+            raise TableError(f"{path}: {name} is {area!r}")
+    return [(name, float(area)) for name, area in found]
 
 
 def read_pending(path):
@@ -234,9 +238,10 @@ def table_lines(rows, values, run, verdicts=None):
     return lines
 
 
-def figure_lines(area, pending):
-    lines = [f"Core area (cfta.area_um2 of `signoff run signoff/cfta.toml`): {area:.0f} um^2.", "",
-             "Not met, from signoff/pending:", "",
+def figure_lines(areas, pending):
+    lines = [f"- {name.split('.')[0]} area ({name} of its `signoff run`): {area:.0f} um^2."
+             for name, area in areas]
+    lines += ["", "Not met, from signoff/pending:", "",
              "| item | figure or reason |", "|---|---|"]
     lines += [f"| {item} | {text} |" for item, text in pending]
     return lines
@@ -258,7 +263,8 @@ def main(argv=None):
     p.add_argument("--values", required=True, help="spec/values.csv of the run")
     p.add_argument("--report", help="report.json of the same run, for signoff's verdict on each row")
     p.add_argument("--run", required=True, help="words naming the run, e.g. 'signoff run'")
-    p.add_argument("--area", required=True, help="report.json of signoff run signoff/cfta.toml")
+    p.add_argument("--area", required=True, action="append",
+                   help="report.json of a drawn cell's signoff run; may be given again")
     p.add_argument("--pending", required=True, help="signoff/pending")
     p.add_argument("--doc", required=True, help="the datasheet, rewritten between its markers")
     args = p.parse_args(argv)
@@ -267,7 +273,8 @@ def main(argv=None):
         values = read_values(args.values, rows)
         verdicts = read_verdicts(args.report) if args.report else None
         table = table_lines(rows, values, args.run, verdicts)
-        figures = figure_lines(read_area(args.area), read_pending(args.pending))
+        areas = [a for path in args.area for a in read_area(path)]
+        figures = figure_lines(areas, read_pending(args.pending))
         try:
             text = Path(args.doc).read_text()
         except OSError as err:

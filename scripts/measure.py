@@ -462,12 +462,21 @@ def read_contributors(path, prefix="onoise"):
 def block_of(device, drawn=None):
     """The block a noise source belongs to: a core block, a filter part or a bench part.
 
-    drawn maps the extracted core's device names to schematic paths (scripts/core_map.py).
+    drawn maps the extracted core's or filter's device names to schematic paths
+    (scripts/core_map.py): a core device is xdut.xcore.xN, a filter device xdut.xN.
     """
     parts = device.split(".")
     if parts[0] == "r" and len(parts) > 1:
         # ngspice names a resistor inside a subcircuit r.PATH
         parts = parts[1:]
+    if parts[0] == "xdut" and len(parts) == 2 and parts[1][1:].isdigit() and parts[1][0] == "x":
+        if drawn is None:
+            raise MeasureError(f"'{device}' is a drawn device: give the filter's map")
+        if parts[1] not in drawn:
+            raise MeasureError(f"'{device}' is not in the filter's map")
+        path = drawn[parts[1]].split(".")
+        # core devices lie under xcore; the MIM units and dummies are the filter's own
+        return path[1] if path[0] == "xcore" and len(path) > 2 else "filter"
     if parts[:2] == ["xdut", "xcore"] and len(parts) > 3:
         return parts[2]
     if parts[:2] == ["xdut", "xcore"] and len(parts) == 3:

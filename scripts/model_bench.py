@@ -2,13 +2,19 @@
 """Command bench model: the real-number model against the transistors at one corner.
 
 1. blocks.sp: gm1, gm2 (both outputs of each), the follower's current gain to zc2, the
-   core's capacitance on z1 and z2, one MIM unit and the supply current, on the core of
-   $SIGNOFF_NETLIST with the rest of the core running.
+   core's capacitance on z1 and z2, one MIM unit and the supply current, with the rest of
+   the core running. It runs the extracted core alone, build/extracted/cfta.spice (make
+   all), since it breaks apart the core's ports that the filter joins, and the filter's
+   flat netlist no longer holds them apart. That core must be the one inside
+   $SIGNOFF_NETLIST: the same devices on the same nets, or the bench stops. The filter's
+   wiring outside the core, the difference of the two netlists, loads iin, z1, z2 and reg.
 2. saver_biquad.par: the model's parameters from those blocks, in $SIGNOFF_DIR.
 3. The model in Icarus, impulse response, H(f) by its transform.
-4. filter.sp: the transistor filter's AC (saver_filter from spice/saver_filter.spice) and
-   two noise densities for the model's noise floor.
-5. Both H(f) through scripts/measure.py ac; prints f0_err_pct, q_err_pct and dc_gain_err_db.
+4. filter.sp: the transistor filter's AC and two noise densities for the model's noise
+   floor, on the extracted saver_filter of $SIGNOFF_NETLIST itself.
+5. Both H(f) through scripts/measure.py ac; prints f0_err_pct, q_err_pct and dc_gain_err_db,
+   and the filter's wiring outside the core on z1 and z2 (wire_z1_ff, wire_z2_ff) beside
+   the model's own estimate.
 
 Exits non-zero, with no error figure, when a simulation or a measurement fails.
 """
@@ -18,6 +24,7 @@ import os
 import re
 import subprocess
 import sys
+from collections import Counter
 from pathlib import Path
 
 # one BLAS thread
@@ -33,8 +40,12 @@ import model_fit  # noqa: E402
 # C1 and C2 in MIM units; the model's own count, not read from the filter netlist
 C1_UNITS = 2
 C2_UNITS = 1
-# Bottom-plate load of one unit, as saver_filter's wire loads (60 fF on z1, 30 fF on z2)
-PLATE_F = 30e-15
+# Wiring of one unit outside the core. The extracted saver_filter carries 435 fF on z1 (two
+# units) and 245 fF on z2 (one); of each unit's share, Magic puts 185 fF between its plates
+# for the metal4 over the bottom plate, as it does on the kit's unit drawn alone.
+PLATE_F = 227e-15
+# The drawn core alone, for the block decks
+CORE_NETLIST = ROOT / "build/extracted/cfta.spice"
 # Nominal tuning current
 I_NOM = 10e-6
 # gm against tuning current: the tune bench's search assumes current to the 0.8
@@ -75,6 +86,86 @@ def subckt_text(path, name):
     raise BenchError(f"{path}: no complete .subckt {name}")
 
 
+def devices(text, cell, rename=lambda n: n):
+    """Devices and capacitors of one extracted .subckt, nets renamed:
+    (Counter of (model, nets, w, l), [(a, b, farad)])."""
+    found, caps = Counter(), []
+    for words in subckt_body(text, cell):
+        name = words[0].lower()
+        if name.startswith("x"):
+            *nets, model = [w for w in words[1:] if "=" not in w]
+            nets = [rename(n) for n in nets]
+            size = dict(w.lower().split("=", 1) for w in words[1:] if "=" in w)
+            if len(nets) == 4:
+                # drain and source either way round
+                nets = [*sorted((nets[0], nets[2])), nets[1], nets[3]]
+            found[(model, tuple(nets), size.get("w"), size.get("l"))] += 1
+        elif name.startswith("c"):
+            try:
+                caps.append((rename(words[1]), rename(words[2]), float(words[3])))
+            except (IndexError, ValueError):
+                raise BenchError(f"{cell}: unparsed capacitor {' '.join(words)!r}") from None
+    return found, caps
+
+
+def subckt_body(text, cell):
+    """Word lists of the lines of .subckt cell in a netlist text."""
+    out = None
+    for line in text.splitlines():
+        words = line.split()
+        if out is None:
+            if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == cell:
+                out = []
+        elif words and words[0].lower() == ".ends":
+            return out
+        elif words and not words[0].startswith("*"):
+            out.append(words)
+    raise BenchError(f"no complete .subckt {cell}")
+
+
+def core_nets():
+    """The core's port nets in saver_filter, from its xcore line in spice/saver_filter.spice."""
+    filt = subckt_text(ROOT / "spice/saver_filter.spice", "saver_filter")
+    core = subckt_text(ROOT / "spice/cfta.spice", "cfta")
+    lines = [ln.split() for ln in filt.splitlines() if ln.lower().startswith("xcore ")]
+    if len(lines) != 1:
+        raise BenchError("spice/saver_filter.spice: no single xcore line")
+    ports = core.split("\n", 1)[0].split()[2:]
+    nets = lines[0][1:-1]
+    if len(nets) != len(ports):
+        raise BenchError("spice/saver_filter.spice: xcore does not match cfta's ports")
+    return dict(zip(ports, nets))
+
+
+def filter_wiring(filter_text, core_text):
+    """The filter's capacitance outside the core, fF, on iin, z1, z2 and reg (rego with regi).
+
+    Checks first that the core of the filter is the extracted core: its devices on the same
+    nets, with only capacitors besides. Each figure is the capacitance from the net to every
+    other net in the filter, less that of the core's nets that the filter joins into it.
+    """
+    ports = core_nets()
+
+    def rename(n):
+        return ports.get(n, f"xcore_{n}")
+
+    core, core_caps = devices(core_text, "cfta", rename)
+    filt, filt_caps = devices(filter_text, "saver_filter")
+    missing = core - filt
+    if missing:
+        model, nets, _, _ = next(iter(missing))
+        raise BenchError(f"{CORE_NETLIST}: {model} on {' '.join(nets)} is not in the extracted"
+                         " filter; make all rebuilds it")
+    if any(len(nets) != 2 for _, nets, _, _ in filt - core):
+        raise BenchError(f"the extracted filter has transistors that {CORE_NETLIST} does not")
+
+    def total(caps, group):
+        return sum(c for a, b, c in caps if (a in group) != (b in group))
+
+    groups = {"iin": {"iin"}, "z1": {"z1"}, "z2": {"z2"}, "reg": {"rego", "regi"}}
+    return {name: (total(filt_caps, g) - total(core_caps, g)) * 1e15 for name, g in groups.items()}
+
+
 def inlined(path):
     """A bench file with its includes from the same folder inlined, so that the deck runs
     from any folder."""
@@ -113,7 +204,8 @@ isig 0 src dc 0 ac {isig_ac}
 """
 
 
-def blocks_deck(header, netlist):
+def blocks_deck(header, netlist, wire):
+    """The blocks on the extracted core; wire holds the filter's wiring outside it, fF."""
     return head("saver_biquad model: blocks of the core, each port sensed", header, netlist, 0) + f"""
 * The core wired as in saver_filter, with every port that closes a loop broken out
 * through a 0 V source. gm1 and gm2 see z1 and z2 only at DC, through 100 Meg and 1 F,
@@ -125,14 +217,14 @@ vsx1n x1np iin 0
 vsx2p x2pp iin 0
 vsx2n x2np z1 0
 
-* C1 and C2 of the model's count, with their plate loads; saver_filter's loads on f and rego
+* C1 and C2 of the model's count; the extracted filter's wiring outside the core
 xc2 z2 0 sky130_fd_pr__cap_mim_m3_1 w=46.2 l=46.2
 xc1a z1 0 sky130_fd_pr__cap_mim_m3_1 w=46.2 l=46.2
 xc1b z1 0 sky130_fd_pr__cap_mim_m3_1 w=46.2 l=46.2
-cw1 z1 0 60f
-cw2 z2 0 30f
-cw3 iin 0 150f
-cw4 reg 0 20f
+cw1 z1 0 {wire["z1"]:.4g}f
+cw2 z2 0 {wire["z2"]:.4g}f
+cw3 iin 0 {wire["iin"]:.4g}f
+cw4 reg 0 {wire["reg"]:.4g}f
 
 rz1f z1 z1f 100meg
 cz1f z1f 0 1
@@ -181,10 +273,9 @@ wrdata blocks_f.txt a_f
 """
 
 
-def filter_deck(header, netlist, filter_subckt):
+def filter_deck(header, netlist):
     return head("saver_biquad model: the transistor filter", header, netlist, 1) + f"""
-* saver_filter as spice/saver_filter.spice draws it; cfta comes from the netlist above
-{filter_subckt}
+* the extracted saver_filter of the netlist above
 xdut vdd 0 iin ilp ihp ical ibias1 ibias2 reg reg bias_en bias_en_b clamp saver_filter
 * 1 V/A readout of the low-pass current for .noise
 hout hout 0 vslp 1
@@ -258,12 +349,13 @@ def main():
     work = Path(env("SIGNOFF_DIR"))
     header = env("SIGNOFF_HEADER")
     netlist = env("SIGNOFF_NETLIST")
-    for path in (header, netlist):
+    for path in (header, netlist, CORE_NETLIST):
         if not Path(path).is_file():
             raise BenchError(f"missing {path}")
+    wire = filter_wiring(Path(netlist).read_text(), CORE_NETLIST.read_text())
 
     # Blocks
-    (work / "blocks.sp").write_text(blocks_deck(header, netlist))
+    (work / "blocks.sp").write_text(blocks_deck(header, CORE_NETLIST, wire))
     text = run(["ngspice", "-b", "blocks.sp"], work, work / "blocks.log", "blocks.sp")
     idd = printed(text, "idd_ua", "blocks.sp") * 1e-6
     z1 = measure.read_wrdata(work / "blocks_z1.txt")
@@ -277,8 +369,7 @@ def main():
             blocks["f"] = f
 
     # Transistor filter
-    filter_subckt = subckt_text(ROOT / "spice/saver_filter.spice", "saver_filter")
-    (work / "filter.sp").write_text(filter_deck(header, netlist, filter_subckt))
+    (work / "filter.sp").write_text(filter_deck(header, netlist))
     text = run(["ngspice", "-b", "filter.sp"], work, work / "filter.log", "filter.sp")
     nd = (printed(text, "nd_10k", "filter.sp"), printed(text, "nd_1meg", "filter.sp"))
     circuit = measure_ac(work / "filter_ac.txt", "_circuit")
@@ -331,6 +422,9 @@ def main():
         "f0_err_pct": f0_err,
         "q_err_pct": q_err,
         "dc_gain_err_db": gain_err,
+        "wire_z1_ff": wire["z1"],
+        "wire_z2_ff": wire["z2"],
+        "plate_ff": PLATE_F * 1e15,
     }
     for name, value in figures.items():
         if not math.isfinite(value):

@@ -163,12 +163,11 @@ def speed(work, par, run_dir):
     for path in (header, netlist):
         if not path.is_file():
             raise RecordError(f"missing {path}")
-    filt = model_bench.subckt_text(ROOT / "spice/saver_filter.spice", "saver_filter")
     deck = model_bench.head("saver_biquad model: transistor filter, 100 us record",
                             header, netlist, 0).replace(
         "isig 0 src dc 0 ac 0", f"isig 0 src dc 0 sin(0 5u {THD_FREQ:g})")
     deck += f"""
-{filt}
+* the extracted saver_filter of the netlist above
 xdut vdd 0 iin ilp ihp ical ibias1 ibias2 reg reg bias_en bias_en_b clamp saver_filter
 
 .control
@@ -191,7 +190,7 @@ print ilp_end
         raise RecordError(f"ngspice speed.sp failed, see {work / 'speed.log'}")
     text = (f"The same {SPEED_T * 1e6:g} us record, a 5 uA sine at 200 kHz into the filter, "
             "each on one core: the model in Icarus (vvp, 2.5 ns step) and the "
-            "transistor filter in ngspice (extracted core, tran 2.5n, num_threads 1). The model's "
+            "transistor filter in ngspice (extracted filter, tran 2.5n, num_threads 1). The model's "
             "time also holds its 6 us wake through the sequencer and the writing of every step; "
             "the transistor filter is held awake by bench levels.\n\n"
             + table(["run", "wall time (s)"],

@@ -9,10 +9,9 @@ import sys
 
 import layout_png
 
-# The core's layers without tap and capm; met4 hollow and met5 added, since they carry the power grid
+# The core's layers without tap and capm; met4 hollow, since it and met5 carry the power grid
 LAYERS = [(name, layer, purpose, colour, 1 if name == "met4" else dither)
           for name, layer, purpose, colour, dither in layout_png.LAYERS if name not in ("tap", "capm")]
-LAYERS.append(("met5", 72, 20, 0x6D4C41, 1))
 
 if __name__ == "__main__":
     if len(sys.argv) != 3:

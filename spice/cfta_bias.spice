@@ -49,7 +49,9 @@ xmn2u vbn2 bias_en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.
 * The upper device runs in triode under a wide diode, so the drop across the sources grows
 * less than their gate drive as the tuning currents scale: 0.35 V at 1x, 0.44 V at 4x, where
 * the plain diode gave 0.6 V and left the cascodes in triode.
-xmpct pca vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* w=1.2: at w=1 vbpc fell to 59 mV at the 3.13 times nominal current that 4 MHz needs on the
+* drawn filter, and its sink left saturation; w=1.2 keeps it 20 mV in at Q +0.005.
+xmpct pca vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=1.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xmpcb vbpc vbpc pca vdd sky130_fd_pr__pfet_01v8 w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
 * Its sink runs deep in weak inversion from its own diode of the same size at 5 uA, since vbpc
 * falls to 0.1 V at ss_cold and 0.05 V at 4x tuning; a sink at unit density needs 0.14 V.

@@ -97,9 +97,9 @@ def test_captions_name_run_and_view(tmp_path):
         config=str(CASES / "ds_config.toml"), spec=str(spec), run="signoff run",
         wake_spec=None, wake_run=None, tuning=str(tmp_path / "tuning.csv"), thd=str(tmp_path / "thd.csv"))
     data = datasheet_plots.gather(args, set(datasheet_plots.PLOTS))
-    assert data["response"][1] == "signoff run, extracted core, tt, ss_cold, ff_hot"
-    assert data["noise"][4] == "signoff run, extracted core, tt"
-    assert data["wake"][3] == "signoff run, extracted core, schematic sequencer, tt"
+    assert data["response"][1] == "signoff run, extracted filter, tt, ss_cold, ff_hot"
+    assert data["noise"][4] == "signoff run, extracted filter, tt"
+    assert data["wake"][3] == "signoff run, extracted filter, schematic sequencer, tt"
     assert data["tuning"][1] == "model, tuning.csv"
     assert data["thd"][1] == "model, thd.csv"
 
@@ -190,12 +190,12 @@ def test_table_known_rows(tmp_path):
     done, text = table(tmp_path)
     assert done.returncode == 0, done.stderr
     assert "stale line" not in text and text.startswith("# x\n") and "\ntext\n" in text
-    assert "| f0 | 1.9 to 2.1 | 2.05 | n/s | n/s | MHz | signoff run, extracted core | met |" in text
-    assert "| f0_corners | 1.6 to 2.4 | 2.05 | 1.98 | 2.1 | MHz | signoff run, extracted core | met |" in text
+    assert "| f0 | 1.9 to 2.1 | 2.05 | n/s | n/s | MHz | signoff run, extracted filter | met |" in text
+    assert "| f0_corners | 1.6 to 2.4 | 2.05 | 1.98 | 2.1 | MHz | signoff run, extracted filter | met |" in text
     assert "| q_mismatch | 0.64 to 0.78 | 0.72 to 0.75 (2 samples) |  |  |  |" in text
     assert ("| thd | at most -40 | -41.5 | not measured | not measured | dB |"
-            " signoff run, extracted core, schematic sequencer | met |") in text
-    assert "| dr | at least 48 | 43.3 | not measured | not measured | dB | signoff run, extracted core | missed, pending |" in text
+            " signoff run, extracted filter, schematic sequencer | met |") in text
+    assert "| dr | at least 48 | 43.3 | not measured | not measured | dB | signoff run, extracted filter | missed, pending |" in text
     assert "| ilp_offset | no limit | not measured | not measured | not measured | uA |  | stretch, not judged |" in text
     assert "67836 um^2" in text
     assert "| saver_biquad:spec:dr | 43.3 dB at tt against 48 |" in text
@@ -206,10 +206,10 @@ def test_table_rows_at_conditions(tmp_path):
     done, text = table(tmp_path)
     assert done.returncode == 0, done.stderr
     assert ("| zin_hot at temp 85, vdd 1.62 | at most 50 | 45 | 47 | not measured | Ohm |"
-            " signoff run, extracted core | met |") in text
+            " signoff run, extracted filter | met |") in text
     # the two temperatures come in either order in values.csv
     assert ("| zin_two at temp -20/85, vdd 1.62 | at most 50 | not measured | 30 to 47 | 40 to 50 | Ohm |"
-            " signoff run, extracted core | met |") in text
+            " signoff run, extracted filter | met |") in text
 
 
 def test_table_rows_in_limits_order(tmp_path):
@@ -249,6 +249,23 @@ def test_table_needs_markers(tmp_path):
     doc = DOC.replace("<!-- datasheet-figures end -->\n", "")
     done, text = table(tmp_path, doc=doc)
     assert done.returncode != 0 and text == doc
+
+
+def test_table_two_areas(tmp_path):
+    second = tmp_path / "macro.json"
+    second.write_text('{"figures": {"saver_biquad.area_um2": 128026.4, "saver_biquad.wiring_fF": 6700}}')
+    path = tmp_path / "datasheet.md"
+    path.write_text(DOC)
+    pending = tmp_path / "pending"
+    pending.write_text("saver_biquad:spec:dr        43.3 dB at tt against 48\n")
+    args = ["--config", str(CASES / "ds_config.toml"), "--values", str(CASES / "ds_values.csv"),
+            "--run", "signoff run", "--area", str(CASES / "ds_area.json"), "--area", str(second),
+            "--pending", str(pending), "--doc", str(path)]
+    done = subprocess.run([sys.executable, str(TABLE), *args], capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    text = path.read_text()
+    assert "cfta area (cfta.area_um2 of its `signoff run`): 67836 um^2." in text
+    assert "saver_biquad area (saver_biquad.area_um2 of its `signoff run`): 128026 um^2." in text
 
 
 @pytest.mark.parametrize("which, text", [

@@ -250,3 +250,53 @@ def test_printed_reads_one_value():
 def test_printed_refuses(text):
     with pytest.raises(model_bench.BenchError):
         model_bench.printed(text, "idd_ua", "t")
+
+
+CORE = """\
+.subckt cfta vdd vss f zc1 zc2 zc3 z1 z2 x1p x1n x2p x2n rego regi ibias1 ibias2 bias_en bias_en_b clamp
+X0 x2n z1 n1 vss sky130_fd_pr__nfet_01v8 w=1 l=1
+X1 n1 vdd vss vss sky130_fd_pr__nfet_01v8 w=2 l=4
+X2 n1 vss sky130_fd_pr__cap_mim_m3_1 l=10 w=10
+C0 z1 vss 10e-15
+C1 x2n vss 20e-15
+C2 z1 x2n 3e-15
+C3 f vss 5e-15
+.ends
+"""
+
+# The same core flat in the filter, its nets under xcore_ and its ports on the filter's nets
+FILTER = """\
+.subckt saver_filter vdd vss iin ilp ihp ical ibias1 ibias2 rego regi bias_en bias_en_b clamp
+X5 xcore_n1 z1 z1 vss sky130_fd_pr__nfet_01v8 w=1 l=1
+X6 xcore_n1 vdd vss vss sky130_fd_pr__nfet_01v8 w=2 l=4
+X7 xcore_n1 vss sky130_fd_pr__cap_mim_m3_1 l=10 w=10
+X8 z1 vss sky130_fd_pr__cap_mim_m3_1 l=46.2 w=46.2
+C0 z1 vss 100e-15
+C1 iin vss 12e-15
+C2 rego regi 4e-15
+.ends saver_filter
+"""
+
+
+def test_filter_wiring_known_answer():
+    wire = model_bench.filter_wiring(FILTER, CORE)
+    # z1 joins the core's z1 and x2n: 100 fF less their 30 fF to other nets
+    assert wire["z1"] == pytest.approx(70.0, rel=1e-9)
+    assert wire["iin"] == pytest.approx(7.0, rel=1e-9)
+    assert wire["z2"] == pytest.approx(0.0, abs=1e-9)
+    # rego and regi are one node in the benches
+    assert wire["reg"] == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("X6 xcore_n1 vdd vss vss sky130_fd_pr__nfet_01v8 w=2 l=4",
+     "X6 xcore_n1 vdd vss vss sky130_fd_pr__nfet_01v8 w=2 l=2"),
+    ("X5 xcore_n1 z1 z1", "X5 xcore_n1 z2 z1"),
+    ("X8 z1 vss sky130_fd_pr__cap_mim_m3_1 l=46.2 w=46.2",
+     "X8 z1 vss vss vss sky130_fd_pr__nfet_01v8 w=1 l=1"),
+    ("C1 iin vss 12e-15", "C1 iin vss 12f"),
+])
+def test_filter_wiring_refuses_another_core(old, new):
+    assert old in FILTER
+    with pytest.raises(model_bench.BenchError):
+        model_bench.filter_wiring(FILTER.replace(old, new), CORE)

@@ -1,6 +1,6 @@
 # saver-biquad
 
-saver-biquad is a hard macro for the baseband of a low-power receiver on SKY130. It takes the down-converted current of a passive mixer, low-passes it with a second-order current-mode Butterworth response at 2 MHz, and hands a current to the next stage. It is one modified current follower transconductance amplifier (CFTA) with two grounded MIM capacitors, a power-down that cuts every branch, and a wake-up sequencer that brings it back in a bounded time. It runs from one supply of 1.62 to 1.98 V over -20 to 85 C and uses nfet_01v8, pfet_01v8 and cap_mim_m3_1 only.
+saver-biquad is a hard macro for the baseband of a low-power receiver on SKY130. It takes the down-converted current of a passive mixer, low-passes it with a second-order current-mode Butterworth response at 2 MHz, and hands a current to the next stage. It is one modified current follower transconductance amplifier (CFTA) with two grounded MIM capacitors, a power-down that cuts every branch, and a wake-up sequencer that brings it back in a bounded time. It runs from one supply of 1.62 to 1.98 V over -20 to 85 C and uses nfet_01v8, pfet_01v8 and cap_mim_m3_1 only. The macro is 346.7 x 370.9 um, with every pin on its left edge and a LEF abstract for placement (Macro, below).
 
 ```
                  ibias1 ibias2          clk  pd
@@ -24,39 +24,39 @@ The follower holds f near 0.55 V and copies the current into f to its three casc
 
 ## Results
 
-Every figure below comes from one whole `signoff run signoff/saver_biquad.toml` on the circuits, benches and layout of this revision, with nominal tuning currents of 10 uA. The cfta core is simulated from its extracted layout (capacitance only); the sequencer is its synthesised gate netlist at transistor level, and C1, C2 and the filter-level wiring are the schematic's. CI repeats the run, and every row not met stands in signoff/pending with its figure.
+Every figure below comes from one whole `signoff run signoff/saver_biquad.toml` on the circuits, benches and layout of this revision, with nominal tuning currents of 10 uA. The filter (the cfta core, C1, C2 and their wiring) is simulated from its extracted layout (capacitance only); the sequencer is its synthesised gate netlist at transistor level, which lacks the clock tree, buffers and hold cells of its routed layout. CI repeats the run, and every row not met stands in signoff/pending with its figure.
 
 | row | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
-| LP cut-off f0 | 1.90 to 2.10 MHz (tt), 1.6 to 2.4 | 2.073 MHz | 2.014 | 2.126 | ac |
-| Q | 0.64 to 0.78 | 0.734 | 0.736 | 0.741 | ac |
-| Q over 20 mismatch samples | 0.64 to 0.78 | 0.719 to 0.744 | | | ac |
-| Q, f0 tuned to 1 MHz | 0.64 to 0.78 | 0.731 | | | tune |
-| Q, f0 tuned to 4 MHz | 0.64 to 0.78 | 0.751, gain -0.36 dB | | | tune |
-| THD, 5 uA peak at 200 kHz | at most -40 dB (own row -41) | -41.7 dB | -41.4 | -41.5 | thd |
-| THD, 5 mismatch samples, small-signal fixture | no limit | -42.3 to -39.5 dB | | | thd_ss |
-| dynamic range, 10 kHz to 2 MHz | at least 48 dB | 47.5 dB (missed) | 47.9 (missed) | 47.0 (missed) | noise |
-| input impedance, 10 kHz to 4 MHz | at most 50 Ohm | 34 Ohm | 46 | 39 | zin |
-| same, at 85 C and 1.62 V | at most 50 Ohm | 45 Ohm | 47 | 45 | zin |
-| follower loop phase margin | at least 45 deg | 48 deg | 53 | 47 | stab |
-| same, f0 tuned to 1 and 4 MHz | at least 45 deg | 62, 46 deg (thin) | | | stab |
-| wake, 2 uA DC input | at most 5 us | 1.94 us | 2.11 | 1.75 | wake |
-| wake after a long power-down | no limit | 2.15 us | 2.25 | 2.05 | wake_long |
+| LP cut-off f0 | 1.90 to 2.10 MHz (tt), 1.6 to 2.4 | 1.985 MHz | 1.935 | 2.022 | ac |
+| Q | 0.64 to 0.78 | 0.740 | 0.745 | 0.746 | ac |
+| Q over 20 mismatch samples | 0.64 to 0.78 | 0.729 to 0.745 | | | ac |
+| Q, f0 tuned to 1 MHz | 0.64 to 0.78 | 0.739 | | | tune |
+| Q, f0 tuned to 4 MHz | 0.64 to 0.78 | 0.756, gain -0.36 dB | | | tune |
+| THD, 5 uA peak at 200 kHz | at most -40 dB (own row -41) | -41.4 dB | -41.1 | -41.2 | thd |
+| THD, 5 mismatch samples, small-signal fixture | no limit | -41.9 to -40.7 dB | | | thd_ss |
+| dynamic range, 10 kHz to 2 MHz | at least 48 dB | 47.5 dB (missed) | 47.8 (missed) | 47.0 (missed) | noise |
+| input impedance, 10 kHz to 4 MHz | at most 50 Ohm | 33 Ohm | 45 | 38 | zin |
+| same, at 85 C and 1.62 V | at most 50 Ohm | 44 Ohm | 45 | 43 | zin |
+| follower loop phase margin | at least 45 deg | 49 deg | 53 | 47 | stab |
+| same, f0 tuned to 1 and 4 MHz | at least 45 deg | 61, 47 deg (thin) | | | stab |
+| wake, 2 uA DC input | at most 5 us | 1.95 us | 2.11 | 1.82 | wake |
+| wake after a long power-down | no limit | 2.19 us | 2.25 | 2.12 | wake_long |
 | pd falling to ready | at most 5 us | 4.27 us | 4.27 | 4.27 | wake |
-| ready after the output settles, nominal and 1 MHz | at least 0 | 2.33, 0.89 us | 2.16 | 2.52 | wake, wake_1mhz |
-| same, after a long power-down | at least 0 | 2.12 us | 2.03 | 2.22 | wake_long |
-| power-down supply current | at most 1 uA | 0.12 uA | 0.04 | 0.15 | pd |
+| ready after the output settles, nominal and 1 MHz | at least 0 | 2.32, 1.13 us | 2.16 | 2.45 | wake, wake_1mhz |
+| same, after a long power-down | at least 0 | 2.09 us | 2.02 | 2.15 | wake_long |
+| power-down supply current | at most 1 uA | 0.12 uA | 0.04 | 0.16 | pd |
 | active power, tuning currents included | at most 0.8 mW | 0.775 mW | | | power |
 | smallest saturation margin in the core | at least 0 | 44 mV | 49 | 26 | ac |
-| same, f0 tuned to 1 and 4 MHz | at least 0 | 46, 9 mV (thin) | | | tune |
-| output offset on ilp, no input | no limit | 0.18 uA | 0.07 | 0.32 | ac |
-| same, 20 mismatch samples | no limit | -0.27 to 1.11 uA | | | ac |
+| same, f0 tuned to 1 and 4 MHz | at least 0 | 46, 20 mV | | | tune |
+| output offset on ilp, no input | no limit | 0.18 uA | 0.07 | 0.31 | ac |
+| same, 20 mismatch samples | no limit | -0.57 to 0.50 uA | | | ac |
 | sequencer benches (Icarus) | 0 failures | 0 | | | seq |
 | sequencer setup and hold slack, 5% derate | at least 0 | 46.0, 0.22 ns | | | flow |
 | sequencer routing violations | 0 | 0 | | | flow |
-| model cut-off against transistors | at most 3% | 0.13% | 0.20 | 0.28 | model |
+| model cut-off against transistors | at most 3% | 0.05% | 0.28 | 0.21 | model |
 
-The core alone (`signoff run signoff/cfta.toml`, extracted, on the third cut's gm cells and follower) passes DRC and LVS and gives core_q 0.734 to 0.741 at the three corners. doc/design_notes.md keeps the noise and phase budgets by block and the third cut's plan, headroom and attempts, and records/ the mismatch (200 samples: dr 47.36 to 47.57 dB, Q 0.710 to 0.757) and crossing runs, both on the drawn third cut. At the crossings of the specified ranges (records/crossings.md) every row holds except dr and f0 at ss, -20 C, 1.62 V with cap low, 2.55 MHz against 2.4 at nominal tuning currents. That case stands in signoff/pending; doc/design_notes.md (Crossings) shows why fixed tuning currents cannot hold f0 over the ranges, with four attempts. dr misses by 0.1 to 1.0 dB after eight attempts; doc/design_notes.md (Third cut: attempts) gives what bounds each remaining source.
+The core alone (`signoff run signoff/cfta.toml`) and the drawn filter (`signoff run signoff/saver_filter.toml`) pass DRC and LVS, with core_q 0.738 to 0.744 and filter_q 0.740 to 0.746 at the three corners; the macro (`signoff run signoff/saver_macro.toml`) passes DRC, LVS and the LEF check. Against the extracted core with the schematic's capacitors and loads, the drawn filter puts f0 4.2% lower, from its plates' extracted capacitance; 4 MHz tuning then needed a wider device in the vbpc line, and a clamp-line glitch that the drawn wiring carried onto ilp needed a capacitor on clamp (doc/design_notes.md, Drawn filter). doc/design_notes.md also keeps the noise and phase budgets by block and the third cut's plan, headroom and attempts. records/mismatch.md (200 samples at tt: dr 47.36 to 47.57 dB, Q 0.710 to 0.757) was run on the extracted core with the schematic's capacitors and loads, before the filter was drawn. records/crossings.md is on the drawn filter: every row holds at the seven crossings except dr and f0, which reads 2.423 MHz at ss, -20 C, 1.62 V with cap low and 1.5998 MHz at ss, 85 C, 1.62 V with cap high, against 1.6 to 2.4 at nominal tuning currents. Both stand in signoff/pending; doc/design_notes.md (Crossings) shows why fixed tuning currents cannot hold f0 over the ranges, with four attempts. dr misses by 0.2 to 1.0 dB after eight attempts; doc/design_notes.md (Third cut: attempts) gives what bounds each remaining source.
 
 ## Core layout
 
@@ -66,12 +66,12 @@ layout/cfta.tcl draws the core in Magic from the kit's device generators (`make 
 
 | item | result |
 |---|---|
-| size | 280.9 x 316.4 um (cfta.area_um2 88870) |
-| instances | 206: 200 MOS units, 18 of them dummies, and 6 MIM capacitors |
+| size | 280.9 x 318.0 um (cfta.area_um2 89319) |
+| instances | 207: 201 MOS units, 18 of them dummies, and 6 MIM capacitors |
 | drc | no violation (the kit's KLayout deck and Magic's full rules) |
-| lvs | 118 devices and 19 ports match |
-| pex | 5329 fF of wiring (capacitance only) |
-| core_q, 0.64 to 0.78 | 0.7336 at tt, 0.7361 at ss_cold, 0.7405 at ff_hot |
+| lvs | 119 devices and 19 ports match |
+| pex | 5437 fF of wiring (capacitance only) |
+| core_q, 0.64 to 0.78 | 0.7380 at tt, 0.7429 at ss_cold, 0.7438 at ff_hot |
 | fault layout_pair_strap | caught by lvs |
 
 The ports are labelled on metal4 at the top ends of their trunks, in the order of the .subckt line:
@@ -88,6 +88,72 @@ The ports are labelled on metal4 at the top ends of their trunks, in the order o
 | bias_en, bias_en_b, clamp | power-down controls |
 
 `make layout-png` draws doc/cfta_layout.png from the GDS.
+
+The ports are carried to the filter's edge by layout/saver_filter.tcl, which reads the trunk places that layout/cfta.tcl writes beside the GDS (build/layout/cfta_trunks.txt).
+
+## Filter layout
+
+layout/saver_filter.tcl draws saver_filter, the cfta core with C1, C2 and the wiring between them (`make layout` writes build/layout/saver_filter.gds). The core reads in as drawn by its own script. C1 and C2 are one row of five equal 46.2 um MIM units above it, in the order dummy, C1, C2, C1, dummy: the two C1 units share C2's centroid, every active unit has a neighbour on each side, and the dummies have both plates on vss. The bottom plates lie on vss. Each port leaves the core on one of its own metal3 lanes, carried left past the trunk column to the cell's left edge; three metal4 jumpers there join the core ports that are one net in the filter (f, x1n and x2p as iin; z1 and x2n; z2 and zc2), and every vdd and vss lane runs on to a metal4 rail at the left edge. bias_en, bias_en_b and clamp leave between lanes of one supply, as in the core.
+
+`signoff run signoff/saver_filter.toml` (kind analog) checks DRC, LVS and extraction and runs filter_ac, the drawn filter with the source and the next stage's inputs as bench parts, at three corners:
+
+| item | result |
+|---|---|
+| size | 294.7 x 370.9 um (saver_filter.area_um2 109293) |
+| drc | no violation (the kit's KLayout deck and Magic's full rules) |
+| lvs | 122 devices and 13 ports match; the two dummy units are dropped as shorted |
+| pex | 6195 fF of wiring (capacitance only) |
+| filter_q, 0.64 to 0.78 | 0.7404 at tt, 0.7446 at ss_cold, 0.7460 at ff_hot |
+| f0 of the same run | 1.985 MHz at tt, 1.935 at ss_cold, 2.022 at ff_hot |
+| fault filter_c1_strap (one C1 unit on z2) | caught by lvs |
+
+Magic's extraction gives each unit 0.185 pF between the metal4 on its top plate and its bottom plate, on top of the MIM model's 4.27 pF, so z1 and z2 carry 0.435 and 0.245 pF of wiring; f0 is 4.2% lower than on the extracted core with the schematic's estimated loads (doc/design_notes.md, Drawn filter).
+
+| port | net |
+|---|---|
+| vdd, vss | metal4 rails at the left edge |
+| iin | input, the follower's f |
+| ilp, ihp, ical | low-pass output and the follower copies |
+| ibias1, ibias2 | tuning currents |
+| rego, regi | follower regulation loop, tied at the level above |
+| bias_en, bias_en_b, clamp | power-down controls |
+
+## Macro
+
+layout/saver_biquad.tcl places the sequencer's routed layout (Sequencer layout, below) at the left edge and the drawn filter beside it, routes bias_en, bias_en_b and clamp between them with a vss line on either side of each, ties rego to regi, and labels the macro's pins; `make all` writes build/layout/saver_biquad.gds and its LEF abstract build/layout/saver_biquad.lef (Magic `lef write -hide`). clamp_b is left open. Its LVS schematic, spice/saver_macro.spice, takes the sequencer from the flow's final netlist (build/saver_seq_final.spice, from 6_final.v and 6_final.def by scripts/seq_spice.py), which holds the clock tree, buffers and hold cells that synthesis does not.
+
+`signoff run signoff/saver_macro.toml` checks DRC, LVS, extraction and the LEF, and runs one bench on the extracted macro, its supply current in power-down with the clock running:
+
+| item | result |
+|---|---|
+| size | 346.69 x 370.88 um (saver_biquad.area_um2 128580) |
+| drc | no violation (the kit's KLayout deck and Magic's full rules) |
+| lvs | 810 devices and 11 ports match |
+| pex | 6809 fF of wiring (capacitance only) |
+| lef | size, 11 pins on their own metal, no metal outside a PIN or OBS |
+| pd_current, at most 1 uA | 0.0016 at tt, 0.642 at ss_cold, 0.0091 at ff_hot |
+
+At ss_cold the 17 hold delay cells of the routed sequencer carry all but a few nA of the power-down current; the benches of saver_biquad simulate the synthesised netlist, which has none (doc/design_notes.md, Macro).
+
+Every pin is on the macro's left edge (x = 0); vdd and vss are metal5 straps 4 um wide across the whole macro, so they also reach the right edge. y is the pin's centre:
+
+| pin | layer | y (um) |
+|---|---|---|
+| ibias1 | met3 | 67.17 |
+| ibias2 | met3 | 71.97 |
+| ihp | met3 | 101.39 |
+| ical | met3 | 104.59 |
+| iin | met3 | 149.14 |
+| clk | met3 | 158.50 |
+| pd | met3 | 169.86 |
+| vss | met5 | 176.32 |
+| vdd | met5 | 189.92 |
+| ready | met3 | 199.87 |
+| ilp | met3 | 234.71 |
+
+`make macro-png` draws doc/saver_biquad_layout.png from the GDS:
+
+![saver_biquad macro layout](doc/saver_biquad_layout.png)
 
 ## Sequencer layout
 
@@ -121,17 +187,17 @@ model/saver_biquad.sv is a real-number SystemVerilog model of the macro for syst
 | clk, pd | logic in | as the macro's |
 | ready | logic out | the sequencer's |
 
-The bench `model` (scripts/model_bench.py, a command bench on cfta) simulates gm1, gm2, the follower, the z-port capacitance, one MIM unit and the supply current on the extracted core at each corner, writes the parameter file, runs the model's impulse response in Icarus and the transistor filter's AC, and compares the two -3 dB cut-offs with scripts/measure.py ac. Both transfers are taken against the current into the iin pin.
+The bench `model` (scripts/model_bench.py, a command bench on saver_filter) simulates gm1, gm2, the follower, the z-port capacitance, one MIM unit and the supply current on the extracted core alone (build/extracted/cfta.spice, checked against the core inside the extracted filter) with the filter's own wiring outside the core added, at each corner; writes the parameter file; runs the model's impulse response in Icarus and the extracted filter's AC; and compares the two -3 dB cut-offs with scripts/measure.py ac. Both transfers are taken against the current into the iin pin. The model's plate load per unit is 227 fF, from the extracted filter's 435 and 245 fF on z1 and z2.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| model_f0, f0 model against transistors | at most 3 % | 0.13 % | 0.20 | 0.28 |
-| model_q, Q model against transistors | no limit | 1.8 % | 1.7 | 2.0 |
+| model_f0, f0 model against transistors | at most 3 % | 0.05 % | 0.28 | 0.21 |
+| model_q, Q model against transistors | no limit | 1.4 % | 1.3 | 1.6 |
 | model_dc_gain, 10 kHz gain | no limit | 0.007 dB | 0.008 | 0.006 |
-| cut-off, model / transistors | | 2.062 / 2.059 MHz | 1.998 / 2.001 | 2.116 / 2.110 |
-| fault c1_c2_exchanged, model_f0 | caught | 26.8 to 27.6 % over the corners | | |
+| cut-off, model / transistors | | 1.974 / 1.973 MHz | 1.919 / 1.925 | 2.013 / 2.009 |
+| fault c1_c2_exchanged, model_f0 | caught | 26.6 to 27.1 % over the corners | | |
 
-The cut-offs, errors and the fault's figures above are from the whole `signoff run` of this revision (model against the extracted core), whose fault run catches c1_c2_exchanged.
+The cut-offs, errors and the fault's figures above are from the whole `signoff run` of this revision (model against the extracted filter), whose fault run catches c1_c2_exchanged; the fault exchanges C1 and C2 in the schematic and in the layout's unit pattern alike, so LVS still matches.
 
 Each corner takes about 25 s. The records outside CI run the model on the parameters of the bench at tt: `make model-thd`, `make model-spectrum`, `make model-tuning` and `make model-speed` write records/model_*.md.
 
@@ -144,7 +210,7 @@ python3 -m pip install -r requirements.txt && make signoff
 make test
 ```
 
-`make signoff` builds the sequencer's netlists, the core's layout, its extracted netlist and the bench includes from source, then runs `signoff run` whole on signoff/cfta.toml (the drawn core) and signoff/saver_biquad.toml (every row, on the extracted core). `make test` runs the tests of the bench measurements and of the flow's report reader (pytest), and the failure checks of the sequencer bench and the flow bench. `bash .ci/run` does all of this as CI does.
+`make signoff` builds the sequencer's netlists and routed layout, the core's, the filter's and the macro's layouts, the LEF, the extracted netlists and the bench includes from source, then runs `signoff run` whole on signoff/cfta.toml (the drawn core), signoff/saver_filter.toml (the drawn filter), signoff/saver_biquad.toml (every row, on the extracted filter) and signoff/saver_macro.toml (the macro and its LEF). `make test` runs the tests of the bench measurements and of the flow's report reader (pytest), and the failure checks of the sequencer bench and the flow bench. `bash .ci/run` does all of this as CI does.
 
 signoff is a tool this project needs: it runs the benches at every corner and holds each figure to the specification. Only `SIGNOFF PASS` on its last line is signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending.
 

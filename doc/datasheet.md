@@ -20,23 +20,26 @@ saver-biquad is a 2 MHz second-order current-mode Butterworth low-pass hard macr
    feedback into f:  -gm1 (z1), +gm2 (z2)   +--> ilp
 ```
 
-The follower holds f near 0.55 V and copies the current into f to three cascoded outputs. gm1 and gm2 are the same folded NMOS-pair cell at equal tuning currents, and C1 is two instances of the C2 unit, so Q = sqrt(gm1 C2 / (gm2 C1)) = 0.707 rests on a unit count and two matched transconductors. The core layout is below ([cfta_layout.png](cfta_layout.png)); the sequencer is placed and routed on standard cells ([saver_seq_routed.png](saver_seq_routed.png)).
+The follower holds f near 0.55 V and copies the current into f to three cascoded outputs. gm1 and gm2 are the same folded NMOS-pair cell at equal tuning currents, and C1 is two instances of the C2 unit, so Q = sqrt(gm1 C2 / (gm2 C1)) = 0.707 rests on a unit count and two matched transconductors. The macro is 346.69 x 370.88 um: the sequencer, placed and routed on standard cells ([saver_seq_routed.png](saver_seq_routed.png)), at its left edge, and the drawn filter on the right, with the five MIM units of C1 and C2 above the core ([cfta_layout.png](cfta_layout.png)). build/layout/saver_biquad.lef is its LEF abstract.
 
-![cfta core layout](cfta_layout.png)
+![saver_biquad macro layout](saver_biquad_layout.png)
 
 ## Pins
 
-| pin | direction | description |
-|---|---|---|
-| vdd, vss | supply | 1.8 V nominal, 1.62 to 1.98 V |
-| iin | current in | mixer current into f, low impedance (at most 50 Ohm to 4 MHz); the source must be DC-blocked |
-| ilp | current out | low-pass output, into the next stage's follower input |
-| ihp, ical | current out | follower copies (inverted high-pass); load them like ilp |
-| ibias1 | current in | tuning current of gm1, 10 uA nominal, sunk into a diode |
-| ibias2 | current in | tuning current of gm2, the follower, the cascode gates and vref, 10 uA nominal, sunk into a diode |
-| clk | in | 16 MHz; may run in power-down |
-| pd | in | 1 = power-down, asynchronous; the sequencer's only reset |
-| ready | out | 1 once the filter has settled after a wake |
+Every pin is on the macro's left edge (x = 0); y is the pin's centre in um from the bottom edge. vdd and vss are metal5 straps 4 um wide across the whole macro, so they also reach the right edge.
+
+| pin | direction | layer, y | description |
+|---|---|---|---|
+| vdd | supply | met5, 189.92 | 1.8 V nominal, 1.62 to 1.98 V |
+| vss | supply | met5, 176.32 | ground |
+| iin | current in | met3, 149.14 | mixer current into f, low impedance (at most 50 Ohm to 4 MHz); the source must be DC-blocked |
+| ilp | current out | met3, 234.71 | low-pass output, into the next stage's follower input |
+| ihp, ical | current out | met3, 101.39 and 104.59 | follower copies (inverted high-pass); load them like ilp |
+| ibias1 | current in | met3, 67.17 | tuning current of gm1, 10 uA nominal, sunk into a diode |
+| ibias2 | current in | met3, 71.97 | tuning current of gm2, the follower, the cascode gates and vref, 10 uA nominal, sunk into a diode |
+| clk | in | met3, 158.50 | 16 MHz; may run in power-down |
+| pd | in | met3, 169.86 | 1 = power-down, asynchronous; the sequencer's only reset |
+| ready | out | met3, 199.87 | 1 once the filter has settled after a wake |
 
 The tuning-current diodes stay connected in power-down, so the two currents flow whatever pd is; the power-down current below excludes them.
 
@@ -46,7 +49,7 @@ The tuning-current diodes stay connected in power-down, so the two currents flow
 |---|---|
 | supply vdd | 1.62 to 1.98 V |
 | temperature | -20 to 85 C |
-| tuning currents ibias1 = ibias2 | 10 uA each for f0 = 2 MHz; about 3.9 to 30 uA for 1 to 4 MHz |
+| tuning currents ibias1 = ibias2 | 10 uA each for f0 = 2 MHz; about 4.1 to 31 uA for 1 to 4 MHz |
 | input signal | 5 uA peak full scale (the THD and dynamic-range rows) |
 | clk | 16 MHz (the sequencer's timing assumes a 62.5 ns period) |
 
@@ -58,9 +61,9 @@ Hold pd high while vdd rises and until vdd is within 1.62 to 1.98 V. pd is the o
 
 ## Tuning f0
 
-f0 = gm / (2 pi sqrt(2) C2), with gm1 set by ibias1 and gm2 by ibias2. Drive the two currents together: Q follows gm1/gm2 and holds at 0.707 only while they are equal. Nominal is 10 uA each. The pairs run in weak inversion, so f0 rises somewhat less than in proportion to the current. The tune bench of the run in the table found f0 = 1 MHz at 0.388 times nominal (3.9 uA) and 4 MHz at 2.87 times (28.7 uA), extracted core, tt; the rows q_1mhz, q_4mhz, sat_margin_4mhz and tune_gain_4mhz hold the filter there. At 4 MHz the smallest saturation margin in the core was 9.3 mV and the follower's loop margin 46.1 degrees in that run, so 4 MHz is the end of the range, not a point with headroom.
+f0 = gm / (2 pi sqrt(2) C2), with gm1 set by ibias1 and gm2 by ibias2. Drive the two currents together: Q follows gm1/gm2 and holds at 0.707 only while they are equal. Nominal is 10 uA each. The pairs run in weak inversion, so f0 rises somewhat less than in proportion to the current. The tune bench of the run in the table found f0 = 1 MHz at 0.409 times nominal (4.1 uA) and 4 MHz at 3.13 times (31.3 uA), extracted filter, tt; the rows q_1mhz, q_4mhz, sat_margin_4mhz and tune_gain_4mhz hold the filter there. At 4 MHz the smallest saturation margin in the core was 20.0 mV and the follower's loop margin 46.8 degrees in that run, so 4 MHz is the end of the range, not a point with headroom.
 
-f0 is untrimmed. At fixed tuning currents the pairs' gm rises as the temperature falls, and the MIM capacitors move by 11.5% each way over their corner. The signed-off corners pair cold with capacitors high and hot with low, where the two cancel. Where they add, f0 at nominal currents spans 1.67 MHz (ss, 85 C, 1.62 V, capacitors high) to 2.55 MHz (ss, -20 C, 1.62 V, capacitors low), on the extracted core (records/crossings.md). The top end is outside 1.6 to 2.4 MHz, and the spread is wider than that window, so no nominal setting holds both ends. To hold f0 over temperature, supply the tuning currents from a reference that rises with absolute temperature, or calibrate f0 with them.
+f0 is untrimmed. At fixed tuning currents the pairs' gm rises as the temperature falls, and the MIM capacitors move by 11.5% each way over their corner. The signed-off corners pair cold with capacitors high and hot with low, where the two cancel. Where they add, f0 at nominal currents spans 1.5998 MHz (ss, 85 C, 1.62 V, capacitors high) to 2.423 MHz (ss, -20 C, 1.62 V, capacitors low), on the extracted filter (records/crossings.md). Both ends are outside 1.6 to 2.4 MHz, and the spread is wider than that window, so no nominal setting holds both ends. To hold f0 over temperature, supply the tuning currents from a reference that rises with absolute temperature, or calibrate f0 with them.
 
 ibias2 also sets the follower's standing current, so the active power (0.775 mW at tt, nominal tuning) and the noise change with the tuning; the power row is specified at nominal tuning only.
 
@@ -76,15 +79,15 @@ When pd falls, the sequencer synchronises the release in two flip-flops and then
 
 The first edge comes up to one period after pd falls, hence each span. If pd falls while clk is high, the gated clock rises with it and the sequence may start one edge early, so ready rises 4.19 to 4.31 us after pd falls. The output must be within 1% of its settled value by then (rows wake, ready_after_settle and, at 1 MHz tuning, ready_after_settle_1mhz). Do not use ilp before ready.
 
-pd may rise at any time: it resets the sequencer at once, bias_en falls and the clamps close. As it does, ilp steps up for a moment: each gm cell's tail stops at once while its PMOS sources run on until their local line charges. With 2 uA in and 2.1 uA out, ilp peaks at 8.5 uA 17 ns after pd rises, is at 1.1 uA after 100 ns and under 0.1 uA after 0.65 us (wake bench of the run in the table, tt, extracted core). A next stage that stays on while this macro powers down takes this charge, about 0.25 pC.
+pd may rise at any time: it resets the sequencer at once, bias_en falls and the clamps close. As it does, ilp steps up for a moment: each gm cell's tail stops at once while its PMOS sources run on until their local line charges. With 2 uA in and 2.1 uA out, ilp peaks at 8.5 uA 16 ns after pd rises, is at 1.2 uA after 100 ns and under 0.1 uA after 0.65 us (wake bench of the run in the table, tt, extracted filter). A next stage that stays on while this macro powers down takes this charge, about 0.25 pC.
 
-After a long power-down z1 and z2 sit well above their operating point (1.07 to 1.52 V over the corners against about 0.9 V), and the output is within 1% of its active value 2.05 to 2.25 us after pd falls, before ready (wake_long, rows ready_after_settle_long and wake_long).
+After a long power-down z1 and z2 sit well above their operating point (1.07 to 1.52 V over the corners against about 0.9 V), and the output is within 1% of its active value 2.12 to 2.25 us after pd falls, before ready (wake_long, rows ready_after_settle_long and wake_long).
 
 If the input current keeps flowing through a power-down, f moves while the follower is off and as it wakes, and an AC-coupled source's DC block takes the difference. With the benches' 2 kOhm and 1 uF block and 2 uA in, a 5 us power-down leaves 15 to 29 uV on the block at nominal tuning (wake_start row), which the output carries as 0.4% to 0.7% of 2 uA until the block recovers (2 ms). At 1 MHz tuning on the schematic the figure was 25 uV at tt and 44 uV at ff_hot, 1.03% of the output. Stop the input current during power-down, or wait for the block, where this matters.
 
 ## Results
 
-`make datasheet` writes this table from the values of a signoff run (scripts/datasheet_table.py). "made by" names the run and the netlist each figure comes from: "extracted core" is the drawn cfta core from its layout (capacitance-only extraction), in saver_filter with C1, C2 and the estimated loads of the nets between them, which are not drawn yet; "schematic sequencer" is the sequencer's transistor netlist from synthesis, which has no transistor layout to extract. n/s: the row is not specified at that corner. not measured: the run gave no figure for that row. The last column is signoff's own verdict on the row.
+`make datasheet` writes this table from the values of a signoff run (scripts/datasheet_table.py). "made by" names the run and the netlist each figure comes from: "extracted filter" is the drawn saver_filter, the cfta core with C1, C2 and their wiring, from its layout (capacitance-only extraction); "schematic sequencer" is the sequencer's transistor netlist from synthesis, which has no transistor layout to extract and lacks the clock tree, buffers and hold cells of the routed layout. n/s: the row is not specified at that corner. not measured: the run gave no figure for that row. The last column is signoff's own verdict on the row.
 
 The run below is a whole `signoff run signoff/saver_biquad.toml` on the circuits, benches and layout of this revision, outside CI; CI repeats it on a clean clone.
 
@@ -93,47 +96,47 @@ The run below is a whole `signoff run signoff/saver_biquad.toml` on the circuits
 
 | row | limit | tt | ss_cold | ff_hot | unit | made by | signoff |
 |---|---|---|---|---|---|---|---|
-| f0 | 1.9 to 2.1 | 2.073 | n/s | n/s | MHz | signoff run, extracted core | met |
-| f0_corners | 1.6 to 2.4 | 2.073 | 2.014 | 2.126 | MHz | signoff run, extracted core | met |
-| q | 0.64 to 0.78 | 0.7336 | 0.7361 | 0.7405 |  | signoff run, extracted core | met |
-| q_mismatch | 0.64 to 0.78 | 0.7186 to 0.7442 (20 samples) |  |  |  | signoff run, extracted core | met |
-| q_1mhz | 0.64 to 0.78 | 0.7307 | n/s | n/s |  | signoff run, extracted core | met |
-| q_4mhz | 0.64 to 0.78 | 0.7513 | n/s | n/s |  | signoff run, extracted core | met |
-| thd | at most -40 | -41.73 | -41.44 | -41.47 | dB | signoff run, extracted core, schematic sequencer | met |
-| thd_stretch | at most -46 (stretch) | -41.73 | -41.44 | -41.47 | dB | signoff run, extracted core, schematic sequencer | stretch, not judged |
-| dr | at least 48 | 47.46 | 47.86 | 47.03 | dB | signoff run, extracted core | missed, pending |
-| dr_stretch | at least 54 (stretch) | 47.46 | 47.86 | 47.03 | dB | signoff run, extracted core | stretch, not judged |
-| zin | at most 50 | 33.86 | 45.83 | 38.8 | Ohm | signoff run, extracted core | met |
-| stability | at least 45 | 48.41 | 52.75 | 47.04 | deg | signoff run, extracted core | met |
-| wake | at most 5 | 1.941 | 2.114 | 1.747 | us | signoff run, extracted core, schematic sequencer | met |
-| pd_current | at most 1 | 0.1199 | 0.03507 | 0.1528 | uA | signoff run, extracted core, schematic sequencer | met |
-| power | at most 0.8 | 0.7746 | n/s | n/s | mW | signoff run, extracted core, schematic sequencer | met |
-| model_f0 | at most 3 | 0.1282 | 0.1968 | 0.2846 | % | signoff run, model | met |
+| f0 | 1.9 to 2.1 | 1.985 | n/s | n/s | MHz | signoff run, extracted filter | met |
+| f0_corners | 1.6 to 2.4 | 1.985 | 1.935 | 2.022 | MHz | signoff run, extracted filter | met |
+| q | 0.64 to 0.78 | 0.7404 | 0.7446 | 0.746 |  | signoff run, extracted filter | met |
+| q_mismatch | 0.64 to 0.78 | 0.7293 to 0.7453 (20 samples) |  |  |  | signoff run, extracted filter | met |
+| q_1mhz | 0.64 to 0.78 | 0.7387 | n/s | n/s |  | signoff run, extracted filter | met |
+| q_4mhz | 0.64 to 0.78 | 0.7561 | n/s | n/s |  | signoff run, extracted filter | met |
+| thd | at most -40 | -41.43 | -41.13 | -41.18 | dB | signoff run, extracted filter, schematic sequencer | met |
+| thd_stretch | at most -46 (stretch) | -41.43 | -41.13 | -41.18 | dB | signoff run, extracted filter, schematic sequencer | stretch, not judged |
+| dr | at least 48 | 47.47 | 47.85 | 47.04 | dB | signoff run, extracted filter | missed, pending |
+| dr_stretch | at least 54 (stretch) | 47.47 | 47.85 | 47.04 | dB | signoff run, extracted filter | stretch, not judged |
+| zin | at most 50 | 32.95 | 44.77 | 37.65 | Ohm | signoff run, extracted filter | met |
+| stability | at least 45 | 48.61 | 52.88 | 47.23 | deg | signoff run, extracted filter | met |
+| wake | at most 5 | 1.949 | 2.109 | 1.817 | us | signoff run, extracted filter, schematic sequencer | met |
+| pd_current | at most 1 | 0.1237 | 0.03512 | 0.1594 | uA | signoff run, extracted filter, schematic sequencer | met |
+| power | at most 0.8 | 0.7751 | n/s | n/s | mW | signoff run, extracted filter, schematic sequencer | met |
+| model_f0 | at most 3 | 0.0523 | 0.2776 | 0.2116 | % | signoff run, model | met |
 | seq_bench | at most 0 | 0 | n/s | n/s |  | signoff run, sequencer RTL and gates (Icarus) | met |
 | seq_setup_slack | at least 0 | 46.02 | n/s | n/s | ns | signoff run, sequencer layout (ORFS) | met |
 | seq_hold_slack | at least 0 | 0.22 | n/s | n/s | ns | signoff run, sequencer layout (ORFS) | met |
 | seq_route | at most 0 | 0 | n/s | n/s |  | signoff run, sequencer layout (ORFS) | met |
-| thd_start | at most 40 | 10.43 | 8.01 | 21.11 | uV | signoff run, extracted core, schematic sequencer | met |
-| thd_margin | at most -41 | -41.73 | -41.44 | -41.47 | dB | signoff run, extracted core, schematic sequencer | met |
-| thd_mismatch | no limit | -42.33 to -39.47 (5 samples) |  |  | dB | signoff run, extracted core | stretch, not judged |
-| wake_start | at most 40 | 18.18 | 14.93 | 29.01 | uV | signoff run, extracted core, schematic sequencer | met |
-| pd_start | at most 40 | 3.825 | 4.877 | 22.44 | uV | signoff run, extracted core, schematic sequencer | met |
-| ready_after_settle | at least 0 | 2.33 | 2.158 | 2.524 | us | signoff run, extracted core, schematic sequencer | met |
-| ready_after_settle_1mhz | at least 0 | 0.8874 | n/s | n/s | us | signoff run, extracted core, schematic sequencer | met |
-| ready_after_settle_long | at least 0 | 2.122 | 2.025 | 2.224 | us | signoff run, extracted core, schematic sequencer | met |
-| wake_long | no limit | 2.149 | 2.246 | 2.047 | us | signoff run, extracted core, schematic sequencer | stretch, not judged |
-| sat_margin | at least 0 | 44.05 | 49.01 | 25.68 | mV | signoff run, extracted core | met |
-| sat_margin_1mhz | at least 0 | 45.84 | n/s | n/s | mV | signoff run, extracted core | met |
-| sat_margin_4mhz | at least 0 | 9.282 | n/s | n/s | mV | signoff run, extracted core | met |
-| stability_1mhz | at least 45 | 61.99 | n/s | n/s | deg | signoff run, extracted core | met |
-| stability_4mhz | at least 45 | 46.06 | n/s | n/s | deg | signoff run, extracted core | met |
-| zin_hot_lowvdd at temp 85, vdd 1.62 | at most 50 | 45.03 | 46.54 | 44.85 | Ohm | signoff run, extracted core | met |
-| ilp_offset | no limit | 0.1847 | 0.07296 | 0.3172 | uA | signoff run, extracted core | stretch, not judged |
-| ilp_offset_mismatch | no limit | -0.2697 to 1.105 (20 samples) |  |  | uA | signoff run, extracted core | stretch, not judged |
-| ready_time | at most 5 | 4.271 | 4.271 | 4.271 | us | signoff run, extracted core, schematic sequencer | met |
-| tune_gain_4mhz | -1 to 1 | -0.3588 | n/s | n/s | dB | signoff run, extracted core | met |
-| model_q | no limit | 1.806 | 1.673 | 2.028 | % | signoff run, model | stretch, not judged |
-| model_dc_gain | no limit | 0.006906 | 0.008006 | 0.006458 | dB | signoff run, model | stretch, not judged |
+| thd_start | at most 40 | 10.51 | 8.127 | 21.18 | uV | signoff run, extracted filter, schematic sequencer | met |
+| thd_margin | at most -41 | -41.43 | -41.13 | -41.18 | dB | signoff run, extracted filter, schematic sequencer | met |
+| thd_mismatch | no limit | -41.88 to -40.71 (5 samples) |  |  | dB | signoff run, extracted filter | stretch, not judged |
+| wake_start | at most 40 | 18.2 | 14.93 | 29.04 | uV | signoff run, extracted filter, schematic sequencer | met |
+| pd_start | at most 40 | 3.873 | 4.896 | 22.52 | uV | signoff run, extracted filter, schematic sequencer | met |
+| ready_after_settle | at least 0 | 2.322 | 2.163 | 2.453 | us | signoff run, extracted filter, schematic sequencer | met |
+| ready_after_settle_1mhz | at least 0 | 1.125 | n/s | n/s | us | signoff run, extracted filter, schematic sequencer | met |
+| ready_after_settle_long | at least 0 | 2.086 | 2.021 | 2.151 | us | signoff run, extracted filter, schematic sequencer | met |
+| wake_long | no limit | 2.185 | 2.251 | 2.12 | us | signoff run, extracted filter, schematic sequencer | stretch, not judged |
+| sat_margin | at least 0 | 44.34 | 49.33 | 25.91 | mV | signoff run, extracted filter | met |
+| sat_margin_1mhz | at least 0 | 45.78 | n/s | n/s | mV | signoff run, extracted filter | met |
+| sat_margin_4mhz | at least 0 | 20.01 | n/s | n/s | mV | signoff run, extracted filter | met |
+| stability_1mhz | at least 45 | 60.98 | n/s | n/s | deg | signoff run, extracted filter | met |
+| stability_4mhz | at least 45 | 46.76 | n/s | n/s | deg | signoff run, extracted filter | met |
+| zin_hot_lowvdd at temp 85, vdd 1.62 | at most 50 | 43.59 | 45.23 | 43.31 | Ohm | signoff run, extracted filter | met |
+| ilp_offset | no limit | 0.1809 | 0.06793 | 0.314 | uA | signoff run, extracted filter | stretch, not judged |
+| ilp_offset_mismatch | no limit | -0.5673 to 0.4966 (20 samples) |  |  | uA | signoff run, extracted filter | stretch, not judged |
+| ready_time | at most 5 | 4.271 | 4.271 | 4.271 | us | signoff run, extracted filter, schematic sequencer | met |
+| tune_gain_4mhz | -1 to 1 | -0.3553 | n/s | n/s | dB | signoff run, extracted filter | met |
+| model_q | no limit | 1.442 | 1.305 | 1.625 | % | signoff run, model | stretch, not judged |
+| model_dc_gain | no limit | 0.006909 | 0.008012 | 0.00646 | dB | signoff run, model | stretch, not judged |
 
 <!-- datasheet-table end -->
 
@@ -155,29 +158,31 @@ The wake plot comes from the same run as the table.
 
 ![THD against input amplitude at 200 kHz, model](datasheet/thd.png)
 
-The last two plots are the real-number model's (records/model_tuning.md and records/model_thd.md, on the parameters that the model bench draws from the extracted core at tt). The model holds Q flat over tuning, where the transistors read 0.731 at 1 MHz and 0.751 at 4 MHz, and its only distortion is a cubic term set at 5 uA, so it folds over near 15.6 uA: above 10 uA the THD plot shows the model's limit, not the circuit's.
+The last two plots are the real-number model's (records/model_tuning.md and records/model_thd.md, on the parameters that the model bench draws at tt from the extracted core and the extracted filter's wiring). The model holds Q flat over tuning, where the transistors read 0.739 at 1 MHz and 0.756 at 4 MHz, and its only distortion is a cubic term set at 5 uA, so it folds over near 15.6 uA: above 10 uA the THD plot shows the model's limit, not the circuit's.
 
 ## Output offset
 
-ilp carries a small current with no input: the ilp_offset rows above, at each corner and over 20 mismatch samples. Over 200 mismatch samples at tt (records/mismatch.md, extracted core) it spans -1.23 to +1.23 uA, mean 0.17 uA, sigma 0.40 uA, against a 5 uA-peak full scale. The cause of the mean is in doc/design_notes.md (Output offset). The offset moves the distortion: on the small-signal fixture THD at five mismatch samples at tt spans -42.3 to -39.5 dB (thd_mismatch), so one sample of five is beyond the -40 dB that the thd row holds at the corners without mismatch.
+ilp carries a small current with no input: the ilp_offset rows above, at each corner and over 20 mismatch samples. Over 200 mismatch samples at tt (records/mismatch.md, run before the filter was drawn: extracted core, the schematic's capacitors and loads) it spans -1.23 to +1.23 uA, mean 0.17 uA, sigma 0.40 uA, against a 5 uA-peak full scale. The cause of the mean is in doc/design_notes.md (Output offset). The offset moves the distortion: on the small-signal fixture THD at five mismatch samples at tt spans -41.9 to -40.7 dB (thd_mismatch), against the -40 dB that the thd row holds at the corners without mismatch; on the extracted core before the filter was drawn one sample of five read -39.5 dB.
 
 ## Power-down current
 
-The pd_current row is the supply current in power-down with the 16 MHz clock running, tuning currents excluded (at most 1 uA). The two tuning currents still flow into their diodes in power-down and are not counted in the row; the wake benches keep them on throughout.
+The pd_current row is the supply current in power-down with the 16 MHz clock running, tuning currents excluded (at most 1 uA). The two tuning currents still flow into their diodes in power-down and are not counted in the row; the wake benches keep them on throughout. The row's benches simulate the sequencer's synthesised netlist; on the extracted macro, with the routed sequencer's clock tree, buffers and 17 hold delay cells, the same current reads 0.0016 uA at tt, 0.64 uA at ss_cold and 0.0091 uA at ff_hot (pd_current of `signoff run signoff/saver_macro.toml`): at ss_cold nearly all of it is the hold cells' off hvt PMOS.
 
-## Area and rows not met
+## Areas and rows not met
 
 <!-- datasheet-figures begin -->
 <!-- written by scripts/datasheet_table.py; do not edit by hand -->
 
-Core area (cfta.area_um2 of `signoff run signoff/cfta.toml`): 88870 um^2.
+- cfta area (cfta.area_um2 of its `signoff run`): 89319 um^2.
+- saver_filter area (saver_filter.area_um2 of its `signoff run`): 109293 um^2.
+- saver_biquad area (saver_biquad.area_um2 of its `signoff run`): 128580 um^2.
 
 Not met, from signoff/pending:
 
 | item | figure or reason |
 |---|---|
-| saver_biquad:spec:dr | 47.5 dB at tt, 47.9 at ss_cold, 47.0 at ff_hot against 48 (14.3 nA rms at tt, extracted core; follower 11.2, gm1 5.4, gm2 5.1, vref 2.9, bias 1.8, source 3.6); eight attempts in doc/design_notes.md (Third cut: attempts): the regulation amplifier (5.3 nA at 50 uA on the schematic, bounded by the loop margin), the f sink and its reference (4.1 each), the gm tails (3.4 each) and lines (2.4 each), bounded by the headroom of 4 MHz tuning under a 0.56 V f level; ideal filters on the f path's references reach only 48.0 at tt on the schematic |
-| crossing_f0_ss_cold_caplow | f0 2.55 MHz against 1.6 to 2.4 at ss, -20 C, 1.62 V, cap low (make crossings, extracted core); over the ranges f0 spans 1.67 to 2.55 MHz at fixed tuning currents, a ratio of 1.53 against 1.5: the MIM corner alone gives 1.25 and gm at fixed current at least 1.19 from 85 to -20 C; four attempts in doc/design_notes.md (Crossings), the best 2.436 MHz with the low end then at 1.578 |
-| saver_filter | the drawn filter is not built: C1, C2 and the filter-level wiring are the schematic's, and the locked saver_filter.limits.toml (row filter_q) has no configuration yet |
+| saver_biquad:spec:dr | 47.5 dB at tt, 47.8 at ss_cold, 47.0 at ff_hot against 48 (14.3 nA rms at tt, extracted filter; follower 11.2, gm1 5.4, gm2 5.1, vref 3.0, bias 1.8, source 3.6); eight attempts in doc/design_notes.md (Third cut: attempts): the regulation amplifier (5.3 nA at 50 uA on the schematic, bounded by the loop margin), the f sink and its reference (4.1 each), the gm tails (3.4 each) and lines (2.4 each), bounded by the headroom of 4 MHz tuning under a 0.56 V f level; ideal filters on the f path's references reach only 48.0 at tt on the schematic |
+| crossing_f0_ss_cold_caplow | f0 2.423 MHz against 1.6 to 2.4 at ss, -20 C, 1.62 V, cap low (make crossings, extracted filter); over the ranges f0 spans 1.600 to 2.423 MHz at fixed tuning currents, a ratio of 1.51 against 1.5: the MIM corner alone gives 1.25 and gm at fixed current at least 1.19 from 85 to -20 C; four attempts in doc/design_notes.md (Crossings), the best 2.436 MHz with the low end then at 1.578 (extracted core) |
+| crossing_f0_ss_hot_caphigh | f0 1.5998 MHz against 1.6 to 2.4 at ss, 85 C, 1.62 V, cap high (make crossings, extracted filter): the drawn filter's plates put f0 4.2% lower, and with a ratio of 1.51 between the ends no nominal f0 holds both (crossing_f0_ss_cold_caplow) |
 
 <!-- datasheet-figures end -->

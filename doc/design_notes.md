@@ -462,3 +462,25 @@ From `signoff run signoff/saver_biquad.toml` on the redrawn core (extracted, cap
 | wake, wake after a long power-down (us) | 1.94, 2.15 | 2.11, 2.25 | 1.75, 2.05 |
 
 At tt: 4 MHz tuning at 2.87 times the currents with 9.3 mV in xmncc and 46.1 degrees; 1 MHz at 0.388 times, ready 0.89 us after the output settles; power 0.775 mW; thd_ss over five mismatch samples -42.3 to -39.5 dB. dr over 200 mismatch samples 47.36 to 47.57 dB (records/mismatch.md).
+
+## Drawn filter
+
+layout/saver_filter.tcl reads the core's GDS and the trunk places that layout/cfta.tcl writes beside it (build/layout/cfta_trunks.txt). Each port of the filter leaves the core on one of its own metal3 lanes, carried left past the trunk column to the cell's left edge: a lane's height is held by one net only, so the extension crosses nothing but metal4 trunks. Three metal4 jumpers in the margin join the core ports that are one net in the filter (f, x1n and x2p as iin; z1 and x2n; z2 and zc2), and every vdd and vss lane runs on to a metal4 rail at the left edge. C1 and C2 are one row of five equal 46.2 um units above the core, dummy, C1, C2, C1, dummy: the two C1 units share C2's centroid, each active unit has a neighbour on both sides, and the dummies have both plates on vss. The plates drop on metal4 to a channel of three metal3 lanes, z2, vss and z1, with vss between the two signal lanes.
+
+**The plates' metal4 put f0 4.2% low.** Magic's extraction gives each 46.2 um unit 0.185 pF between the metal4 over its top plate and its metal3 bottom plate (a unit drawn alone: 0.1846 pF), on top of the MIM model's 4.27 pF; the core's own capacitors carry the same 0.1 fF/um^2 (vref's 58 um unit, 0.36 pF). The top plate lies between the two metals, so on silicon most of this is likely not there; the rows are signed off on this netlist, and the design is held to it. z1 and z2 carry 0.435 and 0.245 pF more than on the extracted core with the schematic's wire loads (60 and 30 fF). f0 fell from 2.073 to 1.985 MHz at tt, Q moved from 0.734 to 0.736. The units stay at 46.2 um: should the plate capacitance be absent on silicon, f0 there is about 2.07 MHz, inside 1.9 to 2.1, where units shrunk to the extraction would give about 2.17 MHz.
+
+**4 MHz tuning then needed 3.13 times the nominal currents, and vbpc's sink left saturation by 4.1 mV** (sat_margin_4mhz, tt; 2.98 times before). vbpc fell to 59 mV, below the sink's 62 mV vdsat; at 2.95 times it sat at 66 mV. Fix: the upper device of the vbpc self-cascode diode, xmpct, from w=1 to w=1.2, which holds vbpc up at high current: 20.0 mV of margin, Q 0.740 at tt (+0.005), the corners' saturation margins unchanged. Tried on the extracted filter at tt and the corners: w=1.3 gave 21.3 mV at Q 0.743; w=1.5 gave 20.4 mV, but Q 0.750 at tt and 0.759 at ss_cold and 38.6 mV of margin at ss_cold against 49; w=2 left 8.3 mV at ss_cold.
+
+**Two clock edges, the last before ready and ready's own, set the wake time.** At tt under the trapezoidal rule ilp rang from point to point (+-0.18% for 30 ns) after a 0.94% point one period before ready; with the settled output 0.41% above its active value (the DC block's offset, wake_start 18 uV through the source's 2 kOhm), that one point left the 1% band: wake 4.21 us, ready 0.06 us after the output settled. Fix: the wake benches integrate with Gear; wake 1.95 us at tt. At ff_hot the kick stayed under Gear, and ready_after_settle read -0.06 ns: the sequencer's clamp output glitched by -4.4 and +3.5 mV for about 0.3 ns at those edges, and ilp swung by +-0.7% for 0.2 ns on an output settled 0.63% high. With every coupling capacitor of clamp taken out of the extracted filter the kick was gone; with only bias_en's and bias_en_b's, or only clamp's 0.35 fF to ilp, it stayed, so it comes through clamp's 1 fF to each gm tail and z node. Moving ilp's pin to a lane farther from clamp's took clamp to ilp from 0.35 to 0.25 fF and changed nothing; that lane is back. Fix: a PMOS capacitor from clamp to vdd in cfta_clamp, w=12 l=10, about 1 pF while clamp is low: the glitch falls to -0.47 and +0.31 mV, ilp stays within 0.58 to 0.66% of its active value, and the wake reads 1.82 us at ff_hot (one run of the wake deck on the extracted filter with the capacitor added to its netlist).
+
+On the drawn filter `make crossings` (records/crossings.md) gives f0 from 1.5998 MHz (ss, 85 C, 1.62 V, cap high) to 2.423 MHz (ss, -20 C, 1.62 V, cap low), a ratio of 1.51: with f0 4.2% lower, the low end now misses too, by 0.2 kHz. Both stand in signoff/pending (Crossings above).
+
+## Macro
+
+layout/saver_biquad.tcl places the sequencer's routed layout (build/flow, scripts/flow_seq.sh) at the macro's left edge and the drawn filter on its right, and finds every pin of either block by its label. The analog pins run straight left on metal3 to the macro's edge; clk, pd and ready leave the sequencer's left side. bias_en, bias_en_b and clamp leave the sequencer's bottom and enter the filter between vss lines that join the filter's own shield lanes; where a line must cross another net, a vss plate on the metal between covers the crossing. The sequencer's metal5 straps run on over the whole macro and drop on the filter's rails: they are the macro's vdd and vss pins, reachable from either side. The LVS schematic (spice/saver_macro.spice) takes the sequencer from the flow's final netlist, turned into SPICE by scripts/seq_spice.py --def, which also checks that the DEF places no cell with devices that the netlist lacks.
+
+**Magic's rewrite of the sequencer's GDS failed the kit's DRC deck** (hvtp.1, hvtp.2 and npc.2 between abutting cells), where the flow's own GDS is clean: Magic regenerates the implants from its own layers. Fix: the macro script reads both blocks with `gds readonly true`, so they go out as read.
+
+**The whole-circuit fixture's start state does not reach an extracted sequencer.** build/seq_ready.spice names the flip-flops' internal nodes (a_1108_47# and the like), which the extracted macro renames, so ngspice stops on the .ic lines. The macro's own power-down bench (benches/macro_pd.sp) starts with pd high and needs no start state.
+
+**The routed sequencer leaks 0.64 uA in power-down at ss_cold** (pd_current of signoff/saver_macro.toml; 0.002 uA at tt, 0.009 at ff_hot), against the 0.035 uA that saver_biquad's pd bench gives on the synthesised netlist. It is the flow's 17 hold delay cells (dlygate4sd3_1), 37.7 nA each through their off hvt PMOS (w=0.42 l=0.5), a model bin that ngspice accepts at ss only with its model check off; the schematic of the same netlist gives the same figure. The row holds with 0.36 uA to spare; the benches of saver_biquad simulate the synthesised netlist, which has no hold cells.

@@ -132,6 +132,7 @@ layout/saver_biquad.tcl places the sequencer's routed layout (Sequencer layout, 
 | pex | 6809 fF of wiring (capacitance only) |
 | lef | size, 11 pins on their own metal, no metal outside a PIN or OBS |
 | pd_current, at most 1 uA | 0.0016 at tt, 0.642 at ss_cold, 0.0091 at ff_hot |
+| fault macro_reg_open (rego left apart from regi) | caught by lvs |
 
 At ss_cold the 17 hold delay cells of the routed sequencer carry all but a few nA of the power-down current; the benches of saver_biquad simulate the synthesised netlist, which has none (doc/design_notes.md, Macro).
 

@@ -35,7 +35,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: build/layout/cfta.gds build/layout/saver_filter.gds
 
-build/layout/cfta.gds: layout/cfta.tcl
+build/layout/cfta.gds: layout/cfta.tcl layout/draw.tcl
 	mkdir -p build/layout
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/cfta.tcl < /dev/null > build/layout/magic.log 2>&1
@@ -44,7 +44,7 @@ build/layout/cfta.gds: layout/cfta.tcl
 
 # The filter: the core's GDS with C1, C2 and the filter's wiring; cfta.tcl also writes the
 # trunk places that saver_filter.tcl reads
-build/layout/saver_filter.gds: layout/saver_filter.tcl build/layout/cfta.gds
+build/layout/saver_filter.gds: layout/saver_filter.tcl layout/draw.tcl build/layout/cfta.gds
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/saver_filter.tcl < /dev/null > build/layout/saver_filter.log 2>&1
 	@grep '^saver_filter:' build/layout/saver_filter.log
@@ -55,7 +55,7 @@ build/layout/saver_filter.gds: layout/saver_filter.tcl build/layout/cfta.gds
 MACRO_GDS := build/layout/saver_biquad.gds
 MACRO_LEF := build/layout/saver_biquad.lef
 
-$(MACRO_GDS) $(MACRO_LEF) &: layout/saver_biquad.tcl build/layout/saver_filter.gds $(FLOW_GDS)
+$(MACRO_GDS) $(MACRO_LEF) &: layout/saver_biquad.tcl layout/draw.tcl build/layout/saver_filter.gds $(FLOW_GDS)
 	mkdir -p build/layout
 	rm -f $(MACRO_GDS) $(MACRO_LEF)
 	FLOW_GDS=$(FLOW_GDS) magic -dnull -noconsole -rcfile $(MAGICRC) layout/saver_biquad.tcl < /dev/null > build/layout/saver_biquad.log 2>&1

@@ -13,24 +13,13 @@
 snap internal
 set um 200.0                ;# internal units per um
 
-proc u {v} { expr {int(round($v * $::um))} }
-proc R {layer x1 y1 x2 y2} {
-    box values [u $x1] [u $y1] [u $x2] [u $y2]
-    paint $layer
-}
+source layout/draw.tcl
+
 proc via1 {x y} {
     # m1 and m2 long in y: stripes of l=0.15 sit 0.44 apart
     R m1 [expr {$x-0.13}] [expr {$y-0.18}] [expr {$x+0.13}] [expr {$y+0.18}]
     R m2 [expr {$x-0.13}] [expr {$y-0.18}] [expr {$x+0.13}] [expr {$y+0.18}]
     R via1 [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]
-}
-proc via2 {x y} {
-    box values [u [expr {$x-0.14}]] [u [expr {$y-0.14}]] [u [expr {$x+0.14}]] [u [expr {$y+0.14}]]
-    sky130::via2_draw
-}
-proc via3 {x y} {
-    box values [u [expr {$x-0.16}]] [u [expr {$y-0.16}]] [u [expr {$x+0.16}]] [u [expr {$y+0.16}]]
-    sky130::via3_draw
 }
 
 # pitches
@@ -69,7 +58,7 @@ proc gm {K z xp xn vbn} {
         T [list 6 8 2 ${p}t $vbn vss] \
         F [list 6 8 2 ${p}tf $vbn vss]]
     row n "gm$K tail, line feed" [pat DFTFFTFFTFFTFD $map]
-    # pair ABBA, clamp of this cell's z node, tail lead, feed cascode
+    # pair ABBA, clamp of this cell's z node, tail phase lead, feed cascode
     set map [dict create \
         D [list 9.75 3 1 vss vss vss] \
         A [list 9.75 3 1 $xn $z ${p}t] \

@@ -19,23 +19,8 @@ gds read build/layout/saver_filter.gds
 gds read $flow
 set um [expr {1.0 / [cif scale out]}]   ;# internal units per um
 
-proc u {v} { expr {int(round($v * $::um))} }
-proc R {layer x1 y1 x2 y2} {
-    box values [u $x1] [u $y1] [u $x2] [u $y2]
-    paint $layer
-}
-proc via2 {x y} {
-    box values [u [expr {$x-0.14}]] [u [expr {$y-0.14}]] [u [expr {$x+0.14}]] [u [expr {$y+0.14}]]
-    sky130::via2_draw
-}
-proc via3 {x y} {
-    box values [u [expr {$x-0.16}]] [u [expr {$y-0.16}]] [u [expr {$x+0.16}]] [u [expr {$y+0.16}]]
-    sky130::via3_draw
-}
-proc via4 {x1 y1 x2 y2} {
-    box values [u $x1] [u $y1] [u $x2] [u $y2]
-    sky130::via4_draw
-}
+source layout/draw.tcl
+
 # wires by their centre line: metal2 vertical 0.3, metal3 and metal4 horizontal 0.4
 proc v2 {x y1 y2} { R m2 [expr {$x-0.15}] [expr {min($y1,$y2)-0.19}] [expr {$x+0.15}] [expr {max($y1,$y2)+0.19}] }
 proc h3 {y x1 x2} { R m3 [expr {min($x1,$x2)-0.2}] [expr {$y-0.2}] [expr {max($x1,$x2)+0.2}] [expr {$y+0.2}] }

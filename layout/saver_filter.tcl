@@ -12,15 +12,7 @@
 snap internal
 set um 200.0                ;# internal units per um
 
-proc u {v} { expr {int(round($v * $::um))} }
-proc R {layer x1 y1 x2 y2} {
-    box values [u $x1] [u $y1] [u $x2] [u $y2]
-    paint $layer
-}
-proc via3 {x y} {
-    box values [u [expr {$x-0.16}]] [u [expr {$y-0.16}]] [u [expr {$x+0.16}]] [u [expr {$y+0.16}]]
-    sky130::via3_draw
-}
+source layout/draw.tcl
 
 # ---------------------------------------------------------------- core
 foreach line [split [string trim [read [set fh [open build/layout/cfta_trunks.txt]]]] \n] {

@@ -13,7 +13,7 @@
 // and equal outputs in each cell, w0^2 = gm1 gm2 / (C1 C2) and Q = sqrt(gm1 C2 / (gm2 C1)).
 // The signs are the measured ones (A_f near -1). Each G and A_f keeps its low-frequency
 // value and carries one first-order section for its excess phase at f0 (a pole for a lag;
-// for a lead, a zero with a pole ten times above it). gm1 scales as (ibias1 / i_nom)^gm_exp,
+// for a phase lead, a zero with a pole ten times above it). gm1 scales as (ibias1 / i_nom)^gm_exp,
 // gm2 and the follower's sections as (ibias2 / i_nom)^gm_exp.
 //
 // The input carries a cubic term set by the THD figure, and an input-referred noise

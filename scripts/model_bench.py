@@ -13,8 +13,8 @@
 4. filter.sp: the transistor filter's AC and two noise densities for the model's noise
    floor, on the extracted saver_filter of $SIGNOFF_NETLIST itself.
 5. Both H(f) through scripts/measure.py ac; prints f0_err_pct, q_err_pct and dc_gain_err_db,
-   and the filter's wiring outside the core on z1 and z2 (wire_z1_ff, wire_z2_ff) beside
-   the model's own estimate.
+   and the filter's wiring outside the core on z1 and z2 (wire_z1_ff, wire_z2_ff) with the
+   share of one unit that the model takes from them (plate_ff).
 
 Exits non-zero, with no error figure, when a simulation or a measurement fails.
 """
@@ -40,10 +40,6 @@ import model_fit  # noqa: E402
 # C1 and C2 in MIM units; the model's own count, not read from the filter netlist
 C1_UNITS = 2
 C2_UNITS = 1
-# Wiring of one unit outside the core. The extracted saver_filter carries 435 fF on z1 (two
-# units) and 245 fF on z2 (one); of each unit's share, Magic puts 185 fF between its plates
-# for the metal4 over the bottom plate, as it does on the kit's unit drawn alone.
-PLATE_F = 227e-15
 # The drawn core alone, for the block decks
 CORE_NETLIST = ROOT / "build/extracted/cfta.spice"
 # Nominal tuning current
@@ -353,6 +349,10 @@ def main():
         if not Path(path).is_file():
             raise BenchError(f"missing {path}")
     wire = filter_wiring(Path(netlist).read_text(), CORE_NETLIST.read_text())
+    # Wiring of one unit: the filter's z1 and z2 wiring shared over the model's own unit count,
+    # so that a unit moved between z1 and z2 in the layout moves no model capacitor. Of each
+    # unit's share Magic puts 185 fF between the plates, for the metal4 over the bottom plate.
+    plate = (wire["z1"] + wire["z2"]) * 1e-15 / (C1_UNITS + C2_UNITS)
 
     # Blocks
     (work / "blocks.sp").write_text(blocks_deck(header, CORE_NETLIST, wire))
@@ -377,7 +377,7 @@ def main():
 
     # Parameters
     try:
-        par = model_fit.fit(blocks, C1_UNITS, C2_UNITS, PLATE_F)
+        par = model_fit.fit(blocks, C1_UNITS, C2_UNITS, plate)
         gain = np.abs(np.interp(np.log10([10e3, 1e6]), np.log10(f_c), np.abs(h_c)))
         par.update(model_fit.noise_fit(nd[0] / gain[0], nd[1] / gain[1], 10e3, 1e6))
     except model_fit.FitError as err:
@@ -424,7 +424,7 @@ def main():
         "dc_gain_err_db": gain_err,
         "wire_z1_ff": wire["z1"],
         "wire_z2_ff": wire["z2"],
-        "plate_ff": PLATE_F * 1e15,
+        "plate_ff": plate * 1e15,
     }
     for name, value in figures.items():
         if not math.isfinite(value):

@@ -12,8 +12,8 @@ import numpy as np
 F_LOW = 100e3
 # Largest excess phase that one section stands for, degrees
 MAX_PHASE = 45.0
-# A lead is a zero with its pole this many times higher
-LEAD_RATIO = 10.0
+# A phase-lead section is a zero with its pole this many times higher
+PHASE_LEAD_RATIO = 10.0
 # The impulse response must have fallen this far in the last tenth of the record
 DECAY = 1e-6
 # Paths of the model and the block vector of each
@@ -36,9 +36,9 @@ def _at(f, v, fx):
 def section(g, f0, low):
     """Signed gain, zero and pole (Hz, 0 for none) for a path worth g at f0 and low below.
 
-    A lag is one pole; a lead is a zero with its pole LEAD_RATIO times higher. The gain is
-    low, the path's magnitude at low frequency, with the sign of g; the section sets only
-    the phase at f0.
+    A lag is one pole; a phase-lead section is a zero with its pole PHASE_LEAD_RATIO times
+    higher. The gain is low, the path's magnitude at low frequency, with the sign of g; the
+    section sets only the phase at f0.
     """
     if g.real == 0:
         raise FitError("path with no in-phase part")
@@ -55,18 +55,18 @@ def section(g, f0, low):
         return sign * low, 0.0, 0.0
     # atan(x) - atan(x / r) rises from 0 up to x = sqrt(r)
     target = math.radians(phase)
-    lo, hi = 0.0, math.sqrt(LEAD_RATIO)
-    if math.atan(hi) - math.atan(hi / LEAD_RATIO) < target:
-        raise FitError(f"lead of {phase:.1f} deg beyond one lead section")
+    lo, hi = 0.0, math.sqrt(PHASE_LEAD_RATIO)
+    if math.atan(hi) - math.atan(hi / PHASE_LEAD_RATIO) < target:
+        raise FitError(f"phase lead of {phase:.1f} deg beyond one phase-lead section")
     for _ in range(100):
         mid = 0.5 * (lo + hi)
-        if math.atan(mid) - math.atan(mid / LEAD_RATIO) < target:
+        if math.atan(mid) - math.atan(mid / PHASE_LEAD_RATIO) < target:
             lo = mid
         else:
             hi = mid
     x = 0.5 * (lo + hi)
     fz = f0 / x
-    return sign * low, fz, LEAD_RATIO * fz
+    return sign * low, fz, PHASE_LEAD_RATIO * fz
 
 
 def fit(blocks, c1_units, c2_units, plate):

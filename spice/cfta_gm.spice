@@ -21,11 +21,11 @@ xm2 xp vref t vss sky130_fd_pr__nfet_01v8 w=19.5 l=3 nf=2 ad=5.655 as=5.655 pd=3
 * above the pair's vdsat.
 xmt t vbn vss vss sky130_fd_pr__nfet_01v8 w=48 l=8 nf=8 ad=13.92 as=13.92 pd=96.58 ps=96.58
 
-* Tail node lead: 1.2 pF through 25 kOhm
-* The lead at xn cancels most of the follower's excess phase at f0. The resistor lets the
-* lead fade above 2 MHz, which raises Q and gm at 4 MHz tuning and keeps 4 MHz within 2.9
-* times the nominal currents; at the same Q a plain 0.6 pF needed 3.1 times, where
-* cfta_bias's vbpc sink leaves saturation.
+* Tail node phase lead: 1.2 pF through 25 kOhm
+* The phase lead at xn cancels most of the follower's excess phase at f0. The resistor lets
+* it fade above 2 MHz, which raises Q and gm at 4 MHz tuning: 4 MHz took 2.9 times the
+* nominal currents on the core with the schematic's capacitors (3.13 on the drawn filter);
+* at the same Q a plain 0.6 pF needed 3.1 times, where cfta_bias's vbpc sink left saturation.
 xmct t vdd ct vss sky130_fd_pr__nfet_01v8 w=0.5 l=2.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xct ct vss sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5
 

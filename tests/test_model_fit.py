@@ -39,7 +39,7 @@ def test_section_keeps_the_sign():
     g = -75e-6 * complex(math.cos(math.radians(1.2)), math.sin(math.radians(1.2)))
     gain, fz, fp = model_fit.section(g, F0, 70e-6)
     assert gain == pytest.approx(-70e-6, rel=1e-12)
-    # a lead: zero below its pole, phase +1.2 deg at f0
+    # a phase lead: zero below its pole, phase +1.2 deg at f0
     assert 0 < fz < fp
     phase = math.degrees(math.atan(F0 / fz) - math.atan(F0 / fp))
     assert phase == pytest.approx(1.2, abs=1e-6)

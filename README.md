@@ -56,7 +56,7 @@ Every figure below comes from one whole `signoff run signoff/saver_biquad.toml` 
 | sequencer routing violations | 0 | 0 | | | flow |
 | model cut-off against transistors | at most 3% | 0.05% | 0.28 | 0.21 | model |
 
-The core alone (`signoff run signoff/cfta.toml`) and the drawn filter (`signoff run signoff/saver_filter.toml`) pass DRC and LVS, with core_q 0.738 to 0.744 and filter_q 0.740 to 0.746 at the three corners; the macro (`signoff run signoff/saver_macro.toml`) passes DRC, LVS and the LEF check. Against the extracted core with the schematic's capacitors and loads, the drawn filter puts f0 4.2% lower, from its plates' extracted capacitance; 4 MHz tuning then needed a wider device in the vbpc line, and a clamp-line glitch that the drawn wiring carried onto ilp needed a capacitor on clamp (doc/design_notes.md, Drawn filter). doc/design_notes.md also keeps the noise and phase budgets by block and the third cut's plan, headroom and attempts. records/mismatch.md (200 samples at tt: dr 47.36 to 47.57 dB, Q 0.710 to 0.757) was run on the extracted core with the schematic's capacitors and loads, before the filter was drawn. records/crossings.md is on the drawn filter: every row holds at the seven crossings except dr and f0, which reads 2.423 MHz at ss, -20 C, 1.62 V with cap low and 1.5998 MHz at ss, 85 C, 1.62 V with cap high, against 1.6 to 2.4 at nominal tuning currents. Both stand in signoff/pending; doc/design_notes.md (Crossings) shows why fixed tuning currents cannot hold f0 over the ranges, with four attempts. dr misses by 0.2 to 1.0 dB after eight attempts; doc/design_notes.md (Third cut: attempts) gives what bounds each remaining source.
+The core alone (`signoff run signoff/cfta.toml`) and the drawn filter (`signoff run signoff/saver_filter.toml`) pass DRC and LVS, with core_q 0.738 to 0.744 and filter_q 0.740 to 0.746 at the three corners; the macro (`signoff run signoff/saver_macro.toml`) passes DRC, LVS and the LEF check. Against the extracted core with the schematic's capacitors and loads, the drawn filter puts f0 4.2% lower, from its plates' extracted capacitance; 4 MHz tuning then needed a wider device in the vbpc line, and a clamp-line glitch that the drawn wiring carried onto ilp needed a capacitor on clamp (doc/design_notes.md, Drawn filter). doc/design_notes.md also keeps the noise and phase budgets by block and the third cut's plan, headroom and attempts. records/mismatch.md (200 samples at tt: dr 47.36 to 47.57 dB, Q 0.710 to 0.757) was run on the extracted core with the schematic's capacitors and loads, before the filter was drawn. records/crossings.md is on the extracted filter: every row holds at the seven crossings except dr and f0, which reads 2.423 MHz at ss, -20 C, 1.62 V with cap low and 1.5998 MHz at ss, 85 C, 1.62 V with cap high, against 1.6 to 2.4 at nominal tuning currents. Both stand in signoff/pending; doc/design_notes.md (Crossings) shows why fixed tuning currents cannot hold f0 over the ranges, with four attempts. dr misses by 0.2 to 1.0 dB after eight attempts; doc/design_notes.md (Third cut: attempts) gives what bounds each remaining source.
 
 ## Core layout
 
@@ -95,7 +95,7 @@ The ports are carried to the filter's edge by layout/saver_filter.tcl, which rea
 
 layout/saver_filter.tcl draws saver_filter, the cfta core with C1, C2 and the wiring between them (`make layout` writes build/layout/saver_filter.gds). The core reads in as drawn by its own script. C1 and C2 are one row of five equal 46.2 um MIM units above it, in the order dummy, C1, C2, C1, dummy: the two C1 units share C2's centroid, every active unit has a neighbour on each side, and the dummies have both plates on vss. The bottom plates lie on vss. Each port leaves the core on one of its own metal3 lanes, carried left past the trunk column to the cell's left edge; three metal4 jumpers there join the core ports that are one net in the filter (f, x1n and x2p as iin; z1 and x2n; z2 and zc2), and every vdd and vss lane runs on to a metal4 rail at the left edge. bias_en, bias_en_b and clamp leave between lanes of one supply, as in the core.
 
-`signoff run signoff/saver_filter.toml` (kind analog) checks DRC, LVS and extraction and runs filter_ac, the drawn filter with the source and the next stage's inputs as bench parts, at three corners:
+`signoff run signoff/saver_filter.toml` (kind analog) checks DRC, LVS and extraction and runs filter_ac on the extracted filter, with the source and the next stage's inputs as bench parts, at three corners:
 
 | item | result |
 |---|---|
@@ -136,7 +136,7 @@ layout/saver_biquad.tcl places the sequencer's routed layout (Sequencer layout, 
 
 At ss_cold the 17 hold delay cells of the routed sequencer carry all but a few nA of the power-down current; the benches of saver_biquad simulate the synthesised netlist, which has none (doc/design_notes.md, Macro).
 
-Every pin is on the macro's left edge (x = 0); vdd and vss are metal5 straps 4 um wide across the whole macro, so they also reach the right edge. y is the pin's centre:
+Every pin is on the macro's left edge (x = 0); vdd and vss are metal5 straps 4 um wide across the whole macro, so they also reach the right edge. y is the pin's centre, from build/layout/saver_biquad.lef of this revision:
 
 | pin | layer | y (um) |
 |---|---|---|
@@ -188,7 +188,7 @@ model/saver_biquad.sv is a real-number SystemVerilog model of the macro for syst
 | clk, pd | logic in | as the macro's |
 | ready | logic out | the sequencer's |
 
-The bench `model` (scripts/model_bench.py, a command bench on saver_filter) simulates gm1, gm2, the follower, the z-port capacitance, one MIM unit and the supply current on the extracted core alone (build/extracted/cfta.spice, checked against the core inside the extracted filter) with the filter's own wiring outside the core added, at each corner; writes the parameter file; runs the model's impulse response in Icarus and the extracted filter's AC; and compares the two -3 dB cut-offs with scripts/measure.py ac. Both transfers are taken against the current into the iin pin. The model's plate load per unit is 227 fF, from the extracted filter's 435 and 245 fF on z1 and z2.
+The bench `model` (scripts/model_bench.py, a command bench on saver_filter) simulates gm1, gm2, the follower, the z-port capacitance, one MIM unit and the supply current on the extracted core alone (build/extracted/cfta.spice, checked against the core inside the extracted filter) with the filter's own wiring outside the core added, at each corner; writes the parameter file; runs the model's impulse response in Icarus and the extracted filter's AC; and compares the two -3 dB cut-offs with scripts/measure.py ac. Both transfers are taken against the current into the iin pin. The model's wiring per unit is the extracted filter's wiring on z1 and z2 (435 and 245 fF) shared over its own three units, 227 fF.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -198,7 +198,7 @@ The bench `model` (scripts/model_bench.py, a command bench on saver_filter) simu
 | cut-off, model / transistors | | 1.974 / 1.973 MHz | 1.919 / 1.925 | 2.013 / 2.009 |
 | fault c1_c2_exchanged, model_f0 | caught | 26.6 to 27.1 % over the corners | | |
 
-The cut-offs, errors and the fault's figures above are from the whole `signoff run` of this revision (model against the extracted filter), whose fault run catches c1_c2_exchanged; the fault exchanges C1 and C2 in the schematic and in the layout's unit pattern alike, so LVS still matches.
+The cut-offs, errors and the fault's figures above are from the whole `signoff run` of a942be6, one revision back (model against the extracted filter). Since then the bench takes the model's wiring per unit from the extracted wiring (226.8 fF) in place of a fixed 227 fF; `signoff sim signoff/saver_biquad.toml model` at the three corners then gives model_f0 0.057, 0.274 and 0.216%. In the whole run the fault run catches c1_c2_exchanged; the fault exchanges C1 and C2 in the schematic and in the layout's unit pattern alike, so LVS still matches.
 
 Each corner takes about 25 s. The records outside CI run the model on the parameters of the bench at tt: `make model-thd`, `make model-spectrum`, `make model-tuning` and `make model-speed` write records/model_*.md.
 

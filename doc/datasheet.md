@@ -89,7 +89,7 @@ If the input current keeps flowing through a power-down, f moves while the follo
 
 `make datasheet` writes this table from the values of a signoff run (scripts/datasheet_table.py). "made by" names the run and the netlist each figure comes from: "extracted filter" is the drawn saver_filter, the cfta core with C1, C2 and their wiring, from its layout (capacitance-only extraction); "schematic sequencer" is the sequencer's transistor netlist from synthesis, which has no transistor layout to extract and lacks the clock tree, buffers and hold cells of the routed layout. n/s: the row is not specified at that corner. not measured: the run gave no figure for that row. The last column is signoff's own verdict on the row.
 
-The run below is a whole `signoff run signoff/saver_biquad.toml` on the circuits, benches and layout of this revision, outside CI; CI repeats it on a clean clone.
+The run below is a whole `signoff run signoff/saver_biquad.toml` on the circuits, benches and layout of this revision, outside CI; CI repeats it on a clean clone. One change came after it: the model bench takes the model's wiring per unit from the extracted wiring (226.8 fF) in place of a fixed 227 fF, and `signoff sim signoff/saver_biquad.toml model` then gives model_f0 0.057, 0.274 and 0.216% at tt, ss_cold and ff_hot against the table's 0.052, 0.278 and 0.212.
 
 <!-- datasheet-table begin -->
 <!-- written by scripts/datasheet_table.py; do not edit by hand -->

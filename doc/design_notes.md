@@ -217,7 +217,7 @@ From the block benches follower_phase, gm_phase and znode at tt (schematic), nom
 | z1 loss against C1 | | -0.05 | |
 | z2 loss against C2 | | +0.05 | |
 
-xp's lag moves only f0. Q follows the loop through xn and the follower, where the tail capacitor's lead at xn cancels most of the follower's excess phase, so Q sits at 0.72 to 0.74 over the corners and the tuning range with C1 at two units of C2.
+xp's lag moves only f0. Q follows the loop through xn and the follower, where the tail capacitor's phase lead at xn cancels most of the follower's excess phase, so Q sits at 0.72 to 0.74 over the corners and the tuning range with C1 at two units of C2.
 
 ## Drawn core
 
@@ -233,7 +233,7 @@ The core is drawn by layout/cfta.tcl and every models row now runs on its extrac
 
 **Loop phase margin fell from 61 to 51 degrees at tt.** The extracted rego node carries 179 fF, and the compensation node 148 fF. The stability rows still hold (50 to 55 degrees at the corners, 45.2 degrees at 4 MHz tuning at tt, thin).
 
-**Third cut drawn.** The gm cells are redrawn for the drain-output cell, and the bias and vref rows for its lines. Each cell keeps three rows. The tail and the line feed stand in one row of twelve NMOS units (two fingers w=6 l=8), interdigitated FTFFTFFTFFTF; the pair is ABBA of w=9.75 l=3 fingers, with the clamp, the tail lead xmct and the feed cascode xmfm (eight fingers w=9.75 l=3) beside it; the PMOS diode and the two sources stand in one row of twelve units (four fingers w=6.5 l=4), 1FF2FFFF2FF1. Each of the three arrays has one-finger dummies at its ends. The output sinks, fold cascodes and vbpl are gone. The vbn1 and vbn2 diodes are two l=8 units each, their PMOS feeds and cascodes two fingers, and the band holds the two 24.5 um tail capacitors and the 58 um vref capacitor. The l=8 and l=4 rows, 234 um each, now set the width: the core grew from 236.9 x 312.3 um (73970 um^2) to 280.9 x 313.2 um (87971 um^2).
+**Third cut drawn.** The gm cells are redrawn for the drain-output cell, and the bias and vref rows for its lines. Each cell keeps three rows. The tail and the line feed stand in one row of twelve NMOS units (two fingers w=6 l=8), interdigitated FTFFTFFTFFTF; the pair is ABBA of w=9.75 l=3 fingers, with the clamp, the tail phase-lead device xmct and the feed cascode xmfm (eight fingers w=9.75 l=3) beside it; the PMOS diode and the two sources stand in one row of twelve units (four fingers w=6.5 l=4), 1FF2FFFF2FF1. Each of the three arrays has one-finger dummies at its ends. The output sinks, fold cascodes and vbpl are gone. The vbn1 and vbn2 diodes are two l=8 units each, their PMOS feeds and cascodes two fingers, and the band holds the two 24.5 um tail capacitors and the 58 um vref capacitor. The l=8 and l=4 rows, 234 um each, now set the width: the core grew from 236.9 x 312.3 um (73970 um^2) to 280.9 x 313.2 um (87971 um^2).
 
 **The gm outputs took 20 fF from each other in the PMOS row.** In the first drawing the row began with a diode unit, so its channel ran the vbpf, xn and xp tracks in that order, and xn and xp lay side by side over 234 um (19.9 fF; in gm2 that is z1 against f). Fix: a source unit at each end of the row, so that vbpf runs between xn and xp; each output now has 26 to 32 fF to vbpf and under 4 fF to the other. The core_ac bench, from `signoff sim signoff/cfta.toml core_ac --corner tt,ss_cold,ff_hot` (with --schematic for the schematic) and, for the first drawing, from its `signoff run signoff/cfta.toml`:
 
@@ -360,7 +360,7 @@ The tail is now the largest part of each cell. Its thermal noise falls only with
 | pair at z1 (gm2 xm1) | 624 | 633 |
 | source at z1 (gm2 xmp1) / at f and ilp | 484 / 930 or more | 586 / 858 or more |
 
-**Drain outputs: 4 MHz tuning needed 3.14 times the nominal currents.** The pair devices at f and ilp sit at 0.26 to 0.35 V drain to source, against 1.2 V under the old fold, and at three times the current their gm/Id is 3% lower, so gm grows more slowly with the tuning currents. At 3.14 times cfta_bias's vbpc sink (xmncc) was 4.7 mV out of saturation. A plain 0.6 pF tail capacitor at Q 0.72 still needed 3.10 times. Fix: the tail capacitor through 25 kOhm. Its lead fades above 2 MHz, which lifts Q at 4 MHz tuning (0.722 against 0.708 at nominal), and 4 MHz needs 2.91 times. A wider pair also lowers the scale (2.83, 2.69 and 2.57 times at w=19.5, 21 and 22.5, l=3) but raises f0 at nominal currents by 1.5% a step.
+**Drain outputs: 4 MHz tuning needed 3.14 times the nominal currents.** The pair devices at f and ilp sit at 0.26 to 0.35 V drain to source, against 1.2 V under the old fold, and at three times the current their gm/Id is 3% lower, so gm grows more slowly with the tuning currents. At 3.14 times cfta_bias's vbpc sink (xmncc) was 4.7 mV out of saturation. A plain 0.6 pF tail capacitor at Q 0.72 still needed 3.10 times. Fix: the tail capacitor through 25 kOhm. Its phase lead fades above 2 MHz, which lifts Q at 4 MHz tuning (0.722 against 0.708 at nominal), and 4 MHz needs 2.91 times. A wider pair also lowers the scale (2.83, 2.69 and 2.57 times at w=19.5, 21 and 22.5, l=3) but raises f0 at nominal currents by 1.5% a step.
 
 **Drain outputs: 0.76 uA at ilp.** The line feed's drain sat 85 mV above the tail's, so the feed copied vbn 1.3% higher and each cell's sources gave 0.3 uA more than its tail. The sources' own drain voltages (1.21 and 1.24 V against their diode's 1.12 V) cost 0.02 uA. Fix: the feed cascode xmfm at the pair's density, so the feed's drain sits within 3 mV of the tail's. Each cell's sources and tail now agree within 0.02 uA at nominal tuning, and what ilp carries is the follower's. At 0.372, 1 and 3.87 times the currents ilp carries 0.08, 0.20 and 0.64 uA (0.36, 0.76 and 2.17 before); at 4 MHz tuning gm2's source at z1 (0.70 V source to drain) gives about 0.17 uA of it.
 

@@ -305,11 +305,11 @@ their own runs (doc/design_notes.md, Drawn filter and Macro). Statuses give the 
      - saver_macro pd_current
      - met
    * - U7
-     - the routed sequencer's 17 hold delay cells leak 0.64 uA at ss_cold in power-down, which saver_biquad's benches on the synthesised netlist do not see
-     - minor
-     - none; the macro's own pd_current row holds it
-     - saver_macro pd_current
-     - met, thin: 0.64 uA at ss_cold against 1 uA (signoff/saver_macro.toml)
+     - the routed sequencer's 17 hold delay cells (hvt PMOS, l=0.5) draw 27.8 uA in power-down at ss, 85 C, 1.98 V; pd ran only at tt, ss_cold and ff_hot
+     - serious
+     - no cell longer than 0.15 um in the flow; hold repaired with buf_1
+     - saver_macro pd_current, three more ss corners
+     - met: 0.0012 to 0.0105 uA at six corners
    * - U8
      - with f0 4.2% lower the crossings' low end misses too: 1.5998 MHz at ss, 85 C, 1.62 V, cap high
      - serious

@@ -27,6 +27,12 @@ export DONT_USE_CELLS += sky130_fd_sc_hd__*_2 sky130_fd_sc_hd__*_4 sky130_fd_sc_
     sky130_fd_sc_hd__*_8 sky130_fd_sc_hd__*_12 sky130_fd_sc_hd__*_16 \
     sky130_fd_sc_hd__*lpflow* sky130_fd_sc_hd__*probe* sky130_fd_sc_hd__*dlclkp* \
     sky130_fd_sc_hd__*clkinv* sky130_fd_sc_hd__*sparecell*
+
+# No cell with a channel longer than 0.15 um. The delay cells (dlygate4sd2, dlygate4sd3,
+# clkdlybuf4s*) carry long hvt PMOS whose ss model leaks 1.7 uA a device at 85 C and 1.98 V,
+# against the macro's 1 uA in power-down, so hold is repaired with plain buffers instead.
+export DONT_USE_CELLS += sky130_fd_sc_hd__dlygate* sky130_fd_sc_hd__clkdlybuf* \
+    sky130_fd_sc_hd__sdfr*
 export CTS_BUF_LIST    = sky130_fd_sc_hd__clkbuf_1
 
 # Floorplan and margins. Hold is repaired to 0.2 ns because the flow times both corners

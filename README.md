@@ -52,7 +52,7 @@ Every figure below comes from one whole `signoff run signoff/saver_biquad.toml` 
 | output offset on ilp, no input | no limit | 0.18 uA | 0.07 | 0.31 | ac |
 | same, 20 mismatch samples | no limit | -0.57 to 0.50 uA | | | ac |
 | sequencer benches (Icarus) | 0 failures | 0 | | | seq |
-| sequencer setup and hold slack, 5% derate | at least 0 | 46.0, 0.22 ns | | | flow |
+| sequencer setup and hold slack, 5% derate | at least 0 | 46.5, 0.19 ns | | | flow |
 | sequencer routing violations | 0 | 0 | | | flow |
 | model cut-off against transistors | at most 3% | 0.05% | 0.28 | 0.21 | model |
 
@@ -128,13 +128,14 @@ layout/saver_biquad.tcl places the sequencer's routed layout (Sequencer layout, 
 |---|---|
 | size | 346.69 x 370.88 um (saver_biquad.area_um2 128580) |
 | drc | no violation (the kit's KLayout deck and Magic's full rules) |
-| lvs | 810 devices and 11 ports match |
-| pex | 6809 fF of wiring (capacitance only) |
+| lvs | 842 devices and 11 ports match |
+| pex | 6832 fF of wiring (capacitance only) |
 | lef | size, 11 pins on their own metal, no metal outside a PIN or OBS |
-| pd_current, at most 1 uA | 0.0016 at tt, 0.642 at ss_cold, 0.0091 at ff_hot |
+| pd_current, at most 1 uA | 0.0017 at tt, 0.0012 at ss_cold, 0.0105 at ff_hot |
+| same, ss at 85 C and 1.62 V, at 85 C and 1.98 V, at -20 C and 1.98 V | 0.0019, 0.0028, 0.0021 |
 | fault macro_reg_open (rego left apart from regi) | caught by lvs |
 
-At ss_cold the 17 hold delay cells of the routed sequencer carry all but a few nA of the power-down current; the benches of saver_biquad simulate the synthesised netlist, which has none (doc/design_notes.md, Macro).
+The macro's configuration adds three corners for this row, slow transistors at 85 C or at 1.98 V, where a cell with a long hvt PMOS leaks most in the kit's ss model. The routed sequencer holds no such cell (Sequencer layout, below); the benches of saver_biquad simulate the synthesised netlist, which has no hold buffers, so this row is the only one that sees the routed cells in power-down (doc/design_notes.md, Macro).
 
 Every pin is on the macro's left edge (x = 0); vdd and vss are metal5 straps 4 um wide across the whole macro, so they also reach the right edge. y is the pin's centre, from build/layout/saver_biquad.lef of this revision:
 
@@ -164,17 +165,17 @@ The bench flow reads the flow's own reports and prints three figures; the result
 
 | figure | report | result | limit |
 |---|---|---|---|
-| setup_slack_ns | 6_finish.rpt, report_checks -path_delay max (slow) | 46.02 ns | at least 0 |
-| hold_slack_ns | 6_finish.rpt, report_checks -path_delay min (fast) | 0.22 ns | at least 0 |
+| setup_slack_ns | 6_finish.rpt, report_checks -path_delay max (slow) | 46.53 ns | at least 0 |
+| hold_slack_ns | 6_finish.rpt, report_checks -path_delay min (fast) | 0.19 ns | at least 0 |
 | route_violations | 5_2_route.log, last count of detailed routing, matched against 5_route_drc.rpt | 0 | 0 |
 
 | item | result |
 |---|---|
 | die | 38.4 x 38.4 um |
-| cells | 87, 696 um^2: 11 flip-flops, 33 logic cells with the tie cell, 4 clock-tree cells, 8 buffers (6 at the ports, 2 from placement), 17 hold delay cells (dlygate4sd3_1), 14 taps |
+| cells | 98, 692 um^2: 11 flip-flops, 33 logic cells with the tie cell, 4 clock-tree cells, 7 buffers (6 dlymetal6s4s_1 at the ports, 1 from placement), 29 hold buffers (buf_1), 14 taps |
 | run time | about 1 minute on 2 cores |
 
-The layout holds cells that the transistor-level benches do not simulate: the clock tree, the buffers (one of them on pd, ahead of the clock gate and the resets) and the hold delay cells. `make flow-selfcheck` (part of `make test`) runs the report reader on tests/cases/flow_good, which must give known figures, and on a missing and a garbled report in tests/cases/flow_bad, which must stop it. `make flow-png` draws doc/saver_seq_routed.png from the routed GDS.
+The flow may use no cell with a channel longer than 0.15 um. The kit's delay cells (dlygate4sd2 and 4sd3, clkdlybuf4s*) carry hvt PMOS of l=0.18 to 0.5, which the ss model lets leak up to 1.7 uA a device at 85 C and 1.98 V, so hold is repaired with buf_1. The layout holds cells that the transistor-level benches do not simulate: the clock tree, the buffers (one of them on pd, ahead of the clock gate and the resets) and the hold buffers. `make flow-selfcheck` (part of `make test`) runs the report reader on tests/cases/flow_good, which must give known figures, and on a missing and a garbled report in tests/cases/flow_bad, which must stop it. `make flow-png` draws doc/saver_seq_routed.png from the routed GDS.
 
 ## Real-number model
 

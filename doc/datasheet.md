@@ -166,7 +166,7 @@ ilp carries a small current with no input: the ilp_offset rows above, at each co
 
 ## Power-down current
 
-The pd_current row is the supply current in power-down with the 16 MHz clock running, tuning currents excluded (at most 1 uA). The two tuning currents still flow into their diodes in power-down and are not counted in the row; the wake benches keep them on throughout. The row's benches simulate the sequencer's synthesised netlist; on the extracted macro, with the routed sequencer's clock tree, buffers and 17 hold delay cells, the same current reads 0.0016 uA at tt, 0.64 uA at ss_cold and 0.0091 uA at ff_hot (pd_current of `signoff run signoff/saver_macro.toml`): at ss_cold nearly all of it is the hold cells' off hvt PMOS.
+The pd_current row is the supply current in power-down with the 16 MHz clock running, tuning currents excluded (at most 1 uA). The two tuning currents still flow into their diodes in power-down and are not counted in the row; the wake benches keep them on throughout. The row's benches simulate the sequencer's synthesised netlist. On the extracted macro, with the routed sequencer's clock tree, buffers and hold buffers, the same current reads 0.0017 uA at tt, 0.0012 uA at ss_cold and 0.0105 uA at ff_hot, and 0.0019, 0.0028 and 0.0021 uA with slow transistors at 85 C and 1.62 V, at 85 C and 1.98 V and at -20 C and 1.98 V (pd_current of `signoff run signoff/saver_macro.toml`). The routed sequencer uses no cell with a channel longer than 0.15 um, since the kit's delay cells carry long hvt PMOS that leak microamperes at ss when hot or at the high supply.
 
 ## Areas and rows not met
 

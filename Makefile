@@ -83,7 +83,7 @@ sim: all
 # Records outside CI: mismatch at tt, and each block's shortest benches at the crossings
 MISMATCH_SAMPLES := 200
 CROSSINGS := ss_cold_caplow,ss_hot_caphigh,ff_hot_caphigh,ff_hot_lowvdd,ff_cold_caphigh,tt_cold,tt_hot
-CROSS_BENCHES := ac zin stab noise pd
+CROSS_BENCHES := ac zin stab noise pd thd_ss
 JOBS := 4
 
 mismatch: all

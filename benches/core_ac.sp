@@ -7,9 +7,11 @@ cfta core_ac: the core alone, with its capacitors, source and loads as bench par
 .param vdd=1.8
 
 xdut vdd 0 iin ihp z2 ical z1 z2 ilp iin iin z1 reg reg ibias1 ibias2 bias_en bias_en_b clamp cfta
-xc2 z2 0 sky130_fd_pr__cap_mim_m3_1 w=46.2 l=46.2
-xc1a z1 0 sky130_fd_pr__cap_mim_m3_1 w=46.2 l=46.2
-xc1b z1 0 sky130_fd_pr__cap_mim_m3_1 w=46.2 l=46.2
+xc2 z2 0 sky130_fd_pr__cap_mim_m3_1 w=39.64 l=39.64
+xc1a z1 0 sky130_fd_pr__cap_mim_m3_1 w=39.64 l=39.64
+xc1b z1 0 sky130_fd_pr__cap_mim_m3_1 w=39.64 l=39.64
+xc1c z1 0 sky130_fd_pr__cap_mim_m3_1 w=19.82 l=39.64
+xc1d z1 0 sky130_fd_pr__cap_mim_m3_1 w=19.82 l=39.64
 * plate and wire loads of the filter level
 cw1 z1 0 60f
 cw2 z2 0 30f

@@ -3,10 +3,10 @@ saver_biquad gm_phase: transconductance and phase of one gm cell, z driven about
 .include ../spice/cfta.spice
 .param vdd=1.8
 
-* one gm cell on the gm2 lines, with its own bias and vref
+* gm2 on its own lines, with its own bias and vref
 xbias vdd 0 ibias1 ibias2 bias_en bias_en_b vbp1 vbn1 vbp2 vbn2 vbpc vbnc vbpf vbncf cfta_bias
 xvref vdd 0 vbp2 vref bias_en_b cfta_vref
-xgm vdd 0 z xp xn vref vbp2 vbn2 vbpc vbnc cfta_gm
+xgm vdd 0 z xp xn vref vbp2 vbn2 vbpc vbnc cfta_gm2
 vdd vdd 0 {vdd}
 vbias_en bias_en 0 {vdd}
 vbias_en_b bias_en_b 0 0

@@ -29,11 +29,11 @@ vs1 z1s z1d 0
 vs2 z2s z2d 0
 
 * one capacitor unit, for the loss angle at this corner
-xcu cu 0 sky130_fd_pr__cap_mim_m3_1 w=46.2 l=46.2
+xcu cu 0 sky130_fd_pr__cap_mim_m3_1 w=39.64 l=39.64
 vcu cu 0 dc 0 ac 1
 
 .control
-* loss angles against the filter's capacitors: C2 one unit, C1 two
+* loss angles against the filter's capacitors: C2 one unit, C1 three
 ac dec 40 100k 10meg
 let cunit = -imag(i(vcu))/(2*pi*frequency)
 let y1 = -i(vs1)
@@ -41,7 +41,7 @@ let g1 = 1e6*real(y1)
 let c1par = 1e15*imag(y1)/(2*pi*frequency)
 meas ac g_z1_us find g1 at=2e6
 meas ac c_z1_ff find c1par at=2e6
-let loss1 = 180/pi*real(y1)/(2*pi*frequency*(2*cunit))
+let loss1 = 180/pi*real(y1)/(2*pi*frequency*(3*cunit))
 meas ac loss_z1_2mhz_deg find loss1 at=2e6
 alter vz1 ac = 0
 alter vz2 ac = 1

@@ -8,7 +8,7 @@ cut (its CI run and a per-device .noise at tt), and P1 to P5 from a review of th
 second cut (doc/design_notes.md), which worked cases at the corners on single devices and small
 circuits. W1 to W9 come from a review of the second cut's CI run and its per-device noise
 (the numbering has no W7), and T1 to T5 from a review of the third cut's plan that read only
-the requirements and the plan. U1 to U8 are the failures that the drawn filter and the macro met in
+the requirements and the plan. U1 to U9 are the failures that the drawn filter and the macro met in
 their own runs (doc/design_notes.md, Drawn filter and Macro). Statuses give the figures of the last
 ``signoff run`` on the extracted filter unless stated.
 
@@ -316,4 +316,9 @@ their own runs (doc/design_notes.md, Drawn filter and Macro). Statuses give the 
      - none in this revision; the ratio of 1.51 between the ends leaves no nominal f0 that holds both
      - make crossings
      - open: 1.5998 and 2.423 MHz against 1.6 to 2.4 (records/crossings.md)
-
+   * - U9
+     - THD -39.5 dB at ss, 85 C: gm1's 20 uA tail carries the 5 uA peak, and z1's third harmonic returns through C1 and gm2
+     - serious
+     - gm1 at 9/8 and gm2 at 3/4 of the old cell, C1 = 3 C2, denser pairs, vref 10 pF
+     - thd_ss_hot
+     - met: -41.5 dB

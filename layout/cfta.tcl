@@ -49,38 +49,41 @@ proc pat {pattern map} {
 }
 
 # gm cell: NMOS pair, outputs at the pair drains, K = 1 or 2
-proc gm {K z xp xn vbn} {
+# gm1 has 9 and gm2 6 tail fingers of the vbn finger w=6 l=8, each in three-finger units, so
+# gm1/gm2 = 3/2 rests on finger counts. The pair, feed cascode and PMOS fingers scale in
+# width with the cell (pw, qw), which keeps the cell's densities equal.
+proc gm {K z xp xn vbn tailpat pw qw capw} {
     set p g$K/
-    # NMOS unit on vbn, two fingers w=6 l=8 per 5 uA: tail T (4 units), line feed F (8 units).
+    # NMOS on vbn, three fingers w=6 l=8 per 7.5 uA: tail T, line feed F.
     # Dummies here and in the PMOS row are one finger wide: these two rows set the core's width.
     set map [dict create \
         D [list 6 8 1 vss vss vss] \
-        T [list 6 8 2 ${p}t $vbn vss] \
-        F [list 6 8 2 ${p}tf $vbn vss]]
-    row n "gm$K tail, line feed" [pat DFTFFTFFTFFTFD $map]
+        T [list 6 8 3 ${p}t $vbn vss] \
+        F [list 6 8 3 ${p}tf $vbn vss]]
+    row n "gm$K tail, line feed" [pat D${tailpat}D $map]
     # pair ABBA, clamp of this cell's z node, tail phase lead, feed cascode
     set map [dict create \
-        D [list 9.75 3 1 vss vss vss] \
-        A [list 9.75 3 1 $xn $z ${p}t] \
-        B [list 9.75 3 1 $xp vref ${p}t]]
+        D [list $pw 3 1 vss vss vss] \
+        A [list $pw 3 1 $xn $z ${p}t] \
+        B [list $pw 3 1 $xp vref ${p}t]]
     row n "gm$K pair" [concat [pat DABBAD $map] \
         [list [list 0.42 4 1 vdd clamp $z] \
               [list 0.5 2.5 1 ${p}t vdd ${p}ct] \
-              [list 9.75 3 8 ${p}vbpf vref ${p}tf]]]
-    # PMOS on the local line, 4 fingers w=6.5 l=4 per 5 uA: diode F (8 units), sources 1 2
+              [list $pw 3 8 ${p}vbpf vref ${p}tf]]]
+    # PMOS on the local line, 4 fingers l=4 per unit: diode F (8 units), sources 1 2
     # Keep a source unit first, so that the channel runs vbpf between the xn and xp tracks.
     # Side by side they put 20 fF between the cell's outputs, in gm2 from z1 into f.
     set map [dict create \
-        D [list 6.5 4 1 vdd vdd vdd] \
-        F [list 6.5 4 4 ${p}vbpf ${p}vbpf vdd] \
-        1 [list 6.5 4 4 $xn ${p}vbpf vdd] \
-        2 [list 6.5 4 4 $xp ${p}vbpf vdd]]
+        D [list $qw 4 1 vdd vdd vdd] \
+        F [list $qw 4 4 ${p}vbpf ${p}vbpf vdd] \
+        1 [list $qw 4 4 $xn ${p}vbpf vdd] \
+        2 [list $qw 4 4 $xp ${p}vbpf vdd]]
     row p "gm$K sources" [pat D1FF2FFFF2FF1D $map]
-    cap 24.5 24.5 ${p}ct vss
+    cap $capw $capw ${p}ct vss
 }
 
-gm 1 z1 x1p x1n vbn1
-gm 2 z2 x2p x2n vbn2
+gm 1 z1 x1p x1n vbn1 FTFFTFFTF 9.87 7.31 26
+gm 2 z2 x2p x2n vbn2 FTFFTF 6.58 4.88 21.2
 
 # follower; its vbp is vbp2 and its vbnc is vbncf
 # fold diode F and its copies 1 2 3, two units each
@@ -190,8 +193,8 @@ row n "bias cascode lines, vref" [list \
     {0.42 0.15 1 vbncf bias_en_b vss} \
     {7 4 4 v/vbnr v/vbnr vss} \
     {0.42 0.15 1 v/vbnr bias_en_b vss} \
-    {7 4 7 v/tr v/vbnr vss} \
-    {5 2 1 vref vref v/tr} \
+    {7.26 4 9 v/tr v/vbnr vss} \
+    {6.66 2 1 vref vref v/tr} \
     {0.42 0.15 1 vref bias_en_b vss}]
 row p "bias diodes, vref sources" [list \
     {7.5 2 2 b/p1d vbp1 vdd} \
@@ -212,9 +215,9 @@ row p "bias diodes, vref sources" [list \
     {7.5 2 1 vbncf vbp2 vdd} \
     {0.42 0.15 1 vbpf bias_en vdd} \
     {7.5 2 2 v/vbnr vbp2 vdd} \
-    {7.5 2 3 vref vbp2 vdd} \
+    {7.5 2 4 vref vbp2 vdd} \
     {6 10 2 vdd clamp vdd}]
-cap 58 58 vref vss
+cap 87 58 vref vss
 
 # ports of .subckt cfta, in order
 set ports {vdd vss f zc1 zc2 zc3 z1 z2 x1p x1n x2p x2n rego regi ibias1 ibias2 bias_en bias_en_b clamp}

@@ -108,31 +108,38 @@ dict set out iin [cy [lindex $lanes(f) end]]
 R m4 [expr {$jx(iin)-0.2}] [expr {$jlo(iin)-0.2}] [expr {$jx(iin)+0.2}] [expr {$jhi(iin)+0.2}]
 
 # ---------------------------------------------------------------- capacitor array
-# Five equal units D A B A D: C1 (A, on z1) about C2 (B, on z2), so both share one centroid,
-# and a dummy at each end so that every active unit sees a neighbour on both sides. Dummies
-# have both plates on vss; LVS drops them.
-set w 46.2
-set units {D A B A D}
-set plate [dict create D vss A z1 B z2]
+# C1 (on z1) is three units and C2 (on z2) one: D a A B A a D, where a is a half unit, half
+# as wide, so that C1's two whole and two half units share C2's centroid. A dummy at each end
+# gives every active unit a neighbour on both sides; dummies have both plates on vss, and
+# LVS drops them.
+set w 39.64
+set units {D a A B A a D}
+set plate [dict create D vss A z1 a z1 B z2]
+set width [dict create D $w A $w a [expr {$w / 2.0}] B $w]
 # channel lanes above the core: vss between z1 and z2
 set ych [expr {$ycore + 1.5}]
 set ylane [dict create z2 $ych vss [expr {$ych + 0.8}] z1 [expr {$ych + 1.6}]]
 set yb [expr {$ych + 1.6 + 0.2 + 1.6}]
-set name filter_mim_46p2
-load $name
-box values 0 0 0 0
-sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge \
-    [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] [list w $w l $w]]
 load saver_filter
 set x [expr {$xc + 0.5}]
 foreach c $units {
+    set wc [dict get $width $c]
+    set name [string map {. p} "filter_mim_${wc}x$w"]
+    if {![info exists made($name)]} {
+        load $name
+        box values 0 0 0 0
+        sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge \
+            [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] [list w $wc l $w]]
+        load saver_filter
+        set made($name) 1
+    }
     # cell: plate centre at x -0.73, bottom contact strip at w/2+0.67
-    set ccx [expr {$x + $w / 2.0 + 0.93}]
+    set ccx [expr {$x + $wc / 2.0 + 0.93}]
     set ccy [expr {$yb + $w / 2.0 + 0.2}]
     box values [u $ccx] [u $ccy] [u $ccx] [u $ccy]
     getcell $name child 0 0
     set xt [expr {$ccx - 0.73}]
-    set xb [expr {$ccx + $w / 2.0 + 0.67}]
+    set xb [expr {$ccx + $wc / 2.0 + 0.67}]
     set yt [dict get $ylane [dict get $plate $c]]
     set ybt [dict get $ylane vss]
     R m4 [expr {$xt-0.5}] [expr {$yt-0.2}] [expr {$xt+0.5}] [expr {$ccy - $w / 2.0 + 1.0}]
@@ -141,7 +148,7 @@ foreach c $units {
     via3 $xb $ybt
     set ytop [expr {$ccy + $w / 2.0 + 0.2}]
     set xlast $xb
-    set x [expr {$x + $w + 1.86 + 1.5}]
+    set x [expr {$x + $wc + 1.86 + 1.5}]
 }
 # lanes from their jumper or rail to the last plate drop
 foreach {n xs} [list z1 $jx(z1) z2 $jx(z2) vss $rx(vss)] {

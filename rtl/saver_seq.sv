@@ -4,7 +4,9 @@
 // edge 3, clamp falls on edge 3 + N_BIAS and ready rises on edge 3 + N_BIAS + N_SETTLE.
 // pd resets every register asynchronously and holds the clock off at the pin.
 // Counts from the wake benches: the clamps open once the bias is up at nominal tuning, and
-// ready rises 4.3 us after pd falls, 0.4 us after the output settles at 1 MHz tuning.
+// ready rises 4.3 us after pd falls, after the output settles at nominal tuning and, after a
+// short power-down, at 1 MHz tuning. After a long power-down at 1 MHz tuning the output can
+// still be outside 1% when ready rises.
 module saver_seq #(
   parameter int N_BIAS   = 16,
   parameter int N_SETTLE = 50

@@ -38,7 +38,7 @@ import measure  # noqa: E402
 import model_fit  # noqa: E402
 
 # C1 and C2 in MIM units; the model's own count, not read from the filter netlist
-C1_UNITS = 2
+C1_UNITS = 3
 C2_UNITS = 1
 # The drawn core alone, for the block decks
 CORE_NETLIST = ROOT / "build/extracted/cfta.spice"
@@ -214,9 +214,11 @@ vsx2p x2pp iin 0
 vsx2n x2np z1 0
 
 * C1 and C2 of the model's count; the extracted filter's wiring outside the core
-xc2 z2 0 sky130_fd_pr__cap_mim_m3_1 w=46.2 l=46.2
-xc1a z1 0 sky130_fd_pr__cap_mim_m3_1 w=46.2 l=46.2
-xc1b z1 0 sky130_fd_pr__cap_mim_m3_1 w=46.2 l=46.2
+xc2 z2 0 sky130_fd_pr__cap_mim_m3_1 w=39.64 l=39.64
+xc1a z1 0 sky130_fd_pr__cap_mim_m3_1 w=39.64 l=39.64
+xc1b z1 0 sky130_fd_pr__cap_mim_m3_1 w=39.64 l=39.64
+xc1c z1 0 sky130_fd_pr__cap_mim_m3_1 w=19.82 l=39.64
+xc1d z1 0 sky130_fd_pr__cap_mim_m3_1 w=19.82 l=39.64
 cw1 z1 0 {wire["z1"]:.4g}f
 cw2 z2 0 {wire["z2"]:.4g}f
 cw3 iin 0 {wire["iin"]:.4g}f
@@ -232,7 +234,7 @@ ez2 z2b 0 z2f 0 1
 vz2 z2d z2b dc 0 ac 0
 
 * one MIM unit
-xcu cu 0 sky130_fd_pr__cap_mim_m3_1 w=46.2 l=46.2
+xcu cu 0 sky130_fd_pr__cap_mim_m3_1 w=39.64 l=39.64
 vcu cu 0 dc 0 ac 1
 
 .control

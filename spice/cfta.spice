@@ -11,7 +11,7 @@
 xbias vdd vss ibias1 ibias2 bias_en bias_en_b vbp1 vbn1 vbp2 vbn2 vbpc vbnc vbpf vbncf cfta_bias
 xvref vdd vss vbp2 vref bias_en_b cfta_vref
 xfol vdd vss f zc1 zc2 zc3 rego regi vbp2 vbpf vbpc vbncf bias_en bias_en_b cfta_follower
-xgm1 vdd vss z1 x1p x1n vref vbp1 vbn1 vbpc vbnc cfta_gm
-xgm2 vdd vss z2 x2p x2n vref vbp2 vbn2 vbpc vbnc cfta_gm
+xgm1 vdd vss z1 x1p x1n vref vbp1 vbn1 vbpc vbnc cfta_gm1
+xgm2 vdd vss z2 x2p x2n vref vbp2 vbn2 vbpc vbnc cfta_gm2
 xclamp vdd vss z1 z2 clamp cfta_clamp
 .ends cfta

@@ -10,7 +10,7 @@ saver-biquad is a hard macro for the baseband of a low-power receiver on SKY130.
               +--+-----+------+--+   +------------+
                  |     |      |        bias_en, clamp
    iin    +------v---+ |  +---v----+
- -------->| follower |-|->|  gm2   |--+--> z1 --[C1 = 2 units]-- vss
+ -------->| follower |-|->|  gm2   |--+--> z1 --[C1 = 3 units]-- vss
      f    | zc1 zc2  | |  +--^-----+  |
           | zc3      | |     |z2      |
           +-+--+--+--+ |     +--[C2 = 1 unit]-- vss
@@ -20,7 +20,7 @@ saver-biquad is a hard macro for the baseband of a low-power receiver on SKY130.
    feedback into f:  -gm1 (z1), +gm2 (z2)   +--> ilp
 ```
 
-The follower holds f near 0.55 V and copies the current into f to its three cascoded outputs; its standing current at f is 40 uA, and its low input impedance comes from the regulation loop. gm1 and gm2 are the same NMOS-pair cell at equal tuning currents. Each output of a gm cell is a pair device's drain with one PMOS source of half the tail on it, so the signal passes through no mirror and no fold inside the cell; the follower's three outputs are still mirror copies of its fold current. C1 is two instances of the C2 unit, so Q = sqrt(gm1 C2 / (gm2 C1)) = 0.707 rests on a unit count and two matched transconductors, and f0 = gm / (2 pi sqrt(2) C2) tunes with the two currents scaled together.
+The follower holds f near 0.55 V and copies the current into f to its three cascoded outputs; its standing current at f is 40 uA, and its low input impedance comes from the regulation loop. gm1 and gm2 are NMOS-pair cells of one design at equal tuning currents, gm1 with 9 and gm2 with 6 fingers of one NMOS finger in its tail, so gm1 = 1.5 gm2: gm1 carries the whole output signal, and its larger tail keeps the pair's curve off z1 (doc/design_notes.md, Distortion at the hot end). Each output of a gm cell is a pair device's drain with one PMOS source of half the tail on it, so the signal passes through no mirror and no fold inside the cell; the follower's three outputs are still mirror copies of its fold current. C1 is three units of C2's size, so Q = sqrt(gm1 C2 / (gm2 C1)) = sqrt(1.5 / 3) = 0.707 rests on finger and unit counts, and f0 = gm2 / (2 pi sqrt(2) C2) tunes with the two currents scaled together.
 
 ## Results
 
@@ -93,7 +93,7 @@ The ports are carried to the filter's edge by layout/saver_filter.tcl, which rea
 
 ## Filter layout
 
-layout/saver_filter.tcl draws saver_filter, the cfta core with C1, C2 and the wiring between them (`make layout` writes build/layout/saver_filter.gds). The core reads in as drawn by its own script. C1 and C2 are one row of five equal 46.2 um MIM units above it, in the order dummy, C1, C2, C1, dummy: the two C1 units share C2's centroid, every active unit has a neighbour on each side, and the dummies have both plates on vss. The bottom plates lie on vss. Each port leaves the core on one of its own metal3 lanes, carried left past the trunk column to the cell's left edge; three metal4 jumpers there join the core ports that are one net in the filter (f, x1n and x2p as iin; z1 and x2n; z2 and zc2), and every vdd and vss lane runs on to a metal4 rail at the left edge. bias_en, bias_en_b and clamp leave between lanes of one supply, as in the core.
+layout/saver_filter.tcl draws saver_filter, the cfta core with C1, C2 and the wiring between them (`make layout` writes build/layout/saver_filter.gds). The core reads in as drawn by its own script. C1 and C2 are one row of MIM units above it, all 39.64 um high, in the order dummy, half C1, C1, C2, C1, half C1, dummy: C1 is two whole units and two of half the width, so its three units share C2's centroid, every active unit has a neighbour on each side, and the dummies have both plates on vss. The bottom plates lie on vss. Each port leaves the core on one of its own metal3 lanes, carried left past the trunk column to the cell's left edge; three metal4 jumpers there join the core ports that are one net in the filter (f, x1n and x2p as iin; z1 and x2n; z2 and zc2), and every vdd and vss lane runs on to a metal4 rail at the left edge. bias_en, bias_en_b and clamp leave between lanes of one supply, as in the core.
 
 `signoff run signoff/saver_filter.toml` (kind analog) checks DRC, LVS and extraction and runs filter_ac on the extracted filter, with the source and the next stage's inputs as bench parts, at three corners:
 
@@ -107,7 +107,7 @@ layout/saver_filter.tcl draws saver_filter, the cfta core with C1, C2 and the wi
 | f0 of the same run | 1.985 MHz at tt, 1.935 at ss_cold, 2.022 at ff_hot |
 | fault filter_c1_strap (one C1 unit on z2) | caught by lvs |
 
-Magic's extraction gives each unit 0.185 pF between the metal4 on its top plate and its bottom plate, on top of the MIM model's 4.27 pF, so z1 and z2 carry 0.435 and 0.245 pF of wiring; f0 is 4.2% lower than on the extracted core with the schematic's estimated loads (doc/design_notes.md, Drawn filter).
+Magic's extraction puts about 0.1 fF/um^2 between the metal4 on each unit's top plate and its bottom plate (0.16 pF for a whole unit, on top of the MIM model's 3.17 pF at tt), so z1 and z2 carry 0.596 and 0.298 pF of wiring in all (doc/design_notes.md, Drawn filter); the unit size is set with this wiring in place.
 
 | port | net |
 |---|---|
@@ -235,9 +235,9 @@ make sim BENCH=ac CORNER=tt
 | ibias1, ibias2 | current in | tuning currents for gm1 and for gm2 and the rest, 10 uA each, sunk into diodes that stay connected in power-down |
 | clk | in | 16 MHz, may run in power-down |
 | pd | in | 1 = power-down, asynchronous |
-| ready | out | 1 once the filter has settled after a wake |
+| ready | out | 1 once the wake count has run out (below); the output has settled by then except after a long power-down at 1 MHz tuning |
 
-pd must be high while vdd rises and until vdd is in range, because pd is the sequencer's only reset. In power-down the clamps hold z1 and z2 near their operating point (each an NMOS follower from vdd). After pd falls, bias_en rises on the third clock edge, the clamps open 16 clocks later and ready rises 50 clocks after that (N_BIAS and N_SETTLE in rtl/saver_seq.sv), 4.3 us after pd falls, which covers the slowest wake met so far, f0 tuned to 1 MHz.
+pd must be high while vdd rises and until vdd is in range, because pd is the sequencer's only reset. In power-down the clamps hold z1 and z2 near their operating point (each an NMOS follower from vdd). After pd falls, bias_en rises on the third clock edge, the clamps open 16 clocks later and ready rises 50 clocks after that (N_BIAS and N_SETTLE in rtl/saver_seq.sv), 4.3 us after pd falls. By then the output is within 1% of its settled value at nominal tuning, after a short or a long power-down (wake, wake_long), and at 1 MHz tuning after a 5 us power-down (wake_1mhz). After a long power-down at 1 MHz tuning, when z1 and z2 start from the clamps' level, the output can still be outside 1% when ready rises. Every wake figure assumes the source's DC block at f's active level, as in the benches (doc/datasheet.md, Wake sequence).
 
 ## Files
 

@@ -10,7 +10,7 @@ saver-biquad is a 2 MHz second-order current-mode Butterworth low-pass hard macr
               +--+-----+------+--+   +------------+
                  |     |      |        bias_en, clamp
    iin    +------v---+ |  +---v----+
- -------->| follower |-|->|  gm2   |--+--> z1 --[C1 = 2 units]-- vss
+ -------->| follower |-|->|  gm2   |--+--> z1 --[C1 = 3 units]-- vss
      f    | zc1 zc2  | |  +--^-----+  |
           | zc3      | |     |z2      |
           +-+--+--+--+ |     +--[C2 = 1 unit]-- vss
@@ -20,7 +20,7 @@ saver-biquad is a 2 MHz second-order current-mode Butterworth low-pass hard macr
    feedback into f:  -gm1 (z1), +gm2 (z2)   +--> ilp
 ```
 
-The follower holds f near 0.55 V and copies the current into f to three cascoded outputs. gm1 and gm2 are the same folded NMOS-pair cell at equal tuning currents, and C1 is two instances of the C2 unit, so Q = sqrt(gm1 C2 / (gm2 C1)) = 0.707 rests on a unit count and two matched transconductors. The macro is 346.69 x 370.88 um: the sequencer, placed and routed on standard cells ([saver_seq_routed.png](saver_seq_routed.png)), at its left edge, and the drawn filter on the right, with the five MIM units of C1 and C2 above the core ([cfta_layout.png](cfta_layout.png)). build/layout/saver_biquad.lef is its LEF abstract.
+The follower holds f near 0.55 V and copies the current into f to three cascoded outputs. gm1 and gm2 are NMOS-pair cells of one design at equal tuning currents, gm1 at 1.5 times gm2 by the finger count of its tail, and C1 is three units of C2's size, so Q = sqrt(gm1 C2 / (gm2 C1)) = 0.707 rests on finger and unit counts. The macro is 346.69 x 370.88 um: the sequencer, placed and routed on standard cells ([saver_seq_routed.png](saver_seq_routed.png)), at its left edge, and the drawn filter on the right, with the five MIM units of C1 and C2 above the core ([cfta_layout.png](cfta_layout.png)). build/layout/saver_biquad.lef is its LEF abstract.
 
 ![saver_biquad macro layout](saver_biquad_layout.png)
 
@@ -39,7 +39,7 @@ Every pin is on the macro's left edge (x = 0); y is the pin's centre in um from 
 | ibias2 | current in | met3, 71.97 | tuning current of gm2, the follower, the cascode gates and vref, 10 uA nominal, sunk into a diode |
 | clk | in | met3, 158.50 | 16 MHz; may run in power-down |
 | pd | in | met3, 169.86 | 1 = power-down, asynchronous; the sequencer's only reset |
-| ready | out | met3, 199.87 | 1 once the filter has settled after a wake |
+| ready | out | met3, 199.87 | 1 once the wake count has run out; the output has settled by then except after a long power-down at 1 MHz tuning (Wake sequence) |
 
 The tuning-current diodes stay connected in power-down, so the two currents flow whatever pd is; the power-down current below excludes them.
 
@@ -61,9 +61,11 @@ Hold pd high while vdd rises and until vdd is within 1.62 to 1.98 V. pd is the o
 
 ## Tuning f0
 
-f0 = gm / (2 pi sqrt(2) C2), with gm1 set by ibias1 and gm2 by ibias2. Drive the two currents together: Q follows gm1/gm2 and holds at 0.707 only while they are equal. Nominal is 10 uA each. The pairs run in weak inversion, so f0 rises somewhat less than in proportion to the current. The tune bench of the run in the table found f0 = 1 MHz at 0.409 times nominal (4.1 uA) and 4 MHz at 3.13 times (31.3 uA), extracted filter, tt; the rows q_1mhz, q_4mhz, sat_margin_4mhz and tune_gain_4mhz hold the filter there. At 4 MHz the smallest saturation margin in the core was 20.0 mV and the follower's loop margin 46.8 degrees in that run, so 4 MHz is the end of the range, not a point with headroom.
+f0 = gm2 / (2 pi sqrt(2) C2), with gm1 set by ibias1 and gm2 by ibias2. Drive the two currents together: Q follows gm1/gm2 and holds at 0.707 only while the two currents are equal. Nominal is 10 uA each. The pairs run in weak inversion, so f0 rises somewhat less than in proportion to the current. The tune bench of the run in the table found f0 = 1 MHz at 0.409 times nominal (4.1 uA) and 4 MHz at 3.13 times (31.3 uA), extracted filter, tt; the rows q_1mhz, q_4mhz, sat_margin_4mhz and tune_gain_4mhz hold the filter there. At 4 MHz the smallest saturation margin in the core was 20.0 mV and the follower's loop margin 46.8 degrees in that run, so 4 MHz is the end of the range, not a point with headroom.
 
 f0 is untrimmed. At fixed tuning currents the pairs' gm rises as the temperature falls, and the MIM capacitors move by 11.5% each way over their corner. The signed-off corners pair cold with capacitors high and hot with low, where the two cancel. Where they add, f0 at nominal currents spans 1.5998 MHz (ss, 85 C, 1.62 V, capacitors high) to 2.423 MHz (ss, -20 C, 1.62 V, capacitors low), on the extracted filter (records/crossings.md). Both ends are outside 1.6 to 2.4 MHz, and the spread is wider than that window, so no nominal setting holds both ends. To hold f0 over temperature, supply the tuning currents from a reference that rises with absolute temperature, or calibrate f0 with them.
+
+Changing the tuning currents moves f's DC level. An AC-coupled source's DC block then has to follow, and the output takes the block's own recovery (2 ms for 2 kOhm and 1 uF) to come within 1%; a retune made in power-down leaves the block at the old level too.
 
 ibias2 also sets the follower's standing current, so the active power (0.775 mW at tt, nominal tuning) and the noise change with the tuning; the power row is specified at nominal tuning only.
 
@@ -77,7 +79,9 @@ When pd falls, the sequencer synchronises the release in two flip-flops and then
 | clamp falls: z1 and z2 released | 3 + N_BIAS = 19 | 1.125 to 1.188 us |
 | ready rises | 3 + N_BIAS + N_SETTLE = 69 | 4.250 to 4.313 us |
 
-The first edge comes up to one period after pd falls, hence each span. If pd falls while clk is high, the gated clock rises with it and the sequence may start one edge early, so ready rises 4.19 to 4.31 us after pd falls. The output must be within 1% of its settled value by then (rows wake, ready_after_settle and, at 1 MHz tuning, ready_after_settle_1mhz). Do not use ilp before ready.
+The first edge comes up to one period after pd falls, hence each span. If pd falls while clk is high, the gated clock rises with it and the sequence may start one edge early, so ready rises 4.19 to 4.31 us after pd falls. At nominal tuning the output is within 1% of its settled value by then, after a 5 us power-down (rows wake and ready_after_settle) and after a long one (ready_after_settle_long). At 1 MHz tuning the same holds after a 5 us power-down (ready_after_settle_1mhz, tt). After a long power-down at 1 MHz tuning z1 and z2 start from the clamps' level, the wake is slower, and the output can still be outside 1% when ready rises; no row covers that case, so a system that tunes f0 near 1 MHz should not take ready as settled after a long power-down. Do not use ilp before ready.
+
+Every wake and settling figure here holds with the source's DC block at f's active level, as in the benches. Two ordinary cases leave it elsewhere: a long power-down, during which the iin pin still leaks (most when hot) and moves a 1 uF block, and a change of the tuning currents, which moves f's level. The output then needs the block's own recovery time (2 ms for 2 kOhm and 1 uF) to come within 1%, far beyond the 5 us of the wake row.
 
 pd may rise at any time: it resets the sequencer at once, bias_en falls and the clamps close. As it does, ilp steps up for a moment: each gm cell's tail stops at once while its PMOS sources run on until their local line charges. With 2 uA in and 2.1 uA out, ilp peaks at 8.5 uA 16 ns after pd rises, is at 1.2 uA after 100 ns and under 0.1 uA after 0.65 us (wake bench of the run in the table, tt, extracted filter). A next stage that stays on while this macro powers down takes this charge, about 0.25 pC.
 

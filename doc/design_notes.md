@@ -484,3 +484,50 @@ layout/saver_biquad.tcl places the sequencer's routed layout (build/flow, script
 **The whole-circuit fixture's start state does not reach an extracted sequencer.** build/seq_ready.spice names the flip-flops' internal nodes (a_1108_47# and the like), which the extracted macro renames, so ngspice stops on the .ic lines. The macro's own power-down bench (benches/macro_pd.sp) starts with pd high and needs no start state.
 
 **The routed sequencer drew 27.8 uA in power-down at ss, 85 C, 1.98 V**, against the 1 uA of the power-down row (pd_current of signoff/saver_macro.toml on the extracted macro, `signoff sim signoff/saver_macro.toml pd`): 6.6 uA at ss, 85 C, 1.62 V, 10.6 uA at ss, -20 C, 1.98 V, 0.64 uA at ss_cold, 0.002 and 0.009 uA at tt and ff_hot. The filter alone draws under 1 nA there. Cause: the flow repaired hold with 17 delay cells (dlygate4sd3_1), each with three hvt PMOS of w=0.42 l=0.5, and the kit's ss model gives that device 1.7 uA with its gate at its source at 85 C and 1.98 V (38 nA at ss_cold; a few pA at l=0.15 or at tt and ff). The macro's bench ran only at tt, ss_cold and ff_hot, and the pd bench of saver_biquad simulates the synthesised netlist, which has no hold cells, so slow transistors at the high supply or the hot end never met the routed sequencer. Fix: flow/saver_seq/config.mk keeps every cell with a channel longer than 0.15 um out of the flow (dlygate4sd2 and 4sd3, clkdlybuf4s*, sdfr*, besides the clkinvlp cells already out), so hold is repaired with 29 buf_1; the resizer now buffers the ports with dlymetal6s4s_1. In the kit's SPICE netlist every cell that the routed sequencer now uses has channels of 0.15 um only. The macro's configuration runs pd at three more corners, ss at 85 C and 1.62 V, at 85 C and 1.98 V and at -20 C and 1.98 V, where the old macro fails: the repaired one draws 0.0017 to 0.0105 uA at all six (`signoff sim signoff/saver_macro.toml pd`, extracted macro), with hold slack 0.19 ns, setup slack 46.53 ns and no routing violation.
+
+## Distortion at the hot end
+
+**THD read -39.47 dB at ss, 85 C, 1.62 V and -39.77 dB at 1.98 V**, against the specification's -40 dB, on the thd_ss fixture (extracted filter, resistors and capacitors high with the slow transistors; `signoff sim signoff/saver_biquad.toml thd_ss --corner ss_cold --at temp=85 --at vdd=1.62`). tt, ss_cold and ff_hot read -41.4, -41.1 and -41.2 dB, and the signed-off corners pair slow transistors with cold only, so no bench had run there. The rows thd_ss_hot (signoff/saver_biquad.toml) now hold the slow corner at 85 C at both supply ends.
+
+Distortion budget, from the same fixture on the schematic at ss, 85 C, 1.62 V: the first three harmonics of each branch over the last two periods.
+
+| branch | H1 | H3 | H3 / H1 |
+|---|---|---|---|
+| ilp | 4.749 uA | 45.5 nA | -40.4 dB |
+| gm1 pair device on x1n, into f | 4.99 uA | 44.7 nA | -40.9 dB |
+| gm2 pair device on x2p, into f | 0.89 uA | 43.5 nA | -26.2 dB |
+| follower common gate (the current into f) | 86 nA | 12.9 nA | -16.5 dB |
+| gm1 tail | 0.24 uA | 2.6 nA | |
+| v(z1) | 75.2 mV | 1.24 mV | -35.7 dB |
+
+A DC sweep of the input from -5 to +5 uA gives v(z1) the same third harmonic, -35.3 dB at ss, 85 C and -35.6 dB at tt, 27 C: it is gm1's pair curve. gm1 carries the whole output on its 20 uA tail (2 di / I = 0.5); the loop holds x1n linear, so z1 takes the inverse of the pair's curve, C1's current at three times the frequency carries it into gm2's x2n, and gm2's other output x2p returns it into f, where x1n and so ilp must cancel it. HD3 of ilp is then about 3 (f / f0) (1 / Q) times HD3 of v(z1). It is worst where f0 is lowest, slow and hot with capacitors high (1.60 MHz against 1.985 MHz at tt). The tail's headroom is not the cause: a vref 50 to 100 mV higher left THD at -39.97 and -39.75 dB (schematic).
+
+Attempts, each on the cut before:
+
+| attempt | change | THD at ss, 85 C, 1.62 V | what it cost |
+|---|---|---|---|
+| 1 | vref raised 50 and 100 mV (replica w=4 and w=3; schematic) | -39.97, -39.75 dB | nothing gained |
+| 2 | pairs narrower at the same current, W 13 and 9.75 against 19.5, vref raised with them (schematic) | -39.47 and -37.48 dB at f0 1.77 and 1.55 MHz, about 1 dB better at equal f0 for W 13 | 4 MHz tuning needed 18.5 times the currents and lost 5.4 dB of gain |
+| 3 | gm1 at 9/8 and gm2 at 3/4 of the common cell at equal densities, C1 = 3 C2 as six and two half units of 28.3 um, vref decoupling 13.4 pF | -42.18 dB (schematic); -41.72 dB and -42.02 at 1.98 V with 10 pF (extracted) | at 13.4 pF the output settled 0.57 us after ready at 1 MHz tuning (schematic); the spread of f0 over the ranges rose from a ratio of 1.5146 to 1.5217, which would widen both crossing misses |
+| 4 | attempt 3 with the pairs 10% denser, 39.64 um units with C1 as two whole and two half units, the vref replica at 20 uA and 10 pF | -41.51 dB, -41.82 at 1.98 V (extracted) | kept; below |
+
+The third attempt follows from the budget: only gm1's tail against the signal matters, since gm2 carries under a fifth of the signal below f0. With gm1 = a g, gm2 = b g, C1 = 2 a c and C2 = b c, w0 and Q = sqrt(gm1 C2 / (gm2 C1)) keep their values, and a = 9/8, b = 3/4 gives gm1 / gm2 = 3/2 on finger counts (9 and 6 tail fingers of the vbn finger) and C1 / C2 = 3 on unit counts, at 7.5 uA less supply current than the equal cells. Its plan was reviewed against the requirements at the worst corners before it was drawn. The review found the 13.4 pF vref decoupling too slow for the 1 MHz wake (ready_after_settle_1mhz -0.57 us, schematic), the plan's tuning figures taken on the old decoupling, the resized devices' junction areas not rescaled, and gm2 clipping near f0 at a 7.5 uA input peak against 10 uA before (no row covers it); it found no fault in headroom at 4 MHz tuning, Q over corners, tuning and 30 mismatch seeds, the loop margin, noise or power. The fourth attempt mends the first three; the datasheet gives the last.
+
+Two effects decided the fourth attempt. With gm1 no longer equal to gm2, noise on vref reaches f as (gm1 - gm2) times its voltage; the vref local diode is the largest part, and at 6.7 pF vref gave 3.8 nA against 2.9 nA with equal cells, which took dr 0.06 dB down (schematic). 10 pF restores it, and the replica at 20 uA charges it after a wake fast enough (wake_1mhz, extracted: ready 0.03 us after the output settles at 15 uA, 0.73 us at 20 uA; 0.10 us at 20 uA and 13.4 pF). A clamp holding vref up in power-down, tried in place of the faster charge, pulled z1 down to 0.77 V through gm2's pair into f and the 1 MHz wake took 7.8 us (schematic); not used. The MIM corner moves a 28.3 um unit by a ratio of 1.270 from high to low against 1.263 for the old 46.2 um unit, and a denser pair loses less gm from -20 to 85 C; with 39.64 um units and pairs 10% denser the spread of f0 fell to a ratio of 1.511.
+
+Figures of the kept design against the equal cells, extracted filter, `signoff sim` at the corners:
+
+| figure | equal cells | kept |
+|---|---|---|
+| THD, thd_ss at ss, 85 C, 1.62 / 1.98 V | -39.47 / -39.77 dB | -41.51 / -41.82 dB |
+| THD, thd_ss at ff, 85 C, 1.62 / 1.98 V | | -42.58 / -42.86 dB |
+| f0 at tt, ss_cold, ff_hot | 1.985, 1.935, 2.022 MHz | 1.984, 1.927, 2.029 MHz |
+| f0 at ss, -20 C, 1.62 V, cap low / ss, 85 C, 1.62 V, cap high | 2.4230 / 1.5998 MHz | 2.4211 / 1.6020 MHz |
+| Q at tt, ss_cold, ff_hot | 0.740, 0.745, 0.746 | 0.748, 0.751, 0.756 |
+| Q at 1 / 4 MHz tuning, tuning scale | 0.739 / 0.756, 0.409 / 3.13 | 0.749 / 0.764, 0.402 / 3.23 |
+| dr at tt, ss_cold, ff_hot | 47.468, 47.849, 47.045 dB | 47.463, 47.847, 47.032 dB |
+| smallest saturation margin at tt, ss_cold, ff_hot | 44.3, 49.3, 25.9 mV | 35.0, 39.5, 25.9 mV |
+| same at 1 / 4 MHz tuning | 45.8 / 20.0 mV | 40.3 / 13.5 mV |
+| pass-band gain at tt | -0.37 dB | -0.47 dB |
+
+gm2 carries the band-pass current, which at f0 is the whole input, and its tail is now 15 uA, so a 5 uA-peak input near f0 distorts more than before: THD at 2 MHz reads -30.1 dB against -33.8 dB with equal cells (the thd_ss fixture run at 2 MHz as a one-off deck, extracted filter, tt). No row covers it; the datasheet gives it.

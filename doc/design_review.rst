@@ -313,9 +313,9 @@ their own runs (doc/design_notes.md, Drawn filter and Macro). Statuses give the 
    * - U8
      - with f0 4.2% lower the crossings' low end misses too: 1.5998 MHz at ss, 85 C, 1.62 V, cap high
      - serious
-     - none in this revision; the ratio of 1.51 between the ends leaves no nominal f0 that holds both
+     - U9's unequal gm cells narrowed the spread between the ends from a ratio of 1.515 to 1.511
      - make crossings
-     - open: 1.5998 and 2.423 MHz against 1.6 to 2.4 (records/crossings.md)
+     - low end met, 1.602 MHz; high end open, 2.421 MHz against 2.4 (records/crossings.md)
    * - U9
      - THD -39.5 dB at ss, 85 C: gm1's 20 uA tail carries the 5 uA peak, and z1's third harmonic returns through C1 and gm2
      - serious

@@ -71,8 +71,8 @@ module saver_biquad #(
   real gm_exp = 1.0;            // gm against tuning current
   real t_bias = 0.5e-6;         // bias ramp after bias_en rises
   real idd = 0.0;               // active supply current, tuning excluded
-  // THD of -41.3 dB at 5 uA, 200 kHz (thd bench, tt), and the noise fit of the noise bench, tt
-  real thd_db = -41.3;
+  // THD of -43.4 dB at 5 uA, 200 kHz (thd bench, tt), and the noise fit of the noise bench, tt
+  real thd_db = -43.4;
   real thd_amp = 5e-6;
   real noise_w = 14.9e-12;      // white density, A/rtHz
   real noise_fc = 117e3;        // flicker corner, Hz

@@ -85,14 +85,14 @@ def thd(work, par):
         got = measure.measure_thd(t, y, THD_FREQ, 2)
         rows.append([f"{amp}", f"{got['amplitude_ua']:.3f}", f"{got['thd_db']:.1f}"])
     p = model_fit.read_par(par)
-    thd_db = p.get("thd_db", -41.3)
+    thd_db = p.get("thd_db", -43.4)
     thd_amp = p.get("thd_amp", 5e-6)
     a3 = 4 * 10 ** (thd_db / 20) / thd_amp ** 2
     text = ("THD of ilp against the input amplitude at 200 kHz, over the last two periods of a "
             "20 us sine, noise off. The model's only distortion is the cubic term at the input, "
             f"set by {thd_db:g} dB at {thd_amp * 1e6:g} uA; it folds over at "
             f"1/sqrt(3 a3) = {1e6 / math.sqrt(3 * a3):.1f} uA, so the rows above 10 uA show "
-            "the model's limit, not the circuit's, whose output sinks carry 10 uA.\n\n"
+            "the model's limit, not the circuit's.\n\n"
             + table(["input peak (uA)", "ilp fundamental (uA)", "THD (dB)"], rows))
     return text
 

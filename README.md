@@ -1,6 +1,6 @@
 # saver-biquad
 
-saver-biquad is a hard macro for the baseband of a low-power receiver on SKY130. It takes the down-converted current of a passive mixer, low-passes it with a second-order current-mode Butterworth response at 2 MHz, and hands a current to the next stage. It is one modified current follower transconductance amplifier (CFTA) with two grounded MIM capacitors, a power-down that cuts every branch, and a wake-up sequencer that brings it back in a bounded time. It runs from one supply of 1.62 to 1.98 V over -20 to 85 C and uses nfet_01v8, pfet_01v8 and cap_mim_m3_1 only. The macro is 346.7 x 370.9 um, with every pin on its left edge and a LEF abstract for placement (Macro, below).
+saver-biquad is a hard macro for the baseband of a low-power receiver on SKY130. It takes the down-converted current of a passive mixer, low-passes it with a second-order current-mode Butterworth response at 2 MHz, and hands a current to the next stage. It is one modified current follower transconductance amplifier (CFTA) with two grounded MIM capacitors, a power-down that cuts every branch, and a wake-up sequencer that brings it back in a bounded time. It runs from one supply of 1.62 to 1.98 V over -20 to 85 C and uses nfet_01v8, pfet_01v8 and cap_mim_m3_1 only. The macro is 367.7 x 360.5 um, with every pin on its left edge and a LEF abstract for placement (Macro, below).
 
 ```
                  ibias1 ibias2          clk  pd
@@ -56,7 +56,7 @@ Every figure below comes from one whole `signoff run signoff/saver_biquad.toml` 
 | sequencer routing violations | 0 | 0 | | | flow |
 | model cut-off against transistors | at most 3% | 0.05% | 0.28 | 0.21 | model |
 
-The core alone (`signoff run signoff/cfta.toml`) and the drawn filter (`signoff run signoff/saver_filter.toml`) pass DRC and LVS, with core_q 0.738 to 0.744 and filter_q 0.740 to 0.746 at the three corners; the macro (`signoff run signoff/saver_macro.toml`) passes DRC, LVS and the LEF check. Against the extracted core with the schematic's capacitors and loads, the drawn filter puts f0 4.2% lower, from its plates' extracted capacitance; 4 MHz tuning then needed a wider device in the vbpc line, and a clamp-line glitch that the drawn wiring carried onto ilp needed a capacitor on clamp (doc/design_notes.md, Drawn filter). doc/design_notes.md also keeps the noise and phase budgets by block and the third cut's plan, headroom and attempts. records/mismatch.md (200 samples at tt: dr 47.36 to 47.57 dB, Q 0.710 to 0.757) was run on the extracted core with the schematic's capacitors and loads, before the filter was drawn. records/crossings.md is on the extracted filter: every row holds at the seven crossings except dr and f0, which reads 2.423 MHz at ss, -20 C, 1.62 V with cap low and 1.5998 MHz at ss, 85 C, 1.62 V with cap high, against 1.6 to 2.4 at nominal tuning currents. Both stand in signoff/pending; doc/design_notes.md (Crossings) shows why fixed tuning currents cannot hold f0 over the ranges, with four attempts. dr misses by 0.2 to 1.0 dB after eight attempts; doc/design_notes.md (Third cut: attempts) gives what bounds each remaining source.
+The core alone (`signoff run signoff/cfta.toml`) and the drawn filter (`signoff run signoff/saver_filter.toml`) pass DRC and LVS, with core_q 0.738 to 0.744 and filter_q 0.740 to 0.746 at the three corners; the macro (`signoff run signoff/saver_macro.toml`) passes DRC, LVS and the LEF check. doc/design_notes.md keeps each failure met with its cause and fix, among them the drawn filter's plate capacitance, a clamp-line glitch (Drawn filter) and THD at the hot end, which set gm1 at 1.5 times gm2 (Distortion at the hot end), and the noise and phase budgets by block and the third cut's plan, headroom and attempts. records/mismatch.md (200 samples at tt on the extracted filter: dr 47.32 to 47.58 dB, Q 0.724 to 0.768) is run by `make mismatch` outside CI. `make crossings` (records/crossings.md) runs the ac, zin, stab, noise, pd and thd_ss benches at seven crossings of the specified ranges, on the extracted filter, with the pd bench on the sequencer's synthesised netlist. Every row that those benches carry holds there except dr and f0, which reads 2.421 MHz at ss, -20 C, 1.62 V with cap low against 1.6 to 2.4 at nominal tuning currents; it stands in signoff/pending, and doc/design_notes.md (Crossings) shows why fixed tuning currents cannot hold f0 over the ranges. The whole-circuit thd, wake and power benches and the macro's pd_current bench on the routed sequencer do not run at the crossings; the thd_ss_hot rows and the macro's three extra corners cover THD and the power-down current where slow transistors meet 85 C or 1.98 V. dr misses by 0.2 to 1.0 dB after eight attempts; doc/design_notes.md (Third cut: attempts) gives what bounds each remaining source.
 
 ## Core layout
 
@@ -126,7 +126,7 @@ layout/saver_biquad.tcl places the sequencer's routed layout (Sequencer layout, 
 
 | item | result |
 |---|---|
-| size | 346.69 x 370.88 um (saver_biquad.area_um2 128580) |
+| size | 367.66 x 360.46 um (saver_biquad.area_um2 132527) |
 | drc | no violation (the kit's KLayout deck and Magic's full rules) |
 | lvs | 842 devices and 11 ports match |
 | pex | 6832 fF of wiring (capacitance only) |
@@ -151,7 +151,7 @@ Every pin is on the macro's left edge (x = 0); vdd and vss are metal5 straps 4 u
 | vss | met5 | 176.32 |
 | vdd | met5 | 189.92 |
 | ready | met3 | 199.87 |
-| ilp | met3 | 234.71 |
+| ilp | met3 | 230.84 |
 
 `make macro-png` draws doc/saver_biquad_layout.png from the GDS:
 
@@ -243,13 +243,13 @@ pd must be high while vdd rises and until vdd is in range, because pd is the seq
 
 | path | contents |
 |---|---|
-| spice/ | cfta_bias, cfta_follower, cfta_gm, cfta_vref, cfta_clamp, cfta (the core), saver_filter (core and capacitors), saver_biquad (top) |
+| spice/ | cfta_bias, cfta_follower, cfta_gm (gm1 and gm2), cfta_vref, cfta_clamp, cfta (the core), saver_filter (core and capacitors), saver_biquad (top), saver_macro (the drawn macro's LVS schematic) |
 | rtl/saver_seq.sv | wake-up sequencer |
 | model/ | real-number model of the macro and its Icarus bench |
 | scripts/ | sequencer synthesis and its SPICE writer, bench include writers, the bench measurements |
 | benches/ | ngspice decks (filter benches, block benches follower_phase, gm_phase and znode for the phase budget), their fixtures and the sequencer's Icarus bench |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| records/ | configurations for `make mismatch` (200 samples of ac and noise at tt) and `make crossings` (the short benches at the crossings of the specified ranges), run outside CI, and their results (mismatch.md on the schematic before the core was drawn, crossings.md on the drawn core), and the model records (model_*.md) |
+| records/ | configurations for `make mismatch` (200 samples of ac and noise at tt) and `make crossings` (the short benches at the crossings of the specified ranges), run outside CI, and their results on the extracted filter (mismatch.md, crossings.md), and the model records (model_*.md) |
 | tests/ | measurement tests, their cases and the planted faults |
 | layout/cfta.tcl | Magic script of the core layout |
 | flow/saver_seq/ | ORFS configuration and constraints of the sequencer |

@@ -20,7 +20,7 @@ saver-biquad is a 2 MHz second-order current-mode Butterworth low-pass hard macr
    feedback into f:  -gm1 (z1), +gm2 (z2)   +--> ilp
 ```
 
-The follower holds f near 0.55 V and copies the current into f to three cascoded outputs. gm1 and gm2 are NMOS-pair cells of one design at equal tuning currents, gm1 at 1.5 times gm2 by the finger count of its tail, and C1 is three units of C2's size, so Q = sqrt(gm1 C2 / (gm2 C1)) = 0.707 rests on finger and unit counts. The macro is 346.69 x 370.88 um: the sequencer, placed and routed on standard cells ([saver_seq_routed.png](saver_seq_routed.png)), at its left edge, and the drawn filter on the right, with the five MIM units of C1 and C2 above the core ([cfta_layout.png](cfta_layout.png)). build/layout/saver_biquad.lef is its LEF abstract.
+The follower holds f near 0.55 V and copies the current into f to three cascoded outputs. gm1 and gm2 are NMOS-pair cells of one design at equal tuning currents, gm1 at 1.5 times gm2 by the finger count of its tail, and C1 is three units of C2's size, so Q = sqrt(gm1 C2 / (gm2 C1)) = 0.707 rests on finger and unit counts. The macro is 367.66 x 360.46 um: the sequencer, placed and routed on standard cells ([saver_seq_routed.png](saver_seq_routed.png)), at its left edge, and the drawn filter on the right, with the MIM units of C1 and C2 above the core ([cfta_layout.png](cfta_layout.png)). build/layout/saver_biquad.lef is its LEF abstract.
 
 ![saver_biquad macro layout](saver_biquad_layout.png)
 
@@ -33,7 +33,7 @@ Every pin is on the macro's left edge (x = 0); y is the pin's centre in um from 
 | vdd | supply | met5, 189.92 | 1.8 V nominal, 1.62 to 1.98 V |
 | vss | supply | met5, 176.32 | ground |
 | iin | current in | met3, 149.14 | mixer current into f, low impedance (at most 50 Ohm to 4 MHz); the source must be DC-blocked |
-| ilp | current out | met3, 234.71 | low-pass output, into the next stage's follower input |
+| ilp | current out | met3, 230.84 | low-pass output, into the next stage's follower input |
 | ihp, ical | current out | met3, 101.39 and 104.59 | follower copies (inverted high-pass); load them like ilp |
 | ibias1 | current in | met3, 67.17 | tuning current of gm1, 10 uA nominal, sunk into a diode |
 | ibias2 | current in | met3, 71.97 | tuning current of gm2, the follower, the cascode gates and vref, 10 uA nominal, sunk into a diode |
@@ -49,11 +49,13 @@ The tuning-current diodes stay connected in power-down, so the two currents flow
 |---|---|
 | supply vdd | 1.62 to 1.98 V |
 | temperature | -20 to 85 C |
-| tuning currents ibias1 = ibias2 | 10 uA each for f0 = 2 MHz; about 4.1 to 31 uA for 1 to 4 MHz |
-| input signal | 5 uA peak full scale (the THD and dynamic-range rows) |
+| tuning currents ibias1 = ibias2 | 10 uA each for f0 = 2 MHz; about 4.0 to 32 uA for 1 to 4 MHz |
+| input signal | 5 uA peak full scale at nominal tuning (the THD and dynamic-range rows); less at lower tuning currents (below) |
 | clk | 16 MHz (the sequencer's timing assumes a 62.5 ns period) |
 
-Sign-off runs three corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low). records/crossings.md covers seven more crossings of the ranges, and the zin_hot_lowvdd row repeats each corner at 85 C and 1.62 V, where the input impedance is highest.
+The stages that carry the signal peak, gm1's tail and the follower's fold, run on currents scaled from the tuning inputs, so full scale falls with the tuning. At 1 MHz tuning (0.40 times nominal) a 5 uA-peak 200 kHz input gives THD -16.4 dB against the -40 dB limit (thd_ss fixture, extracted filter, tt, `signoff sim signoff/saver_biquad.toml thd_ss --corner tt --at scale=0.402 --at temp=27 --at vdd=1.8`). Near f0 gm2 carries the band-pass current, the whole input at f0, on a 15 uA tail: a 5 uA-peak input at 2 MHz gives THD -30.1 dB (the same fixture at 2 MHz, a one-off deck, tt), where the THD row is specified at 200 kHz only.
+
+Sign-off runs three corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low). The zin_hot_lowvdd row repeats each corner at 85 C and 1.62 V, where the input impedance is highest, and the thd_ss_hot row takes ss to 85 C at 1.62 and 1.98 V, where the distortion is highest. records/crossings.md runs the short benches (ac, zin, stab, noise, pd on the synthesised sequencer, thd_ss) at seven more crossings of the ranges, outside CI; the whole-circuit thd, wake and power benches run at the three corners only.
 
 ## Power-up
 
@@ -63,7 +65,7 @@ Hold pd high while vdd rises and until vdd is within 1.62 to 1.98 V. pd is the o
 
 f0 = gm2 / (2 pi sqrt(2) C2), with gm1 set by ibias1 and gm2 by ibias2. Drive the two currents together: Q follows gm1/gm2 and holds at 0.707 only while the two currents are equal. Nominal is 10 uA each. The pairs run in weak inversion, so f0 rises somewhat less than in proportion to the current. The tune bench of the run in the table found f0 = 1 MHz at 0.409 times nominal (4.1 uA) and 4 MHz at 3.13 times (31.3 uA), extracted filter, tt; the rows q_1mhz, q_4mhz, sat_margin_4mhz and tune_gain_4mhz hold the filter there. At 4 MHz the smallest saturation margin in the core was 20.0 mV and the follower's loop margin 46.8 degrees in that run, so 4 MHz is the end of the range, not a point with headroom.
 
-f0 is untrimmed. At fixed tuning currents the pairs' gm rises as the temperature falls, and the MIM capacitors move by 11.5% each way over their corner. The signed-off corners pair cold with capacitors high and hot with low, where the two cancel. Where they add, f0 at nominal currents spans 1.5998 MHz (ss, 85 C, 1.62 V, capacitors high) to 2.423 MHz (ss, -20 C, 1.62 V, capacitors low), on the extracted filter (records/crossings.md). Both ends are outside 1.6 to 2.4 MHz, and the spread is wider than that window, so no nominal setting holds both ends. To hold f0 over temperature, supply the tuning currents from a reference that rises with absolute temperature, or calibrate f0 with them.
+f0 is untrimmed. At fixed tuning currents the pairs' gm rises as the temperature falls, and the MIM capacitors move by 11.5% each way over their corner. The signed-off corners pair cold with capacitors high and hot with low, where the two cancel. Where they add, f0 at nominal currents spans 1.602 MHz (ss, 85 C, 1.62 V, capacitors high) to 2.421 MHz (ss, -20 C, 1.62 V, capacitors low), on the extracted filter (records/crossings.md). The high end is outside 1.6 to 2.4 MHz, and the spread, a ratio of 1.511, is wider than that window's 1.5, so no nominal setting holds both ends. To hold f0 over temperature, supply the tuning currents from a reference that rises with absolute temperature, or calibrate f0 with them.
 
 Changing the tuning currents moves f's DC level. An AC-coupled source's DC block then has to follow, and the output takes the block's own recovery (2 ms for 2 kOhm and 1 uF) to come within 1%; a retune made in power-down leaves the block at the old level too.
 

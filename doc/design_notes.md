@@ -473,7 +473,7 @@ layout/saver_filter.tcl reads the core's GDS and the trunk places that layout/cf
 
 **Two clock edges, the last before ready and ready's own, set the wake time.** At tt under the trapezoidal rule ilp rang from point to point (+-0.18% for 30 ns) after a 0.94% point one period before ready; with the settled output 0.41% above its active value (the DC block's offset, wake_start 18 uV through the source's 2 kOhm), that one point left the 1% band: wake 4.21 us, ready 0.06 us after the output settled. Fix: the wake benches integrate with Gear; wake 1.95 us at tt. At ff_hot the kick stayed under Gear, and ready_after_settle read -0.06 ns: the sequencer's clamp output glitched by -4.4 and +3.5 mV for about 0.3 ns at those edges, and ilp swung by +-0.7% for 0.2 ns on an output settled 0.63% high. With every coupling capacitor of clamp taken out of the extracted filter the kick was gone; with only bias_en's and bias_en_b's, or only clamp's 0.35 fF to ilp, it stayed, so it comes through clamp's 1 fF to each gm tail and z node. Moving ilp's pin to a lane farther from clamp's took clamp to ilp from 0.35 to 0.25 fF and changed nothing; that lane is back. Fix: a PMOS capacitor from clamp to vdd in cfta_clamp, w=12 l=10, about 1 pF while clamp is low: the glitch falls to -0.47 and +0.31 mV, ilp stays within 0.58 to 0.66% of its active value, and the wake reads 1.82 us at ff_hot (one run of the wake deck on the extracted filter with the capacitor added to its netlist).
 
-On the drawn filter `make crossings` (records/crossings.md) gives f0 from 1.5998 MHz (ss, 85 C, 1.62 V, cap high) to 2.423 MHz (ss, -20 C, 1.62 V, cap low), a ratio of 1.51: with f0 4.2% lower, the low end now misses too, by 0.2 kHz. Both stand in signoff/pending (Crossings above).
+On the drawn filter `make crossings` (records/crossings.md) gives f0 from 1.5998 MHz (ss, 85 C, 1.62 V, cap high) to 2.423 MHz (ss, -20 C, 1.62 V, cap low), a ratio of 1.51: with f0 4.2% lower, the low end now missed too, by 0.2 kHz. Both stood in signoff/pending (Crossings above) until the unequal gm cells (Distortion at the hot end).
 
 ## Macro
 
@@ -531,3 +531,5 @@ Figures of the kept design against the equal cells, extracted filter, `signoff s
 | pass-band gain at tt | -0.37 dB | -0.47 dB |
 
 gm2 carries the band-pass current, which at f0 is the whole input, and its tail is now 15 uA, so a 5 uA-peak input near f0 distorts more than before: THD at 2 MHz reads -30.1 dB against -33.8 dB with equal cells (the thd_ss fixture run at 2 MHz as a one-off deck, extracted filter, tt). No row covers it; the datasheet gives it.
+
+`make crossings` on the kept design (records/crossings.md, which now runs thd_ss too) gives f0 from 1.602 MHz (ss, 85 C, 1.62 V, cap high) to 2.421 MHz (ss, -20 C, 1.62 V, cap low), so the low end holds and only the cold, cap-low end stands in signoff/pending; THD reads -41.44 to -44.78 dB at the seven crossings, and -41.44 to -42.97 dB with each of them moved to 85 C at either supply end.

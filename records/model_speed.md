@@ -6,7 +6,7 @@ The same 100 us record, a 5 uA sine at 200 kHz into the filter, each on one core
 
 | run | wall time (s) |
 |---|---|
-| model, vvp | 1.36 |
-| transistors, ngspice | 163.6 |
+| model, vvp | 1.87 |
+| transistors, ngspice | 249.8 |
 
-Speed ratio: 121.
+Speed ratio: 133.

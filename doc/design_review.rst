@@ -9,8 +9,10 @@ second cut (doc/design_notes.md), which worked cases at the corners on single de
 circuits. W1 to W9 come from a review of the second cut's CI run and its per-device noise
 (the numbering has no W7), and T1 to T5 from a review of the third cut's plan that read only
 the requirements and the plan. U1 to U9 are the failures that the drawn filter and the macro met in
-their own runs (doc/design_notes.md, Drawn filter and Macro). Statuses give the figures of the last
-``signoff run`` on the extracted filter unless stated.
+their own runs (doc/design_notes.md, Drawn filter, Macro and Distortion at the hot end). The
+statuses of U1 to U4 and U7 to U9 give the figures of the last ``signoff run`` on the extracted
+filter; the other statuses were written when their findings closed and carry the figures of that
+time.
 
 .. list-table::
    :header-rows: 1
@@ -273,25 +275,25 @@ their own runs (doc/design_notes.md, Drawn filter and Macro). Statuses give the 
      - minor
      - units kept at 46.2 um, so that f0 stays inside 1.9 to 2.1 MHz whether the plate capacitance is on silicon or not
      - ac, filter_ac, model
-     - met: f0 1.985 MHz at tt, 1.935 to 2.022 over the corners
+     - met: f0 1.984 MHz at tt, 1.927 to 2.029 over the corners (units now 39.64 um, U9)
    * - U2
      - 4 MHz tuning needs 3.13 times the nominal currents on the drawn filter; vbpc falls to 59 mV and its sink xmncc leaves saturation by 4.1 mV
      - serious
      - the vbpc self-cascode's upper device xmpct from w=1 to w=1.2
      - tune, sat_margin_4mhz; ac at the corners
-     - met: 20.0 mV at 4 MHz tuning (3.13 times the currents), Q 0.740 at tt
+     - met: 13.5 mV at 4 MHz tuning (3.23 times the currents since U9), Q 0.748 at tt
    * - U3
      - under the trapezoidal rule ilp rings from point to point after a clock edge, and one point sets the wake time (4.21 us at tt)
      - minor
      - the wake benches integrate with Gear
      - wake, wake_1mhz, wake_long
-     - met: wake 1.95 us at tt, ready 2.32 us after the output settles
+     - met: wake 2.05 us at tt, ready 2.22 us after the output settles
    * - U4
      - the sequencer's clamp output glitches by 4 mV for 0.3 ns at clock edges and, through 1 fF to each gm tail and z node, puts 0.7% spikes on ilp; ready_after_settle -0.06 ns at ff_hot
      - serious
      - a 1 pF PMOS capacitor from clamp to vdd in cfta_clamp
      - wake, ready_after_settle at every corner
-     - met: ready 2.16 to 2.45 us after the output settles, wake 1.82 us at ff_hot
+     - met: ready 2.05 to 2.47 us after the output settles, wake 1.80 us at ff_hot
    * - U5
      - Magic's rewrite of the sequencer's GDS regenerates implants that fail the kit's deck between abutting cells (hvtp.1, hvtp.2, npc.2)
      - minor
@@ -309,7 +311,7 @@ their own runs (doc/design_notes.md, Drawn filter and Macro). Statuses give the 
      - serious
      - no cell longer than 0.15 um in the flow; hold repaired with buf_1
      - saver_macro pd_current, three more ss corners
-     - met: 0.0012 to 0.0105 uA at six corners
+     - met: 0.0012 to 0.0104 uA at six corners
    * - U8
      - with f0 4.2% lower the crossings' low end misses too: 1.5998 MHz at ss, 85 C, 1.62 V, cap high
      - serious

@@ -353,7 +353,8 @@ def main():
     wire = filter_wiring(Path(netlist).read_text(), CORE_NETLIST.read_text())
     # Wiring of one unit: the filter's z1 and z2 wiring shared over the model's own unit count,
     # so that a unit moved between z1 and z2 in the layout moves no model capacitor. Of each
-    # unit's share Magic puts 185 fF between the plates, for the metal4 over the bottom plate.
+    # unit's share Magic puts about 160 fF between the plates, for the metal4 over the bottom
+    # plate (0.1 fF/um^2).
     plate = (wire["z1"] + wire["z2"]) * 1e-15 / (C1_UNITS + C2_UNITS)
 
     # Blocks

@@ -40,7 +40,7 @@ xmpc nd vbpc d vdd sky130_fd_pr__pfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 p
 * fold diode, cascoded like its copies
 * l=2.5 against flicker: the diode and zc2's copy gave 5.6 nA each at l=1.25, 3.3 at l=2.5.
 * The four gates put the follower's phase at 2 MHz at -3.3 degrees against -1.5, which lifts
-* f0 by 3%; C1 and C2 at 46.2 um units bring it back. w=5 for 4x tuning: at W/L=0.4 nd rose
+* f0 by 3%; the C1 and C2 units are sized with it. w=5 for 4x tuning: at W/L=0.4 nd rose
 * to 1.26 V and left the fold cascode in triode.
 xmdf sdf nd vss vss sky130_fd_pr__nfet_01v8 w=5 l=2.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * cascode, wide for a low vdsat at 4x tuning

@@ -24,39 +24,40 @@ The follower holds f near 0.55 V and copies the current into f to its three casc
 
 ## Results
 
-Every figure below comes from one whole `signoff run signoff/saver_biquad.toml` on the circuits, benches and layout of this revision, with nominal tuning currents of 10 uA. The filter (the cfta core, C1, C2 and their wiring) is simulated from its extracted layout (capacitance only); the sequencer is its synthesised gate netlist at transistor level, which lacks the clock tree, buffers and hold cells of its routed layout. CI repeats the run, and every row not met stands in signoff/pending with its figure.
+Every figure below comes from the whole `signoff run signoff/saver_biquad.toml` that CI made on a clean clone of the circuits, benches and layout of this revision, with nominal tuning currents of 10 uA. The filter (the cfta core, C1, C2 and their wiring) is simulated from its extracted layout (capacitance only); the sequencer is its synthesised gate netlist at transistor level, which lacks the clock tree, buffers and hold cells of its routed layout. Every row not met stands in signoff/pending with its figure.
 
 | row | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
-| LP cut-off f0 | 1.90 to 2.10 MHz (tt), 1.6 to 2.4 | 1.985 MHz | 1.935 | 2.022 | ac |
-| Q | 0.64 to 0.78 | 0.740 | 0.745 | 0.746 | ac |
-| Q over 20 mismatch samples | 0.64 to 0.78 | 0.729 to 0.745 | | | ac |
-| Q, f0 tuned to 1 MHz | 0.64 to 0.78 | 0.739 | | | tune |
-| Q, f0 tuned to 4 MHz | 0.64 to 0.78 | 0.756, gain -0.36 dB | | | tune |
-| THD, 5 uA peak at 200 kHz | at most -40 dB (own row -41) | -41.4 dB | -41.1 | -41.2 | thd |
-| THD, 5 mismatch samples, small-signal fixture | no limit | -41.9 to -40.7 dB | | | thd_ss |
+| LP cut-off f0 | 1.90 to 2.10 MHz (tt), 1.6 to 2.4 | 1.984 MHz | 1.927 | 2.029 | ac |
+| Q | 0.64 to 0.78 | 0.748 | 0.751 | 0.756 | ac |
+| Q over 20 mismatch samples | 0.64 to 0.78 | 0.735 to 0.763 | | | ac |
+| Q, f0 tuned to 1 MHz | 0.64 to 0.78 | 0.749 | | | tune |
+| Q, f0 tuned to 4 MHz | 0.64 to 0.78 | 0.764, gain -0.46 dB | | | tune |
+| THD, 5 uA peak at 200 kHz | at most -40 dB (own row -41) | -43.4 dB | -43.3 | -42.9 | thd |
+| same, ss at 85 C, 1.62 and 1.98 V, small-signal fixture | at most -40 dB | | -41.5, -41.8 dB | | thd_ss |
+| THD, 5 mismatch samples, small-signal fixture | no limit | -43.7 to -43.2 dB | | | thd_ss |
 | dynamic range, 10 kHz to 2 MHz | at least 48 dB | 47.5 dB (missed) | 47.8 (missed) | 47.0 (missed) | noise |
 | input impedance, 10 kHz to 4 MHz | at most 50 Ohm | 33 Ohm | 45 | 38 | zin |
-| same, at 85 C and 1.62 V | at most 50 Ohm | 44 Ohm | 45 | 43 | zin |
+| same, at 85 C and 1.62 V | at most 50 Ohm | 44 Ohm | 46 | 44 | zin |
 | follower loop phase margin | at least 45 deg | 49 deg | 53 | 47 | stab |
 | same, f0 tuned to 1 and 4 MHz | at least 45 deg | 61, 47 deg (thin) | | | stab |
-| wake, 2 uA DC input | at most 5 us | 1.95 us | 2.11 | 1.82 | wake |
-| wake after a long power-down | no limit | 2.19 us | 2.25 | 2.12 | wake_long |
+| wake, 2 uA DC input | at most 5 us | 2.05 us | 2.22 | 1.80 | wake |
+| wake after a long power-down | no limit | 2.30 us | 2.35 | 2.27 | wake_long |
 | pd falling to ready | at most 5 us | 4.27 us | 4.27 | 4.27 | wake |
-| ready after the output settles, nominal and 1 MHz | at least 0 | 2.32, 1.13 us | 2.16 | 2.45 | wake, wake_1mhz |
-| same, after a long power-down | at least 0 | 2.09 us | 2.02 | 2.15 | wake_long |
-| power-down supply current | at most 1 uA | 0.12 uA | 0.04 | 0.16 | pd |
-| active power, tuning currents included | at most 0.8 mW | 0.775 mW | | | power |
-| smallest saturation margin in the core | at least 0 | 44 mV | 49 | 26 | ac |
-| same, f0 tuned to 1 and 4 MHz | at least 0 | 46, 20 mV | | | tune |
-| output offset on ilp, no input | no limit | 0.18 uA | 0.07 | 0.31 | ac |
-| same, 20 mismatch samples | no limit | -0.57 to 0.50 uA | | | ac |
+| ready after the output settles, nominal and 1 MHz | at least 0 | 2.22, 0.74 us | 2.05 | 2.47 | wake, wake_1mhz |
+| same, after a long power-down | at least 0 | 1.97 us | 1.92 | 2.00 | wake_long |
+| power-down supply current | at most 1 uA | 0.12 uA | 0.03 | 0.15 | pd |
+| active power, tuning currents included | at most 0.8 mW | 0.770 mW | | | power |
+| smallest saturation margin in the core | at least 0 | 35 mV | 39 | 26 | ac |
+| same, f0 tuned to 1 and 4 MHz | at least 0 | 40, 14 mV | | | tune |
+| output offset on ilp, no input | no limit | 0.18 uA | 0.08 | 0.31 | ac |
+| same, 20 mismatch samples | no limit | -0.32 to 0.87 uA | | | ac |
 | sequencer benches (Icarus) | 0 failures | 0 | | | seq |
 | sequencer setup and hold slack, 5% derate | at least 0 | 46.5, 0.19 ns | | | flow |
 | sequencer routing violations | 0 | 0 | | | flow |
-| model cut-off against transistors | at most 3% | 0.05% | 0.28 | 0.21 | model |
+| model cut-off against transistors | at most 3% | 0.15% | 0.02 | 0.16 | model |
 
-The core alone (`signoff run signoff/cfta.toml`) and the drawn filter (`signoff run signoff/saver_filter.toml`) pass DRC and LVS, with core_q 0.738 to 0.744 and filter_q 0.740 to 0.746 at the three corners; the macro (`signoff run signoff/saver_macro.toml`) passes DRC, LVS and the LEF check. doc/design_notes.md keeps each failure met with its cause and fix, among them the drawn filter's plate capacitance, a clamp-line glitch (Drawn filter) and THD at the hot end, which set gm1 at 1.5 times gm2 (Distortion at the hot end), and the noise and phase budgets by block and the third cut's plan, headroom and attempts. records/mismatch.md (200 samples at tt on the extracted filter: dr 47.32 to 47.58 dB, Q 0.724 to 0.768) is run by `make mismatch` outside CI. `make crossings` (records/crossings.md) runs the ac, zin, stab, noise, pd and thd_ss benches at seven crossings of the specified ranges, on the extracted filter, with the pd bench on the sequencer's synthesised netlist. Every row that those benches carry holds there except dr and f0, which reads 2.421 MHz at ss, -20 C, 1.62 V with cap low against 1.6 to 2.4 at nominal tuning currents; it stands in signoff/pending, and doc/design_notes.md (Crossings) shows why fixed tuning currents cannot hold f0 over the ranges. The whole-circuit thd, wake and power benches and the macro's pd_current bench on the routed sequencer do not run at the crossings; the thd_ss_hot rows and the macro's three extra corners cover THD and the power-down current where slow transistors meet 85 C or 1.98 V. dr misses by 0.2 to 1.0 dB after eight attempts; doc/design_notes.md (Third cut: attempts) gives what bounds each remaining source.
+The core alone (`signoff run signoff/cfta.toml`) and the drawn filter (`signoff run signoff/saver_filter.toml`) pass DRC and LVS, with core_q 0.745 to 0.752 and filter_q 0.748 to 0.756 at the three corners; the macro (`signoff run signoff/saver_macro.toml`) passes DRC, LVS and the LEF check. doc/design_notes.md keeps each failure met with its cause and fix, among them the drawn filter's plate capacitance, a clamp-line glitch (Drawn filter) and THD at the hot end, which set gm1 at 1.5 times gm2 (Distortion at the hot end), and the noise and phase budgets by block and the third cut's plan, headroom and attempts. records/mismatch.md (200 samples at tt on the extracted filter: dr 47.32 to 47.58 dB, Q 0.724 to 0.768) is run by `make mismatch` outside CI. `make crossings` (records/crossings.md) runs the ac, zin, stab, noise, pd and thd_ss benches at seven crossings of the specified ranges, on the extracted filter, with the pd bench on the sequencer's synthesised netlist. Every row that those benches carry holds there except dr and f0, which reads 2.421 MHz at ss, -20 C, 1.62 V with cap low against 1.6 to 2.4 at nominal tuning currents; it stands in signoff/pending, and doc/design_notes.md (Crossings) shows why fixed tuning currents cannot hold f0 over the ranges. The whole-circuit thd, wake and power benches and the macro's pd_current bench on the routed sequencer do not run at the crossings; the thd_ss_hot rows and the macro's three extra corners cover THD and the power-down current where slow transistors meet 85 C or 1.98 V. dr misses by 0.2 to 1.0 dB after eight attempts; doc/design_notes.md (Third cut: attempts) gives what bounds each remaining source.
 
 ## Core layout
 
@@ -66,12 +67,12 @@ layout/cfta.tcl draws the core in Magic from the kit's device generators (`make 
 
 | item | result |
 |---|---|
-| size | 280.9 x 318.0 um (cfta.area_um2 89319) |
-| instances | 207: 201 MOS units, 18 of them dummies, and 6 MIM capacitors |
+| size | 301.9 x 314.1 um (cfta.area_um2 94822) |
+| instances | 198: 192 MOS units, 18 of them dummies, and 6 MIM capacitors |
 | drc | no violation (the kit's KLayout deck and Magic's full rules) |
 | lvs | 119 devices and 19 ports match |
-| pex | 5437 fF of wiring (capacitance only) |
-| core_q, 0.64 to 0.78 | 0.7380 at tt, 0.7429 at ss_cold, 0.7438 at ff_hot |
+| pex | 5501 fF of wiring (capacitance only) |
+| core_q, 0.64 to 0.78 | 0.7448 at tt, 0.7485 at ss_cold, 0.7524 at ff_hot |
 | fault layout_pair_strap | caught by lvs |
 
 The ports are labelled on metal4 at the top ends of their trunks, in the order of the .subckt line:
@@ -99,13 +100,13 @@ layout/saver_filter.tcl draws saver_filter, the cfta core with C1, C2 and the wi
 
 | item | result |
 |---|---|
-| size | 294.7 x 370.9 um (saver_filter.area_um2 109293) |
+| size | 315.7 x 360.5 um (saver_filter.area_um2 113781) |
 | drc | no violation (the kit's KLayout deck and Magic's full rules) |
-| lvs | 122 devices and 13 ports match; the two dummy units are dropped as shorted |
-| pex | 6195 fF of wiring (capacitance only) |
-| filter_q, 0.64 to 0.78 | 0.7404 at tt, 0.7446 at ss_cold, 0.7460 at ff_hot |
-| f0 of the same run | 1.985 MHz at tt, 1.935 at ss_cold, 2.022 at ff_hot |
-| fault filter_c1_strap (one C1 unit on z2) | caught by lvs |
+| lvs | 124 devices and 13 ports match; the two dummy units are dropped as shorted |
+| pex | 6262 fF of wiring (capacitance only) |
+| filter_q, 0.64 to 0.78 | 0.7484 at tt, 0.7513 at ss_cold, 0.7562 at ff_hot |
+| f0 of the same run | 1.984 MHz at tt, 1.927 at ss_cold, 2.029 at ff_hot |
+| fault filter_c1_strap (one whole C1 unit on z2) | caught by lvs |
 
 Magic's extraction puts about 0.1 fF/um^2 between the metal4 on each unit's top plate and its bottom plate (0.16 pF for a whole unit, on top of the MIM model's 3.17 pF at tt), so z1 and z2 carry 0.596 and 0.298 pF of wiring in all (doc/design_notes.md, Drawn filter); the unit size is set with this wiring in place.
 
@@ -128,11 +129,11 @@ layout/saver_biquad.tcl places the sequencer's routed layout (Sequencer layout, 
 |---|---|
 | size | 367.66 x 360.46 um (saver_biquad.area_um2 132527) |
 | drc | no violation (the kit's KLayout deck and Magic's full rules) |
-| lvs | 842 devices and 11 ports match |
-| pex | 6832 fF of wiring (capacitance only) |
+| lvs | 844 devices and 11 ports match |
+| pex | 6899 fF of wiring (capacitance only) |
 | lef | size, 11 pins on their own metal, no metal outside a PIN or OBS |
-| pd_current, at most 1 uA | 0.0017 at tt, 0.0012 at ss_cold, 0.0105 at ff_hot |
-| same, ss at 85 C and 1.62 V, at 85 C and 1.98 V, at -20 C and 1.98 V | 0.0019, 0.0028, 0.0021 |
+| pd_current, at most 1 uA | 0.0017 at tt, 0.0012 at ss_cold, 0.0104 at ff_hot |
+| same, ss at 85 C and 1.62 V, at 85 C and 1.98 V, at -20 C and 1.98 V | 0.0018, 0.0028, 0.0021 |
 | fault macro_reg_open (rego left apart from regi) | caught by lvs |
 
 The macro's configuration adds three corners for this row, slow transistors at 85 C or at 1.98 V, where a cell with a long hvt PMOS leaks most in the kit's ss model. The routed sequencer holds no such cell (Sequencer layout, below); the benches of saver_biquad simulate the synthesised netlist, which has no hold buffers, so this row is the only one that sees the routed cells in power-down (doc/design_notes.md, Macro).
@@ -189,17 +190,17 @@ model/saver_biquad.sv is a real-number SystemVerilog model of the macro for syst
 | clk, pd | logic in | as the macro's |
 | ready | logic out | the sequencer's |
 
-The bench `model` (scripts/model_bench.py, a command bench on saver_filter) simulates gm1, gm2, the follower, the z-port capacitance, one MIM unit and the supply current on the extracted core alone (build/extracted/cfta.spice, checked against the core inside the extracted filter) with the filter's own wiring outside the core added, at each corner; writes the parameter file; runs the model's impulse response in Icarus and the extracted filter's AC; and compares the two -3 dB cut-offs with scripts/measure.py ac. Both transfers are taken against the current into the iin pin. The model's wiring per unit is the extracted filter's wiring on z1 and z2 (435 and 245 fF) shared over its own three units, 227 fF.
+The bench `model` (scripts/model_bench.py, a command bench on saver_filter) simulates gm1, gm2, the follower, the z-port capacitance, one MIM unit and the supply current on the extracted core alone (build/extracted/cfta.spice, checked against the core inside the extracted filter) with the filter's own wiring outside the core added, at each corner; writes the parameter file; runs the model's impulse response in Icarus and the extracted filter's AC; and compares the two -3 dB cut-offs with scripts/measure.py ac. Both transfers are taken against the current into the iin pin. The model's wiring per unit is the extracted filter's wiring on z1 and z2 outside the core (486 and 198 fF) shared over its own four units, 171 fF.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| model_f0, f0 model against transistors | at most 3 % | 0.05 % | 0.28 | 0.21 |
-| model_q, Q model against transistors | no limit | 1.4 % | 1.3 | 1.6 |
-| model_dc_gain, 10 kHz gain | no limit | 0.007 dB | 0.008 | 0.006 |
-| cut-off, model / transistors | | 1.974 / 1.973 MHz | 1.919 / 1.925 | 2.013 / 2.009 |
-| fault c1_c2_exchanged, model_f0 | caught | 26.6 to 27.1 % over the corners | | |
+| model_f0, f0 model against transistors | at most 3 % | 0.15 % | 0.02 | 0.16 |
+| model_q, Q model against transistors | no limit | 1.4 % | 1.4 | 1.4 |
+| model_dc_gain, 10 kHz gain | no limit | 0.004 dB | 0.005 | 0.004 |
+| cut-off, model / transistors | | 1.975 / 1.972 MHz | 1.916 / 1.916 | 2.019 / 2.016 |
+| fault c1_c2_exchanged, model_f0 | caught | 27.5 to 28.3 % over the corners | | |
 
-The cut-offs, errors and the fault's figures above are from the whole `signoff run` of a942be6, one revision back (model against the extracted filter). Since then the bench takes the model's wiring per unit from the extracted wiring (226.8 fF) in place of a fixed 227 fF; `signoff sim signoff/saver_biquad.toml model` at the three corners then gives model_f0 0.057, 0.274 and 0.216%. In the whole run the fault run catches c1_c2_exchanged; the fault exchanges C1 and C2 in the schematic and in the layout's unit pattern alike, so LVS still matches.
+The figures above are from the whole `signoff run` of this revision (model against the extracted filter). The fault exchanges C1 and C2 in the schematic and in the layout's plate nets alike, so LVS still matches.
 
 Each corner takes about 25 s. The records outside CI run the model on the parameters of the bench at tt: `make model-thd`, `make model-spectrum`, `make model-tuning` and `make model-speed` write records/model_*.md.
 

@@ -63,13 +63,13 @@ Hold pd high while vdd rises and until vdd is within 1.62 to 1.98 V. pd is the o
 
 ## Tuning f0
 
-f0 = gm2 / (2 pi sqrt(2) C2), with gm1 set by ibias1 and gm2 by ibias2. Drive the two currents together: Q follows gm1/gm2 and holds at 0.707 only while the two currents are equal. Nominal is 10 uA each. The pairs run in weak inversion, so f0 rises somewhat less than in proportion to the current. The tune bench of the run in the table found f0 = 1 MHz at 0.409 times nominal (4.1 uA) and 4 MHz at 3.13 times (31.3 uA), extracted filter, tt; the rows q_1mhz, q_4mhz, sat_margin_4mhz and tune_gain_4mhz hold the filter there. At 4 MHz the smallest saturation margin in the core was 20.0 mV and the follower's loop margin 46.8 degrees in that run, so 4 MHz is the end of the range, not a point with headroom.
+f0 = gm2 / (2 pi sqrt(2) C2), with gm1 set by ibias1 and gm2 by ibias2. Drive the two currents together: Q follows gm1/gm2 and holds at 0.707 only while the two currents are equal. Nominal is 10 uA each. The pairs run in weak inversion, so f0 rises somewhat less than in proportion to the current. The tune bench of the run in the table found f0 = 1 MHz at 0.402 times nominal (4.0 uA) and 4 MHz at 3.23 times (32.3 uA), extracted filter, tt; the rows q_1mhz, q_4mhz, sat_margin_4mhz and tune_gain_4mhz hold the filter there. At 4 MHz the smallest saturation margin in the core was 13.5 mV and the follower's loop margin 46.8 degrees in that run, so 4 MHz is the end of the range, not a point with headroom.
 
 f0 is untrimmed. At fixed tuning currents the pairs' gm rises as the temperature falls, and the MIM capacitors move by 11.5% each way over their corner. The signed-off corners pair cold with capacitors high and hot with low, where the two cancel. Where they add, f0 at nominal currents spans 1.602 MHz (ss, 85 C, 1.62 V, capacitors high) to 2.421 MHz (ss, -20 C, 1.62 V, capacitors low), on the extracted filter (records/crossings.md). The high end is outside 1.6 to 2.4 MHz, and the spread, a ratio of 1.511, is wider than that window's 1.5, so no nominal setting holds both ends. To hold f0 over temperature, supply the tuning currents from a reference that rises with absolute temperature, or calibrate f0 with them.
 
 Changing the tuning currents moves f's DC level. An AC-coupled source's DC block then has to follow, and the output takes the block's own recovery (2 ms for 2 kOhm and 1 uF) to come within 1%; a retune made in power-down leaves the block at the old level too.
 
-ibias2 also sets the follower's standing current, so the active power (0.775 mW at tt, nominal tuning) and the noise change with the tuning; the power row is specified at nominal tuning only.
+ibias2 also sets the follower's standing current, so the active power (0.770 mW at tt, nominal tuning) and the noise change with the tuning; the power row is specified at nominal tuning only.
 
 ## Wake sequence
 
@@ -85,64 +85,65 @@ The first edge comes up to one period after pd falls, hence each span. If pd fal
 
 Every wake and settling figure here holds with the source's DC block at f's active level, as in the benches. Two ordinary cases leave it elsewhere: a long power-down, during which the iin pin still leaks (most when hot) and moves a 1 uF block, and a change of the tuning currents, which moves f's level. The output then needs the block's own recovery time (2 ms for 2 kOhm and 1 uF) to come within 1%, far beyond the 5 us of the wake row.
 
-pd may rise at any time: it resets the sequencer at once, bias_en falls and the clamps close. As it does, ilp steps up for a moment: each gm cell's tail stops at once while its PMOS sources run on until their local line charges. With 2 uA in and 2.1 uA out, ilp peaks at 8.5 uA 16 ns after pd rises, is at 1.2 uA after 100 ns and under 0.1 uA after 0.65 us (wake bench of the run in the table, tt, extracted filter). A next stage that stays on while this macro powers down takes this charge, about 0.25 pC.
+pd may rise at any time: it resets the sequencer at once, bias_en falls and the clamps close. As it does, ilp steps up for a moment: each gm cell's tail stops at once while its PMOS sources run on until their local line charges. With 2 uA in and 2.1 uA out, ilp peaks at 9.7 uA 17 ns after pd rises, is at 1.3 uA after 100 ns and under 0.1 uA after 0.71 us (wake bench of the run in the table, tt, extracted filter). A next stage that stays on while this macro powers down takes this charge: the integral of ilp over the first microsecond after pd rises is 0.62 pC in the same run.
 
-After a long power-down z1 and z2 sit well above their operating point (1.07 to 1.52 V over the corners against about 0.9 V), and the output is within 1% of its active value 2.12 to 2.25 us after pd falls, before ready (wake_long, rows ready_after_settle_long and wake_long).
+After a long power-down z1 and z2 sit well above their operating point (1.07 to 1.52 V over the corners against about 0.9 V), and at nominal tuning the output is within 1% of its active value 2.27 to 2.35 us after pd falls, before ready (wake_long, rows ready_after_settle_long and wake_long).
 
-If the input current keeps flowing through a power-down, f moves while the follower is off and as it wakes, and an AC-coupled source's DC block takes the difference. With the benches' 2 kOhm and 1 uF block and 2 uA in, a 5 us power-down leaves 15 to 29 uV on the block at nominal tuning (wake_start row), which the output carries as 0.4% to 0.7% of 2 uA until the block recovers (2 ms). At 1 MHz tuning on the schematic the figure was 25 uV at tt and 44 uV at ff_hot, 1.03% of the output. Stop the input current during power-down, or wait for the block, where this matters.
+If the input current keeps flowing through a power-down, f moves while the follower is off and as it wakes, and an AC-coupled source's DC block takes the difference. With the benches' 2 kOhm and 1 uF block and 2 uA in, a 5 us power-down leaves 15 to 29 uV on the block at nominal tuning (wake_start row), which the output carries as 0.4% to 0.7% of 2 uA until the block recovers (2 ms). At 1 MHz tuning the wake_1mhz bench of the same run leaves 26 uV at tt, 0.64% of the output. Stop the input current during power-down, or wait for the block, where this matters.
 
 ## Results
 
 `make datasheet` writes this table from the values of a signoff run (scripts/datasheet_table.py). "made by" names the run and the netlist each figure comes from: "extracted filter" is the drawn saver_filter, the cfta core with C1, C2 and their wiring, from its layout (capacitance-only extraction); "schematic sequencer" is the sequencer's transistor netlist from synthesis, which has no transistor layout to extract and lacks the clock tree, buffers and hold cells of the routed layout. n/s: the row is not specified at that corner. not measured: the run gave no figure for that row. The last column is signoff's own verdict on the row.
 
-The run below is a whole `signoff run signoff/saver_biquad.toml` on the circuits, benches and layout of this revision, outside CI; CI repeats it on a clean clone. One change came after it: the model bench takes the model's wiring per unit from the extracted wiring (226.8 fF) in place of a fixed 227 fF, and `signoff sim signoff/saver_biquad.toml model` then gives model_f0 0.057, 0.274 and 0.216% at tt, ss_cold and ff_hot against the table's 0.052, 0.278 and 0.212.
+The run below is the whole `signoff run signoff/saver_biquad.toml` of CI on a clean clone of this revision's circuits, benches and layout.
 
 <!-- datasheet-table begin -->
 <!-- written by scripts/datasheet_table.py; do not edit by hand -->
 
 | row | limit | tt | ss_cold | ff_hot | unit | made by | signoff |
 |---|---|---|---|---|---|---|---|
-| f0 | 1.9 to 2.1 | 1.985 | n/s | n/s | MHz | signoff run, extracted filter | met |
-| f0_corners | 1.6 to 2.4 | 1.985 | 1.935 | 2.022 | MHz | signoff run, extracted filter | met |
-| q | 0.64 to 0.78 | 0.7404 | 0.7446 | 0.746 |  | signoff run, extracted filter | met |
-| q_mismatch | 0.64 to 0.78 | 0.7293 to 0.7453 (20 samples) |  |  |  | signoff run, extracted filter | met |
-| q_1mhz | 0.64 to 0.78 | 0.7387 | n/s | n/s |  | signoff run, extracted filter | met |
-| q_4mhz | 0.64 to 0.78 | 0.7561 | n/s | n/s |  | signoff run, extracted filter | met |
-| thd | at most -40 | -41.43 | -41.13 | -41.18 | dB | signoff run, extracted filter, schematic sequencer | met |
-| thd_stretch | at most -46 (stretch) | -41.43 | -41.13 | -41.18 | dB | signoff run, extracted filter, schematic sequencer | stretch, not judged |
-| dr | at least 48 | 47.47 | 47.85 | 47.04 | dB | signoff run, extracted filter | missed, pending |
-| dr_stretch | at least 54 (stretch) | 47.47 | 47.85 | 47.04 | dB | signoff run, extracted filter | stretch, not judged |
-| zin | at most 50 | 32.95 | 44.77 | 37.65 | Ohm | signoff run, extracted filter | met |
-| stability | at least 45 | 48.61 | 52.88 | 47.23 | deg | signoff run, extracted filter | met |
-| wake | at most 5 | 1.949 | 2.109 | 1.817 | us | signoff run, extracted filter, schematic sequencer | met |
-| pd_current | at most 1 | 0.1237 | 0.03512 | 0.1594 | uA | signoff run, extracted filter, schematic sequencer | met |
-| power | at most 0.8 | 0.7751 | n/s | n/s | mW | signoff run, extracted filter, schematic sequencer | met |
-| model_f0 | at most 3 | 0.0523 | 0.2776 | 0.2116 | % | signoff run, model | met |
+| f0 | 1.9 to 2.1 | 1.984 | n/s | n/s | MHz | signoff run, extracted filter | met |
+| f0_corners | 1.6 to 2.4 | 1.984 | 1.927 | 2.029 | MHz | signoff run, extracted filter | met |
+| q | 0.64 to 0.78 | 0.7484 | 0.7513 | 0.7562 |  | signoff run, extracted filter | met |
+| q_mismatch | 0.64 to 0.78 | 0.7347 to 0.7626 (20 samples) |  |  |  | signoff run, extracted filter | met |
+| q_1mhz | 0.64 to 0.78 | 0.7491 | n/s | n/s |  | signoff run, extracted filter | met |
+| q_4mhz | 0.64 to 0.78 | 0.7645 | n/s | n/s |  | signoff run, extracted filter | met |
+| thd | at most -40 | -43.37 | -43.34 | -42.85 | dB | signoff run, extracted filter, schematic sequencer | met |
+| thd_stretch | at most -46 (stretch) | -43.37 | -43.34 | -42.85 | dB | signoff run, extracted filter, schematic sequencer | stretch, not judged |
+| dr | at least 48 | 47.46 | 47.85 | 47.03 | dB | signoff run, extracted filter | missed, pending |
+| dr_stretch | at least 54 (stretch) | 47.46 | 47.85 | 47.03 | dB | signoff run, extracted filter | stretch, not judged |
+| zin | at most 50 | 33.2 | 45.1 | 37.9 | Ohm | signoff run, extracted filter | met |
+| stability | at least 45 | 48.66 | 52.92 | 47.27 | deg | signoff run, extracted filter | met |
+| wake | at most 5 | 2.048 | 2.222 | 1.8 | us | signoff run, extracted filter, schematic sequencer | met |
+| pd_current | at most 1 | 0.1155 | 0.0332 | 0.1524 | uA | signoff run, extracted filter, schematic sequencer | met |
+| power | at most 0.8 | 0.7704 | n/s | n/s | mW | signoff run, extracted filter, schematic sequencer | met |
+| model_f0 | at most 3 | 0.1514 | 0.02029 | 0.1606 | % | signoff run, model | met |
 | seq_bench | at most 0 | 0 | n/s | n/s |  | signoff run, sequencer RTL and gates (Icarus) | met |
-| seq_setup_slack | at least 0 | 46.02 | n/s | n/s | ns | signoff run, sequencer layout (ORFS) | met |
-| seq_hold_slack | at least 0 | 0.22 | n/s | n/s | ns | signoff run, sequencer layout (ORFS) | met |
+| seq_setup_slack | at least 0 | 46.53 | n/s | n/s | ns | signoff run, sequencer layout (ORFS) | met |
+| seq_hold_slack | at least 0 | 0.19 | n/s | n/s | ns | signoff run, sequencer layout (ORFS) | met |
 | seq_route | at most 0 | 0 | n/s | n/s |  | signoff run, sequencer layout (ORFS) | met |
-| thd_start | at most 40 | 10.51 | 8.127 | 21.18 | uV | signoff run, extracted filter, schematic sequencer | met |
-| thd_margin | at most -41 | -41.43 | -41.13 | -41.18 | dB | signoff run, extracted filter, schematic sequencer | met |
-| thd_mismatch | no limit | -41.88 to -40.71 (5 samples) |  |  | dB | signoff run, extracted filter | stretch, not judged |
-| wake_start | at most 40 | 18.2 | 14.93 | 29.04 | uV | signoff run, extracted filter, schematic sequencer | met |
-| pd_start | at most 40 | 3.873 | 4.896 | 22.52 | uV | signoff run, extracted filter, schematic sequencer | met |
-| ready_after_settle | at least 0 | 2.322 | 2.163 | 2.453 | us | signoff run, extracted filter, schematic sequencer | met |
-| ready_after_settle_1mhz | at least 0 | 1.125 | n/s | n/s | us | signoff run, extracted filter, schematic sequencer | met |
-| ready_after_settle_long | at least 0 | 2.086 | 2.021 | 2.151 | us | signoff run, extracted filter, schematic sequencer | met |
-| wake_long | no limit | 2.185 | 2.251 | 2.12 | us | signoff run, extracted filter, schematic sequencer | stretch, not judged |
-| sat_margin | at least 0 | 44.34 | 49.33 | 25.91 | mV | signoff run, extracted filter | met |
-| sat_margin_1mhz | at least 0 | 45.78 | n/s | n/s | mV | signoff run, extracted filter | met |
-| sat_margin_4mhz | at least 0 | 20.01 | n/s | n/s | mV | signoff run, extracted filter | met |
-| stability_1mhz | at least 45 | 60.98 | n/s | n/s | deg | signoff run, extracted filter | met |
-| stability_4mhz | at least 45 | 46.76 | n/s | n/s | deg | signoff run, extracted filter | met |
-| zin_hot_lowvdd at temp 85, vdd 1.62 | at most 50 | 43.59 | 45.23 | 43.31 | Ohm | signoff run, extracted filter | met |
-| ilp_offset | no limit | 0.1809 | 0.06793 | 0.314 | uA | signoff run, extracted filter | stretch, not judged |
-| ilp_offset_mismatch | no limit | -0.5673 to 0.4966 (20 samples) |  |  | uA | signoff run, extracted filter | stretch, not judged |
+| thd_start | at most 40 | 10.36 | 8.014 | 21.02 | uV | signoff run, extracted filter, schematic sequencer | met |
+| thd_margin | at most -41 | -43.37 | -43.34 | -42.85 | dB | signoff run, extracted filter, schematic sequencer | met |
+| thd_ss_hot at temp 85, vdd 1.62/1.98 | at most -40 | n/s | -41.81 to -41.51 | n/s | dB | signoff run, extracted filter | met |
+| thd_mismatch | no limit | -43.66 to -43.22 (5 samples) |  |  | dB | signoff run, extracted filter | stretch, not judged |
+| wake_start | at most 40 | 18.06 | 14.79 | 28.88 | uV | signoff run, extracted filter, schematic sequencer | met |
+| pd_start | at most 40 | 8.167 | 2.791 | 20.59 | uV | signoff run, extracted filter, schematic sequencer | met |
+| ready_after_settle | at least 0 | 2.223 | 2.049 | 2.471 | us | signoff run, extracted filter, schematic sequencer | met |
+| ready_after_settle_1mhz | at least 0 | 0.738 | n/s | n/s | us | signoff run, extracted filter, schematic sequencer | met |
+| ready_after_settle_long | at least 0 | 1.973 | 1.922 | 1.997 | us | signoff run, extracted filter, schematic sequencer | met |
+| wake_long | no limit | 2.298 | 2.349 | 2.274 | us | signoff run, extracted filter, schematic sequencer | stretch, not judged |
+| sat_margin | at least 0 | 34.96 | 39.45 | 25.91 | mV | signoff run, extracted filter | met |
+| sat_margin_1mhz | at least 0 | 40.33 | n/s | n/s | mV | signoff run, extracted filter | met |
+| sat_margin_4mhz | at least 0 | 13.51 | n/s | n/s | mV | signoff run, extracted filter | met |
+| stability_1mhz | at least 45 | 61.02 | n/s | n/s | deg | signoff run, extracted filter | met |
+| stability_4mhz | at least 45 | 46.81 | n/s | n/s | deg | signoff run, extracted filter | met |
+| zin_hot_lowvdd at temp 85, vdd 1.62 | at most 50 | 43.96 | 45.57 | 43.67 | Ohm | signoff run, extracted filter | met |
+| ilp_offset | no limit | 0.185 | 0.0756 | 0.3143 | uA | signoff run, extracted filter | stretch, not judged |
+| ilp_offset_mismatch | no limit | -0.3184 to 0.8728 (20 samples) |  |  | uA | signoff run, extracted filter | stretch, not judged |
 | ready_time | at most 5 | 4.271 | 4.271 | 4.271 | us | signoff run, extracted filter, schematic sequencer | met |
-| tune_gain_4mhz | -1 to 1 | -0.3553 | n/s | n/s | dB | signoff run, extracted filter | met |
-| model_q | no limit | 1.442 | 1.305 | 1.625 | % | signoff run, model | stretch, not judged |
-| model_dc_gain | no limit | 0.006909 | 0.008012 | 0.00646 | dB | signoff run, model | stretch, not judged |
+| tune_gain_4mhz | -1 to 1 | -0.4645 | n/s | n/s | dB | signoff run, extracted filter | met |
+| model_q | no limit | 1.39 | 1.394 | 1.397 | % | signoff run, model | stretch, not judged |
+| model_dc_gain | no limit | 0.004061 | 0.004649 | 0.003885 | dB | signoff run, model | stretch, not judged |
 
 <!-- datasheet-table end -->
 
@@ -164,31 +165,30 @@ The wake plot comes from the same run as the table.
 
 ![THD against input amplitude at 200 kHz, model](datasheet/thd.png)
 
-The last two plots are the real-number model's (records/model_tuning.md and records/model_thd.md, on the parameters that the model bench draws at tt from the extracted core and the extracted filter's wiring). The model holds Q flat over tuning, where the transistors read 0.739 at 1 MHz and 0.756 at 4 MHz, and its only distortion is a cubic term set at 5 uA, so it folds over near 15.6 uA: above 10 uA the THD plot shows the model's limit, not the circuit's.
+The last two plots are the real-number model's (records/model_tuning.md and records/model_thd.md, on the parameters that the model bench draws at tt from the extracted core and the extracted filter's wiring). The model holds Q flat over tuning, where the transistors read 0.749 at 1 MHz and 0.764 at 4 MHz, and its only distortion is a cubic term set by the thd bench's -43.4 dB at 5 uA and tt, so it folds over near 17.6 uA: above 10 uA the THD plot shows the model's limit, not the circuit's. Nor does the model carry the larger distortion near f0 (Operating conditions).
 
 ## Output offset
 
-ilp carries a small current with no input: the ilp_offset rows above, at each corner and over 20 mismatch samples. Over 200 mismatch samples at tt (records/mismatch.md, run before the filter was drawn: extracted core, the schematic's capacitors and loads) it spans -1.23 to +1.23 uA, mean 0.17 uA, sigma 0.40 uA, against a 5 uA-peak full scale. The cause of the mean is in doc/design_notes.md (Output offset). The offset moves the distortion: on the small-signal fixture THD at five mismatch samples at tt spans -41.9 to -40.7 dB (thd_mismatch), against the -40 dB that the thd row holds at the corners without mismatch; on the extracted core before the filter was drawn one sample of five read -39.5 dB.
+ilp carries a small current with no input: the ilp_offset rows above, at each corner and over 20 mismatch samples. Over 200 mismatch samples at tt (records/mismatch.md, extracted filter) it spans -0.89 to +1.08 uA, mean 0.18 uA, sigma 0.38 uA, against a 5 uA-peak full scale. The cause of the mean is in doc/design_notes.md (Output offset). The offset moves the distortion: on the small-signal fixture THD at five mismatch samples at tt spans -43.7 to -43.2 dB (thd_mismatch), against the -40 dB that the thd row holds at the corners without mismatch.
 
 ## Power-down current
 
-The pd_current row is the supply current in power-down with the 16 MHz clock running, tuning currents excluded (at most 1 uA). The two tuning currents still flow into their diodes in power-down and are not counted in the row; the wake benches keep them on throughout. The row's benches simulate the sequencer's synthesised netlist. On the extracted macro, with the routed sequencer's clock tree, buffers and hold buffers, the same current reads 0.0017 uA at tt, 0.0012 uA at ss_cold and 0.0105 uA at ff_hot, and 0.0019, 0.0028 and 0.0021 uA with slow transistors at 85 C and 1.62 V, at 85 C and 1.98 V and at -20 C and 1.98 V (pd_current of `signoff run signoff/saver_macro.toml`). The routed sequencer uses no cell with a channel longer than 0.15 um, since the kit's delay cells carry long hvt PMOS that leak microamperes at ss when hot or at the high supply.
+The pd_current row is the supply current in power-down with the 16 MHz clock running, tuning currents excluded (at most 1 uA). The two tuning currents still flow into their diodes in power-down and are not counted in the row; the wake benches keep them on throughout. The row's benches simulate the sequencer's synthesised netlist. On the extracted macro, with the routed sequencer's clock tree, buffers and hold buffers, the same current reads 0.0017 uA at tt, 0.0012 uA at ss_cold and 0.0104 uA at ff_hot, and 0.0018, 0.0028 and 0.0021 uA with slow transistors at 85 C and 1.62 V, at 85 C and 1.98 V and at -20 C and 1.98 V (pd_current of `signoff run signoff/saver_macro.toml`). The routed sequencer uses no cell with a channel longer than 0.15 um, since the kit's delay cells carry long hvt PMOS that leak microamperes at ss when hot or at the high supply.
 
 ## Areas and rows not met
 
 <!-- datasheet-figures begin -->
 <!-- written by scripts/datasheet_table.py; do not edit by hand -->
 
-- cfta area (cfta.area_um2 of its `signoff run`): 89319 um^2.
-- saver_filter area (saver_filter.area_um2 of its `signoff run`): 109293 um^2.
-- saver_biquad area (saver_biquad.area_um2 of its `signoff run`): 128580 um^2.
+- cfta area (cfta.area_um2 of its `signoff run`): 94822 um^2.
+- saver_filter area (saver_filter.area_um2 of its `signoff run`): 113781 um^2.
+- saver_biquad area (saver_biquad.area_um2 of its `signoff run`): 132527 um^2.
 
 Not met, from signoff/pending:
 
 | item | figure or reason |
 |---|---|
-| saver_biquad:spec:dr | 47.5 dB at tt, 47.8 at ss_cold, 47.0 at ff_hot against 48 (14.3 nA rms at tt, extracted filter; follower 11.2, gm1 5.4, gm2 5.1, vref 3.0, bias 1.8, source 3.6); eight attempts in doc/design_notes.md (Third cut: attempts): the regulation amplifier (5.3 nA at 50 uA on the schematic, bounded by the loop margin), the f sink and its reference (4.1 each), the gm tails (3.4 each) and lines (2.4 each), bounded by the headroom of 4 MHz tuning under a 0.56 V f level; ideal filters on the f path's references reach only 48.0 at tt on the schematic |
-| crossing_f0_ss_cold_caplow | f0 2.423 MHz against 1.6 to 2.4 at ss, -20 C, 1.62 V, cap low (make crossings, extracted filter); over the ranges f0 spans 1.600 to 2.423 MHz at fixed tuning currents, a ratio of 1.51 against 1.5: the MIM corner alone gives 1.25 and gm at fixed current at least 1.19 from 85 to -20 C; four attempts in doc/design_notes.md (Crossings), the best 2.436 MHz with the low end then at 1.578 (extracted core) |
-| crossing_f0_ss_hot_caphigh | f0 1.5998 MHz against 1.6 to 2.4 at ss, 85 C, 1.62 V, cap high (make crossings, extracted filter): the drawn filter's plates put f0 4.2% lower, and with a ratio of 1.51 between the ends no nominal f0 holds both (crossing_f0_ss_cold_caplow) |
+| saver_biquad:spec:dr | 47.5 dB at tt, 47.8 at ss_cold, 47.0 at ff_hot against 48 (14.2 nA rms at tt, extracted filter; follower 11.1, gm1 5.7, gm2 4.3, vref 3.3, bias 1.9, source 3.6); eight attempts in doc/design_notes.md (Third cut: attempts): the regulation amplifier (5.3 nA at 50 uA on the schematic, bounded by the loop margin), the f sink and its reference (4.1 each), the gm tails (3.4 each) and lines (2.4 each), bounded by the headroom of 4 MHz tuning under a 0.56 V f level; ideal filters on the f path's references reach only 48.0 at tt on the schematic |
+| crossing_f0_ss_cold_caplow | f0 2.421 MHz against 1.6 to 2.4 at ss, -20 C, 1.62 V, cap low (make crossings, extracted filter); over the ranges f0 spans 1.602 to 2.421 MHz at fixed tuning currents, a ratio of 1.511 against 1.5: the MIM corner alone gives 1.25 and gm at fixed current at least 1.19 from 85 to -20 C; four attempts in doc/design_notes.md (Crossings); the unequal gm cells of doc/design_notes.md (Distortion at the hot end) narrowed the spread from a ratio of 1.515 and brought the low end inside |
 
 <!-- datasheet-figures end -->

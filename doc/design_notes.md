@@ -483,7 +483,7 @@ layout/saver_biquad.tcl places the sequencer's routed layout (build/flow, script
 
 **The whole-circuit fixture's start state does not reach an extracted sequencer.** build/seq_ready.spice names the flip-flops' internal nodes (a_1108_47# and the like), which the extracted macro renames, so ngspice stops on the .ic lines. The macro's own power-down bench (benches/macro_pd.sp) starts with pd high and needs no start state.
 
-**The routed sequencer drew 27.8 uA in power-down at ss, 85 C, 1.98 V**, against the 1 uA of the power-down row (pd_current of signoff/saver_macro.toml on the extracted macro, `signoff sim signoff/saver_macro.toml pd`): 6.6 uA at ss, 85 C, 1.62 V, 10.6 uA at ss, -20 C, 1.98 V, 0.64 uA at ss_cold, 0.002 and 0.009 uA at tt and ff_hot. The filter alone draws under 1 nA there. Cause: the flow repaired hold with 17 delay cells (dlygate4sd3_1), each with three hvt PMOS of w=0.42 l=0.5, and the kit's ss model gives that device 1.7 uA with its gate at its source at 85 C and 1.98 V (38 nA at ss_cold; a few pA at l=0.15 or at tt and ff). The macro's bench ran only at tt, ss_cold and ff_hot, and the pd bench of saver_biquad simulates the synthesised netlist, which has no hold cells, so slow transistors at the high supply or the hot end never met the routed sequencer. Fix: flow/saver_seq/config.mk keeps every cell with a channel longer than 0.15 um out of the flow (dlygate4sd2 and 4sd3, clkdlybuf4s*, sdfr*, besides the clkinvlp cells already out), so hold is repaired with 29 buf_1; the resizer now buffers the ports with dlymetal6s4s_1. In the kit's SPICE netlist every cell that the routed sequencer now uses has channels of 0.15 um only. The macro's configuration runs pd at three more corners, ss at 85 C and 1.62 V, at 85 C and 1.98 V and at -20 C and 1.98 V, where the old macro fails: the repaired one draws 0.0017 to 0.0105 uA at all six (`signoff sim signoff/saver_macro.toml pd`, extracted macro), with hold slack 0.19 ns, setup slack 46.53 ns and no routing violation.
+**The routed sequencer drew 27.8 uA in power-down at ss, 85 C, 1.98 V**, against the 1 uA of the power-down row (pd_current of signoff/saver_macro.toml on the extracted macro, `signoff sim signoff/saver_macro.toml pd`): 6.6 uA at ss, 85 C, 1.62 V, 10.6 uA at ss, -20 C, 1.98 V, 0.64 uA at ss_cold, 0.002 and 0.009 uA at tt and ff_hot. The filter alone draws under 1 nA there. Cause: the flow repaired hold with 17 delay cells (dlygate4sd3_1), each with three hvt PMOS of w=0.42 l=0.5, and the kit's ss model gives that device 1.7 uA with its gate at its source at 85 C and 1.98 V (38 nA at ss_cold; a few pA at l=0.15 or at tt and ff). The macro's bench ran only at tt, ss_cold and ff_hot, and the pd bench of saver_biquad simulates the synthesised netlist, which has no hold cells, so slow transistors at the high supply or the hot end never met the routed sequencer. Fix: flow/saver_seq/config.mk keeps every cell with a channel longer than 0.15 um out of the flow (dlygate4sd2 and 4sd3, clkdlybuf4s*, sdfr*, besides the clkinvlp cells already out), so hold is repaired with 29 buf_1; the resizer now buffers the ports with dlymetal6s4s_1. In the kit's SPICE netlist every cell that the routed sequencer now uses has channels of 0.15 um only. The macro's configuration runs pd at three more corners, ss at 85 C and 1.62 V, at 85 C and 1.98 V and at -20 C and 1.98 V, where the old macro fails: the repaired one draws 0.0012 to 0.0105 uA at all six (`signoff sim signoff/saver_macro.toml pd`, extracted macro), with hold slack 0.19 ns, setup slack 46.53 ns and no routing violation.
 
 ## Distortion at the hot end
 

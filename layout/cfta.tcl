@@ -401,14 +401,7 @@ set ycapmax $yb
 foreach c $caps {
     lassign $c w l top bot
     set name [string map {. p} "cfta_mim_${w}x${l}"]
-    if {![info exists made($name)]} {
-        load $name
-        box values 0 0 0 0
-        sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge \
-            [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] [list w $w l $l]]
-        load cfta
-        set made($name) 1
-    }
+    mim_cell $name $w $l cfta
     # cell: plate centre at x -0.73, bottom contact strip at w/2+0.67
     set cx [expr {$x + $w / 2.0 + 0.93}]
     set cy [expr {$yb + $l / 2.0 + 0.2}]

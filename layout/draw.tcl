@@ -18,3 +18,15 @@ proc via4 {x1 y1 x2 y2} {
     box values [u $x1] [u $y1] [u $x2] [u $y2]
     sky130::via4_draw
 }
+
+# MIM capacitor cell NAME, w by l, from the kit's generator; drawn once, after which PARENT is
+# the edit cell again
+proc mim_cell {name w l parent} {
+    if {[info exists ::mim_made($name)]} { return }
+    load $name
+    box values 0 0 0 0
+    sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge \
+        [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] [list w $w l $l]]
+    load $parent
+    set ::mim_made($name) 1
+}

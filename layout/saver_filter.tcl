@@ -125,14 +125,7 @@ set x [expr {$xc + 0.5}]
 foreach c $units {
     set wc [dict get $width $c]
     set name [string map {. p} "filter_mim_${wc}x$w"]
-    if {![info exists made($name)]} {
-        load $name
-        box values 0 0 0 0
-        sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge \
-            [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] [list w $wc l $w]]
-        load saver_filter
-        set made($name) 1
-    }
+    mim_cell $name $wc $w saver_filter
     # cell: plate centre at x -0.73, bottom contact strip at w/2+0.67
     set ccx [expr {$x + $wc / 2.0 + 0.93}]
     set ccy [expr {$yb + $w / 2.0 + 0.2}]

@@ -108,7 +108,7 @@ layout/saver_filter.tcl draws saver_filter, the cfta core with C1, C2 and the wi
 | f0 of the same run | 1.984 MHz at tt, 1.927 at ss_cold, 2.029 at ff_hot |
 | fault filter_c1_strap (one whole C1 unit on z2) | caught by lvs |
 
-Magic's extraction puts about 0.1 fF/um^2 between the metal4 on each unit's top plate and its bottom plate (0.16 pF for a whole unit, on top of the MIM model's 3.17 pF at tt), so z1 and z2 carry 0.596 and 0.298 pF of wiring in all (doc/design_notes.md, Drawn filter); the unit size is set with this wiring in place.
+Magic's extraction puts about 0.1 fF/um^2 between the metal4 on each unit's top plate and its bottom plate (0.16 pF for a whole unit, on top of the MIM model's 3.17 pF at tt in ngspice), so z1 and z2 carry 0.596 and 0.298 pF of wiring in all in the extracted netlist that `make all` writes (build/extracted/saver_filter.spice) (doc/design_notes.md, Drawn filter); the unit size is set with this wiring in place.
 
 | port | net |
 |---|---|

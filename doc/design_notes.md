@@ -515,6 +515,8 @@ The third attempt follows from the budget: only gm1's tail against the signal ma
 
 Two effects decided the fourth attempt. With gm1 no longer equal to gm2, noise on vref reaches f as (gm1 - gm2) times its voltage; the vref local diode is the largest part, and at 6.7 pF vref gave 3.8 nA against 2.9 nA with equal cells, which took dr 0.06 dB down (schematic). 10 pF restores it, and the replica at 20 uA charges it after a wake fast enough (wake_1mhz, extracted: ready 0.03 us after the output settles at 15 uA, 0.73 us at 20 uA; 0.10 us at 20 uA and 13.4 pF). A clamp holding vref up in power-down, tried in place of the faster charge, pulled z1 down to 0.77 V through gm2's pair into f and the 1 MHz wake took 7.8 us (schematic); not used. The MIM corner moves a 28.3 um unit by a ratio of 1.270 from high to low against 1.263 for the old 46.2 um unit, and a denser pair loses less gm from -20 to 85 C; with 39.64 um units and pairs 10% denser the spread of f0 fell to a ratio of 1.511.
 
+**The first drawing of the split cells failed LVS in gm2's PMOS row.** Its fingers were drawn at w=4.875, whose half width lies off Magic's 0.005 um grid, so the contact stubs missed the device and 48 gates of vbpf came out on a net of their own. Fix: w=4.88, in the schematic too (the cell's ratios stay inside it).
+
 Figures of the kept design against the equal cells, extracted filter, `signoff sim` at the corners:
 
 | figure | equal cells | kept |
